@@ -1,0 +1,36 @@
+dawnbuck at 80 mA in pwm mode
+.param iload=80m light=0 dvout=0
+.param comp0={0.4+0.8*(1.0+iload*1.3)/vdd}
+.include circuits/dawnbuck.spice
+.include benches/converter.inc
+
+.control
+save v(out) v(pvin) v(vdda) v(ibias) i(vpin) i(vdin) i(vload) i(vil)
+tran 2n 50u 0 5n
+
+* settle 40 cycles, measure 10
+meas tran il0 find i(vil) at=0
+meas tran vfirst avg v(out) from=40u to=41u
+meas tran vlast avg v(out) from=49u to=50u
+meas tran vout_mean avg v(out) from=40u to=50u
+let p_pvin = v(pvin)*i(vpin)
+let p_vdda = v(vdda)*i(vdin)
+let p_out = v(out)*i(vload)
+meas tran ppvin avg p_pvin from=40u to=50u
+meas tran pvdda avg p_vdda from=40u to=50u
+meas tran vib avg v(ibias) from=40u to=50u
+meas tran pout avg p_out from=40u to=50u
+meas tran idda avg i(vdin) from=40u to=50u
+
+let il0_ma = il0*1000
+let drift_mv = (vlast-vfirst)*1000/9
+
+let efficiency = 100*pout/(ppvin+pvdda+vib*10u)
+let iq = idda*1e6
+echo "il0_ma = $&il0_ma"
+echo "drift_mv_per_cycle = $&drift_mv"
+echo "vout_mean_v = $&vout_mean"
+echo "efficiency_pct = $&efficiency"
+echo "iq_ua = $&iq"
+.endc
+.end

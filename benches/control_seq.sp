@@ -1,0 +1,103 @@
+control sequence into the driver and powerstage
+.include circuits/control.spice
+.include circuits/driver.spice
+.include circuits/powerstage.spice
+
+vctl vdda 0 {vdd}
+vdrv vdda_d 0 {vdd}
+vpin pvin 0 {vdd}
+
+* clk every 1 us from 0.1 us, 40 ns high
+vclk clk_s 0 pulse(0 {vdd} 100n 2n 2n 38n 1u)
+rclk clk_s clk 200
+
+* pwm: normal, a second rise in the same cycle, late start, skipped cycle, light-mode cycles
+vpwm pwm_s 0 pwl(0 0 50n 0 52n {vdd} 400n {vdd} 402n 0 600n 0 602n {vdd} 700n {vdd} 702n 0
++ 1160n 0 1162n {vdd} 1450n {vdd} 1452n 0
++ 3120n 0 3122n {vdd} 3400n {vdd} 3402n 0
++ 4120n 0 4122n {vdd} 4400n {vdd} 4402n 0
++ 5120n 0 5122n {vdd} 5350n {vdd} 5352n 0
++ 6120n 0 6122n {vdd} 6400n {vdd} 6402n 0)
+rpwm pwm_s pwm 200
+
+* zc: 10 ns after hs falls (blanked), 200 ns after, and held high from 5 ns after
+vzc zc_s 0 pwl(0 0 3410n 0 3412n {vdd} 3420n {vdd} 3422n 0 3600n 0 3602n {vdd} 3950n {vdd} 3952n 0
++ 4405n 0 4407n {vdd} 4950n {vdd} 4952n 0)
+rzc zc_s zc 200
+
+* light_load changes in mid-cycle
+vload load_s 0 pwl(0 0 2500n 0 2502n {vdd} 5500n {vdd} 5502n 0)
+rload load_s light_load 200
+
+xctl vdda 0 clk pwm zc light_load hs ls_en light_mode control
+xdrv vdda_d pvin 0 hs ls_en light_mode gpa gpb gna gnb driver
+xps pvin 0 sw gpa gpb gna gnb powerstage
+rsw sw out 12.5
+vout out 0 1.0
+
+* wire loads, as in the top netlist
+cwhs hs 0 40f
+cwls ls_en 0 40f
+cwmode light_mode 0 60f
+
+* remaining light_mode loads (bias, erramp, zcd), load estimate
+cmode light_mode 0 30f
+
+.ic v(xctl.arm)=0 v(xctl.armb)={vdd} v(hs)=0 v(xctl.hsb)={vdd}
+.ic v(ls_en)={vdd} v(xctl.lsen_n)=0 v(light_mode)=0 v(xctl.mode_n)={vdd} v(xctl.blank)={vdd}
+
+.control
+save clk pwm zc hs ls_en light_mode vdda i(vctl)
+tran 0.1n 7.1u 0 0.5n
+let vh = v(vdda)[0]/2
+set vh = "$&vh"
+
+* normal cycle
+meas tran hsd trig v(clk) val=$vh rise=1 targ v(hs) val=$vh rise=1
+meas tran hsoff trig v(pwm) val=$vh fall=1 targ v(hs) val=$vh fall=1
+meas tran hsrep max v(hs) from=0.5u to=1.05u
+
+* late comparator and skipped cycle
+meas tran hslate max v(hs) from=1.1u to=1.45u
+meas tran hslated trig v(pwm) val=$vh rise=1 td=1.1u targ v(hs) val=$vh rise=1 td=1.1u
+meas tran hsskip max v(hs) from=1.5u to=3.1u
+
+* blanking and zero cross in light mode
+meas tran lsblank min v(ls_en) from=3.1u to=3.55u
+meas tran zcls trig v(zc) val=$vh rise=2 targ v(ls_en) val=$vh fall=1
+meas tran blank trig v(hs) val=$vh fall=1 td=4.2u targ v(ls_en) val=$vh fall=1 td=4.2u
+meas tran lsnext find v(ls_en) at=5.3u
+
+* mode sampled at clk
+meas tran modeup when v(light_mode)=$vh rise=1
+meas tran modedown when v(light_mode)=$vh fall=1
+meas tran ictl avg i(vctl) from=0.1u to=7.1u
+
+let hs_delay = hsd*1e9
+let hs_off_delay = hsoff*1e9
+let pwm_to_hs = hslated*1e9
+let single_ok = hsrep lt vh
+let late_start_ok = hslate gt vh
+let skip_ok = hsskip lt vh
+let blank_ok = lsblank gt vh
+let blank_ns = blank*1e9
+let zc_to_lsen = zcls*1e9
+let lsen_set_ok = lsnext gt vh
+let mode_ok = (modeup gt 3.1u) and (modeup lt 3.15u) and (modedown gt 6.1u) and (modedown lt 6.15u)
+let control_iq = -ictl*1e6
+let mode_delay = (modeup-3.1u)*1e9
+echo "hs_delay_ns = $&hs_delay"
+echo "hs_off_delay_ns = $&hs_off_delay"
+echo "pwm_to_hs_ns = $&pwm_to_hs"
+echo "single_ok = $&single_ok"
+echo "late_start_ok = $&late_start_ok"
+echo "skip_ok = $&skip_ok"
+echo "blank_ok = $&blank_ok"
+echo "blank_ns = $&blank_ns"
+echo "zc_to_lsen_ns = $&zc_to_lsen"
+echo "lsen_set_ok = $&lsen_set_ok"
+echo "mode_ok = $&mode_ok"
+echo "mode_delay_ns = $&mode_delay"
+echo "control_iq_ua = $&control_iq"
+.endc
+.end

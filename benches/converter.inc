@@ -1,0 +1,41 @@
+* board around dawnbuck: cell, inductor, capacitor, load, reference, clock
+* expects .param iload light dvout comp0
+
+* cell with 50 mohm and its ceramic, vdda through an rc filter
+vbat bat 0 {vdd}
+rbat bat cell 50m
+ccell cell 0 10u
+vpin cell pvin 0
+vdin cell vdda_f 0
+rdda vdda_f vdda 10
+cdda vdda 0 1u
+
+* references and clock
+iib 0 ibias 10u
+vrefs refs 0 1.0
+rref refs vref 10k
+vclk clks 0 pulse(0 {vdd} 0 2n 2n 38n 1u)
+rclk clks clk 200
+vll lls 0 {light*vdd}
+rll lls light_load 200
+
+* 10 uH with 1.05 ohm, 10 uF with 5 mohm
+vil sw swl 0
+l1 swl lx 10u
+rl lx out 1.05
+cout out oc 10u
+resr oc 0 5m
+rfb out fb 1
+vload out outl 0
+rload outl 0 {1.0/iload}
+
+xtop pvin vdda 0 0 sw fb vref ibias clk light_load dawnbuck
+
+* steady-state start: the operating point carries the load current in l1
+.ic v(out)={1.0+dvout} v(fb)={1.0+dvout} v(sw)={1.0+dvout+iload*1.05}
+.ic v(xtop.comp)={comp0} v(xtop.ramp)=1.2
+.ic v(xtop.xctl.arm)=0 v(xtop.xctl.armb)={vdd} v(xtop.hs)=0 v(xtop.xctl.hsb)={vdd}
+.ic v(xtop.ls_en)={vdd} v(xtop.xctl.lsen_n)=0 v(xtop.xctl.blank)={vdd}
+.ic v(xtop.light_mode)={light*vdd} v(xtop.xctl.mode_n)={(1-light)*vdd}
+* amplifier's first stage at its balance point (typical corner), so the miller capacitor starts charged
+.ic v(xtop.xea.out1)={light > 0.5 ? 0.84 : 0.93} v(xtop.xea.cz)={light > 0.5 ? 0.84 : 0.93}
