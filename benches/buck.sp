@@ -1,14 +1,24 @@
 dawnbuck at 80 mA in pwm mode
 .param iload=80m light=0 dvout=0
-.param comp0={0.4+0.8*(1.0+iload*1.3)/vdd}
+.param comp0={ramp_valley+ramp_slope*((1.0+iload*1.3)/vdd*1u-40n)}
 .include circuits/dawnbuck.spice
 .include benches/converter.inc
 
 .control
-save v(out) v(pvin) v(vdda) v(ibias) i(vpin) i(vdin) i(vload) i(vil)
-tran 2n 50u 0 5n
+save v(out) v(pvin) v(vdda) v(ibias) i(vpin) i(vdin) i(vload) i(vil) v(xtop.ramp) v(xtop.xea.out1)
+* short first run: ramp valley and slope, and the amplifier's balance point, at this corner and sample
+tran 2n 2.2u 0 5n
+meas tran ramp_lo find v(xtop.ramp) at=1.045u
+meas tran ramp_hi find v(xtop.ramp) at=1.99u
+meas tran x0_run avg v(xtop.xea.out1) from=300n to=2.2u
+let slope_run = (ramp_hi-ramp_lo)/945n
+alterparam ramp_valley = $&ramp_lo
+alterparam ramp_slope = $&slope_run
+alterparam x0 = $&x0_run
+reset
 
 * settle 40 cycles, measure 10
+tran 2n 50u 0 5n
 meas tran il0 find i(vil) at=0
 meas tran vfirst avg v(out) from=40u to=41u
 meas tran vlast avg v(out) from=49u to=50u

@@ -1,5 +1,9 @@
 * board around dawnbuck: cell, inductor, capacitor, load, reference, clock
-* expects .param iload light dvout comp0
+* expects .param iload light dvout comp0; ramp_valley, ramp_slope and x0 are measured by a short first run
+.param ramp_valley=0.4 ramp_slope=0.8e6 x0=0.9
+
+* the latches see large steps between switching edges, and trapezoidal ringing at such a step can flip one, so gear is used
+.options method=gear
 
 * cell with 50 mohm and its ceramic, vdda through an rc filter
 vbat bat 0 {vdd}
@@ -33,9 +37,9 @@ xtop pvin vdda 0 0 sw fb vref ibias clk light_load dawnbuck
 
 * steady-state start: the operating point carries the load current in l1
 .ic v(out)={1.0+dvout} v(fb)={1.0+dvout} v(sw)={1.0+dvout+iload*1.05}
-.ic v(xtop.comp)={comp0} v(xtop.ramp)=1.2
+.ic v(xtop.comp)={comp0} v(xtop.ramp)={ramp_valley+ramp_slope*960n} v(xtop.xramp.valley)={ramp_valley}
 .ic v(xtop.xctl.arm)=0 v(xtop.xctl.armb)={vdd} v(xtop.hs)=0 v(xtop.xctl.hsb)={vdd}
 .ic v(xtop.ls_en)={vdd} v(xtop.xctl.lsen_n)=0 v(xtop.xctl.blank)={vdd}
 .ic v(xtop.light_mode)={light*vdd} v(xtop.xctl.mode_n)={(1-light)*vdd}
-* amplifier's first stage at its balance point (typical corner), so the miller capacitor starts charged
-.ic v(xtop.xea.out1)={light > 0.5 ? 0.84 : 0.93} v(xtop.xea.cz)={light > 0.5 ? 0.84 : 0.93}
+* amplifier's first stage at its balance point, so the miller capacitor starts charged
+.ic v(xtop.xea.out1)={x0} v(xtop.xea.cz)={x0}

@@ -1,15 +1,25 @@
 dawnbuck in light-load mode at 10 mA
 .param iload=10m light=1 dvout=0
 .param ipeak={sqrt(2*iload*1u/(10u*(1/(vdd-1)+1)))}
-.param comp0={0.4+0.8*ipeak*10u/(vdd-1)/1u}
+.param comp0={ramp_valley+ramp_slope*(ipeak*10u/(vdd-1)-40n)}
 .include circuits/dawnbuck.spice
 .include benches/converter.inc
 
 .control
-save v(out) i(vil)
-tran 2n 50u 0 5n
+save v(out) i(vil) v(xtop.ramp) v(xtop.xea.out1)
+* short first run: ramp valley and slope, and the amplifier's balance point, at this corner and sample
+tran 2n 2.2u 0 5n
+meas tran ramp_lo find v(xtop.ramp) at=1.045u
+meas tran ramp_hi find v(xtop.ramp) at=1.99u
+meas tran x0_run avg v(xtop.xea.out1) from=300n to=2.2u
+let slope_run = (ramp_hi-ramp_lo)/945n
+alterparam ramp_valley = $&ramp_lo
+alterparam ramp_slope = $&slope_run
+alterparam x0 = $&x0_run
+reset
 
 * settle 40 cycles, measure 10
+tran 2n 50u 0 5n
 meas tran il0 find i(vil) at=0
 meas tran vfirst avg v(out) from=40u to=41u
 meas tran vlast avg v(out) from=49u to=50u

@@ -1,0 +1,69 @@
+Design failures
+===============
+
+Each failure met while the circuits were designed, with its cause and the fix that was made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Resistors came out four times too short.
+     - res_high_po at w = 0.69 um was sized at 2 kohm/um. It simulates at about 0.47 kohm/um plus about 0.5 kohm for the two heads.
+     - Every strip length is taken from a simulated fit of the kit model.
+   * - ea_loop printed no full-bias figures.
+     - Vectors of the full-bias analysis are gone after the reset that switches to low bias.
+     - Each figure is printed straight after its own analysis.
+   * - Error-amplifier margin at low bias was 58.7 degrees at ff_hot.
+     - 1/gm of the second stage is four times larger at a quarter of the bias, so one nulling resistor cannot suit both settings. A larger fixed resistor cost the full-bias margin (28.7 degrees).
+     - A second nulling segment, shorted by an NMOS at full bias.
+   * - Error-amplifier gain fell to 86 dB at comp = 0.2 V, ff_hot.
+     - The output-side NMOS cascode sat at the edge of saturation.
+     - Second-stage device narrowed from 80 to 40 um and the cascode bias diode widened.
+   * - The amplifier's DC gain read 10 dB low.
+     - The dominant pole is near 4 Hz, so the 10 Hz point is already on the slope.
+     - The gain is taken from a single point at 0.1 Hz.
+   * - The ramp jumped to 2.3 V at each clk edge.
+     - The ramp capacitor floats on its valley node, which had almost no capacitance to agnd, so the reset switch's channel charge moved both plates.
+     - 2.9 pF of MIM from the valley node to agnd.
+   * - Ramp amplitude was 31 % high at ff_hot.
+     - The bias reference was one device 4 um wide against 1 um output units, so the mirror ratio moved with the narrow-width shift of each corner, on top of the MIM spread.
+     - The reference is four separate 1 um units, so ib_ramp holds within 2 %, and the ramp capacitor was resized to 12.8 pF for 0.8 V at tt (0.71 V at ss_cold, 0.94 V at ff_hot).
+   * - A current-compensating mirror in the ramp made the corner spread worse (1.7 V at ff_hot).
+     - Narrow and wide units and weakly biased NMOS track differently at each corner.
+     - A plain 1:1 copy of ib_ramp.
+   * - zcd drew 65 uA at ff_hot.
+     - PMOS copies with more than about 3 V across them carry tens of microamperes of impact-ionization current in the ff model.
+     - The copies sit under cascodes biased from the common-gate node.
+   * - zc fell 29 to 59 ns after sw dropped from pvin, longer than the blanking.
+     - The input node rose to vdda while sw was high, and the falling sw pulled the common gate down by up to 270 mV.
+     - A weak clamp holds that node near 1.8 V, and 3 pF of MIM decouples the gate node.
+   * - zcd offset sigma was 2.5 mV.
+     - The input devices were too small for the kit's mismatch of the 5 V NMOS.
+     - Input devices of 140 and 280 um2 and long PMOS copies (0.66 mV of trip sigma at tt).
+   * - zcd delay reached 100 ns.
+     - The large input devices sat in triode below the threshold and carried a large gate capacitance.
+     - A current-limited clamp holds the input node near 0.7 V, an NMOS cascode sits over the input devices, and the early-trip trim was set again.
+   * - Dead time was only 0.2 to 0.4 ns.
+     - The gate-sensing gates trip within about 1 V of a rail, and the logic path was far shorter than a 3 ns gate edge.
+     - An RC of res_high_po and MIM in each sensing path, giving 3.2 to 5.9 ns over the corners.
+   * - The rising sw edge lifted gna to 0.59 V.
+     - Miller current through the low-side switch's drain-gate capacitance.
+     - Wider final pull-downs in the gna and gnb buffers (gna stays near 0.3 V).
+   * - An 11 mm low-side array gave 0.21 ohm.
+     - The kit's 5 V devices simulate at 2.31 ohm mm (NMOS) and 7.46 ohm mm (PMOS) at 3.0 V drive, tt, 27 C.
+     - Arrays of 12.6 mm (NMOS) and 26.9 mm (PMOS).
+   * - Converter runs at ss_cold and 4.2 V read 0.991 V and were still drifting by 0.5 mV per cycle.
+     - comp started from a nominal ramp (0.4 V valley, 0.8 V span), but there the ramp starts near 0.5 V, so comp began 90 mV low and the slow tail of the Type III network had not settled after 40 cycles.
+     - A short first run measures the ramp's start and slope at the corner, and comp is started from them.
+   * - A light-load mismatch sample showed 76 mA of reverse current and drifted 1.1 mV per cycle.
+     - In the operating point the amplifier's first stage sat at a rail while comp was held by .ic, so comp jumped at t = 0 and the slow light-load loop had not recovered after 40 cycles.
+     - The first stage and its Miller node start at their balance point, measured in the same short first run for each corner and sample.
+   * - A light-load sample at ff_hot fell back into PWM mode in mid-cycle and reached 38 mA of reverse current.
+     - The mode latch flipped at a high-side turn-off in a trapezoidal step of 5 ns. It did not flip at a 1 ns step or with gear integration, so the flip is numerical.
+     - The converter benches integrate with gear.
+   * - Efficiency and power measures failed in the converter benches.
+     - ngspice's meas inside .control takes no par() expression.
+     - Power products are formed as vectors with let before the measures.
