@@ -4,11 +4,14 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: sim sim-light test pytest signoff clean
+.PHONY: sim plots test pytest signoff clean
 
 sim:
-	$(SIGNOFF) sim signoff/dawnbuck.toml buck --corner $(CORNER)
-	$(SIGNOFF) sim signoff/dawnbuck.toml light --corner $(CORNER)
+	$(SIGNOFF) sim signoff/dawnbuck.toml buck --corner $(CORNER) --at vdd=3.6
+	$(SIGNOFF) sim signoff/dawnbuck.toml light --corner $(CORNER) --samples 0
+
+plots: sim
+	$(PYTHON) doc/plots.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -2,7 +2,8 @@
 * expects .param iload light dvout comp0; ramp_valley, ramp_slope and x0 are measured by a short first run
 .param ramp_valley=0.4 ramp_slope=0.8e6 x0=0.9
 
-* the latches see large steps between switching edges, and trapezoidal ringing at such a step can flip one, so gear is used
+* a trapezoidal step of 5 ns across a switching edge flipped a latch, and at 5 ns the body diodes of the switches stalled the
+* timestep after a reverse-current turn-off, so the runs use gear and a 2 ns step limit
 .options method=gear
 
 * cell with 50 mohm and its ceramic, vdda through an rc filter

@@ -8,7 +8,7 @@ dawnbuck in light-load mode at 10 mA
 .control
 save v(out) i(vil) v(xtop.ramp) v(xtop.xea.out1)
 * short first run: ramp valley and slope, and the amplifier's balance point, at this corner and sample
-tran 2n 2.2u 0 5n
+tran 2n 2.2u 0 2n
 meas tran ramp_lo find v(xtop.ramp) at=1.045u
 meas tran ramp_hi find v(xtop.ramp) at=1.99u
 meas tran x0_run avg v(xtop.xea.out1) from=300n to=2.2u
@@ -19,7 +19,7 @@ alterparam x0 = $&x0_run
 reset
 
 * settle 40 cycles, measure 10
-tran 2n 50u 0 5n
+tran 2n 50u 0 2n
 meas tran il0 find i(vil) at=0
 meas tran vfirst avg v(out) from=40u to=41u
 meas tran vlast avg v(out) from=49u to=50u

@@ -14,7 +14,7 @@ while mode < 2
   reset
 
   * short first run: ramp and amplifier balance, then 40 cycles to settle and 10 measured
-  tran 2n 2.2u 0 5n
+  tran 2n 2.2u 0 2n
   meas tran ramp_lo find v(xtop.ramp) at=1.045u
   meas tran ramp_hi find v(xtop.ramp) at=1.99u
   meas tran x0_run avg v(xtop.xea.out1) from=300n to=2.2u
@@ -23,7 +23,7 @@ while mode < 2
   alterparam ramp_slope = $&slope_run
   alterparam x0 = $&x0_run
   reset
-  tran 2n 50u 0 5n
+  tran 2n 50u 0 2n
 
   let p_pvin = v(pvin)*i(vpin)
   let p_vdda = v(vdda)*i(vdin)

@@ -64,6 +64,9 @@ Each failure met while the circuits were designed, with its cause and the fix th
    * - A light-load sample at ff_hot fell back into PWM mode in mid-cycle and reached 38 mA of reverse current.
      - The mode latch flipped at a high-side turn-off in a trapezoidal step of 5 ns. It did not flip at a 1 ns step or with gear integration, so the flip is numerical.
      - The converter benches integrate with gear.
+   * - The planted pwm latch fault ended its run with "timestep too small" instead of a figure.
+     - With the latch's inputs exchanged the inductor current reached -185 mA at a low-side turn-off, sw was clamped by the high-side body diode at 5 V, and at a 5 ns step limit the solver stalled in the gate buffer.
+     - The converter benches limit the step to 2 ns, where the run completes (output 3.3 V).
    * - Efficiency and power measures failed in the converter benches.
      - ngspice's meas inside .control takes no par() expression.
      - Power products are formed as vectors with let before the measures.
