@@ -1,5 +1,5 @@
 * board around dawnbuck: cell, inductor, capacitor, load, reference, clock
-* expects .param iload light dvout comp0; ramp_valley, ramp_slope and x0 are measured by a short first run
+* the deck sets iload, light, dvout and comp0, and a short first run measures ramp_valley, ramp_slope and x0
 .param ramp_valley=0.4 ramp_slope=0.8e6 x0=0.9
 
 * a trapezoidal step of 5 ns across a switching edge flipped a latch, and at 5 ns the body diodes of the switches stalled the

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by hand calculation, and the plan was changed for every finding. A second reading of the plan added cases 11 and 12. The table keeps each failing case, its severity, the fix and the run that covers it in this release. A run that is not built yet is said to be so.
+The plan was reviewed before design work by hand calculation, and the plan was changed for every finding. A second reading of the plan added cases 11 and 12. The table keeps each failing case, its severity, the fix and the run that covers it in this release. Rows of signoff/dawnbuck.toml run in CI. Block benches (zcd_trip, control_seq and the others) are run with signoff sim while designing and are not part of CI. A run that is not built yet is said to be so.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan was reviewed before design work by hand calculation, and the plan was c
      - Light-load mode at 0 to 3 mA. A latch set by every clk pulse, with comp's floor at the ramp valley, gives a minimum pulse of 45 to 90 ns each cycle, which delivers 1 to 5 mA and drives the output to 1.6 to 3.2 V.
      - serious
      - Reset-dominant PWM latch, ramp valley at 0.4 V, 0.2 V above comp's floor, so the loop skips cycles.
-     - light1 bench at 1 mA, rows light_1ma at tt and ff_hot.
+     - light bench at 1 mA (row light_1ma at tt and ff_hot).
    * - 2
      - Reverse current at ff, -20 C, 4.2 V. Near the crossing sw rises only 0.04 to 0.06 mV/ns, so a comparator judged on a step fires 60 to 70 ns late and the worst sample reaches 17.6 mA.
      - serious
      - Segment A is an eighth of each array, the zero-cross comparator has a built-in early-trip threshold, and its delay is specified on the real sw ramp.
-     - zcd_trip bench (trip current on the real ramp), irev_light row over ten samples at every corner.
+     - zcd_trip bench (trip current on the real ramp, 1.4, -0.2 and 2.9 mA at tt, ss_cold and ff_hot), irev_light row over ten samples at every corner.
    * - 3
      - Unity-gain frequency of the loop closed by the network jumps between 1 and 11 MHz, because that loop is flat near unity between the network poles and 1/(2 pi R3 C2).
      - serious
@@ -71,4 +71,4 @@ The plan was reviewed before design work by hand calculation, and the plan was c
      - The light-load rows pass a converter that never switches or never skips. A comparator slower than the 40 ns clk pulse never sets the PWM latch, and the output falls only 0.1 mV per microsecond, so the mean stays within 20 mV over 50 cycles. Pulses that cannot be skipped move the output only 6 mV in that time.
      - serious
      - The PWM latch is armed by clk and set by pwm at any time in the cycle. The mean output at 10 mA is held at every corner. The 1 mA runs start 5 mV high and 5 mV low and must show a mean inductor current below and above 1 mA.
-     - control_seq bench (late pwm), rows light_vout_10ma, light_1ma_high_start and light_1ma_low_start.
+     - control_seq bench (late_start_ok and skip_ok), rows light_vout_10ma, light_1ma_high_start and light_1ma_low_start.

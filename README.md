@@ -15,11 +15,49 @@ ibias ─► bias ─► ib_ea, ib_cmp, ib_ramp, ib_zcd
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/dawnbuck.toml` (the CI run of commit 95476a5 in a fresh clone, 8 cores) on the schematic, with every block as transistors. Worst is the worst value over the corners tt (3.6 V, 27 C), ss_cold (3.0 V, -20 C, resistors and capacitors high) and ff_hot (4.2 V, 85 C, low), the supplies and temperatures that each row names, and its mismatch samples. The layout is not drawn yet, so no figure is extracted.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| ea_offset_sigma, error-amplifier offset sigma | at most 2 mV | 0.83 mV | ff_hot, 30 samples |
+| ea_pm_full, amplifier phase margin, full bias | at least 55 deg | 65.4 deg | ff_hot |
+| ea_pm_low, amplifier phase margin, low bias | at least 55 deg | 69.6 deg | ff_hot |
+| ea_ugf_full, amplifier unity-gain frequency | at least 4 MHz | 8.35 MHz | ff_hot |
+| loop_pm_full, converter-loop margin, full bias (model) | at least 45 deg | not measured | model bench not built |
+| loop_pm_low, converter-loop margin, low bias (model) | at least 45 deg | not measured | model bench not built |
+| vout_80ma, mean output at 80 mA, 3.0 and 4.2 V | 0.98 to 1.02 V | 0.9977 V | ss_cold, 4.2 V |
+| efficiency_80ma, at 3.6 V, -20 and 85 C | at least 78 % | 85.7 % | ss_cold, 85 C |
+| irev_light, reverse current at 10 mA, light-load mode | at most 15 mA | 1.97 mA | tt, sample 9 of 10 |
+| iq_full, controller current at full bias | at most 500 uA | 185 uA | tt, 3.6 V |
+| regulation_tt, mean output at 80 mA | 0.98 to 1.02 V | 0.9995 V | tt, 3.6 V |
+| model_vout_tt, mean output at 80 mA (model) | 0.98 to 1.02 V | not measured | model bench not built |
+| efficiency_80ma_stretch (stretch) | at least 85 % | 87.7 % | tt, 3.6 V |
+| light_gain_stretch, light-load gain at 5 mA (stretch) | at least 15 points | 9.5 points, missed | tt, 3.6 V |
+| light_vout_10ma, mean output at 10 mA, light-load mode | 0.98 to 1.02 V | 0.9969 V | ss_cold |
+| light_1ma, mean output at 1 mA, light-load mode | 0.98 to 1.02 V | 0.9955 V | ff_hot |
+| light_1ma_high_start, mean inductor current, output started 5 mV high | at most 1 mA | 0.000 mA (every cycle skipped) | tt and ff_hot |
+| light_1ma_low_start, mean inductor current, output started 5 mV low | at least 1 mA | 1.96 mA | ff_hot |
+
+The last four rows are the project's own. The model's rows and their agreement goal are on the pending list, which also names every part of the specification not built yet. At 5 mA the same run gives 69.3 % in PWM mode and 78.8 % in light-load mode. Of the 1.32 mW lost in light-load mode, 0.38 mW is the controller (105 uA from vdda) and 0.95 mW the power path. Both planted faults (the amplifier's inputs swapped, and the PWM latch's set and reset exchanged) fail regulation_tt, as they must.
 
 ![Switch node, inductor current and output at the typical corner](doc/waveforms.png)
 
 Switch node, inductor current and output over three cycles after settling, typical corner, 3.6 V, schematic (made by doc/plots.py from the buck and light runs of `make sim`). In light-load mode the low-side switch turns off near zero current, and sw rings freely until the next cycle.
+
+## Blocks
+
+Each block is one subcircuit in circuits/ with its own bench in benches/. The figures below are from `signoff sim signoff/dawnbuck.toml BENCH --corner tt` on the schematic (typical corner, 3.6 V, 27 C). These benches are run while designing and are not part of CI.
+
+| Block | Bench | Figures at tt |
+|---|---|---|
+| bias | bias_dc | ib_ea and ib_cmp 10.3 uA at full bias and 2.6 uA at low bias, ib_ramp 10.3 uA, ib_zcd 10.3 uA in light-load mode |
+| erramp | ea_loop | DC gain 127 dB, unity-gain frequency 10.2 MHz with 70 degrees at full bias, 2.4 MHz with 79 degrees at low bias |
+| ramp | ramp_tr | valley 0.39 V, amplitude 0.80 V (0.71 V at ss_cold, 0.94 V at ff_hot), 21 uA |
+| pwmcomp | pwmcomp_delay | delay 10.2 ns rising and 9.1 ns falling at full bias, 31.9 ns and 18.0 ns at low bias, 10 mV overdrive, 52.6 uA and 12.2 uA |
+| zcd | zcd_trip | equivalent trip current 1.4 mA early on a 0.16 mV/ns sw ramp (-0.2 mA at ss_cold, 2.9 mA at ff_hot), 32 uA in light-load mode |
+| control | control_seq | late pwm starts the cycle, a cycle without pwm is skipped, blanking 24.9 ns, light_mode changes only at clk |
+| driver | driver_deadtime | dead time 4.6 ns (sw rising) and 4.3 ns (sw falling), 243 pC of gate charge a cycle from pvin |
+| powerstage | powerstage_ron | Rp 0.273 ohm and Rn 0.183 ohm at 3.0 V gate drive, segment A 2.36 ohm and 1.57 ohm |
 
 ## Ports
 
@@ -52,7 +90,7 @@ Switch node, inductor current and output over three cycles after settling, typic
 
 signoff is the project's sign-off tool, installed on the machine, and the project needs it. The last line of its report is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints first.
 
-CI_TIME
+The CI run of commit 95476a5 took 18 min 46 s of wall time on 8 cores (131 CPU-minutes), from `time bash .ci/run` in a fresh clone with an empty HOME. signoff's spec check took 1060 s of it and the planted faults 63 s.
 
 ## Converter benches
 
