@@ -21,7 +21,7 @@ The plan was reviewed before design work by hand calculation, and the plan was c
      - Reverse current at ff, -20 C, 4.2 V. Near the crossing sw rises only 0.04 to 0.06 mV/ns, so a comparator judged on a step fires 60 to 70 ns late and the worst sample reaches 17.6 mA.
      - serious
      - Segment A is an eighth of each array, the zero-cross comparator has a built-in early-trip threshold, and its delay is specified on the real sw ramp.
-     - zcd_trip bench (trip current on the real ramp, 1.4, -0.2 and 2.9 mA at tt, ss_cold and ff_hot), irev_light row over ten samples at every corner.
+     - zcd_trip bench (trip current on the real ramp, 1.4, -0.2 and 2.9 mA at tt, ss_cold and ff_hot, schematic, signoff sim on commit 95476a5), irev_light row over ten samples at every corner.
    * - 3
      - Unity-gain frequency of the loop closed by the network jumps between 1 and 11 MHz, because that loop is flat near unity between the network poles and 1/(2 pi R3 C2).
      - serious

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while the circuits were designed, with its cause and the fix that was made.
+Each failure met while the circuits were designed, with its cause and the fix that was made. Its figures come from schematic runs of the block and converter benches (signoff sim, or ngspice on a copy of a signoff run) made while designing, before the release's CI run.
 
 .. list-table::
    :header-rows: 1

@@ -46,7 +46,7 @@ Switch node, inductor current and output over three cycles after settling, typic
 
 ## Blocks
 
-Each block is one subcircuit in circuits/ with its own bench in benches/. The figures below are from `signoff sim signoff/dawnbuck.toml BENCH --corner tt` on the schematic (typical corner, 3.6 V, 27 C). These benches are run while designing and are not part of CI.
+Each block is one subcircuit in circuits/ with its own bench in benches/. The figures below are from `signoff sim signoff/dawnbuck.toml BENCH --corner tt` on the circuits of commit 95476a5, schematic (typical corner, 3.6 V, 27 C). These benches are run while designing and are not part of CI.
 
 | Block | Bench | Figures at tt |
 |---|---|---|
