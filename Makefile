@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: sim plots margins layout layout-plot crossings test deps pytest signoff clean
+.PHONY: sim plots margins records-model layout layout-plot crossings test deps pytest signoff clean
 
 sim:
 	$(SIGNOFF) sim signoff/dawnbuck.toml buck --corner $(CORNER) --at vdd=3.6
@@ -16,6 +16,18 @@ plots: sim
 
 margins:
 	$(PYTHON) -m model.light_margin
+
+# averaged-model records from the model bench's parameter files, one a corner, outside CI
+MODEL_PARAMETERS ?=
+RECORDS := doc/records
+
+records-model:
+	@test -n "$(strip $(MODEL_PARAMETERS))" || \
+		{ echo "records-model: give MODEL_PARAMETERS=\"FILE ...\", the model parameter file of each corner"; exit 2; }
+	@set -e; for file in $(MODEL_PARAMETERS); do \
+		echo "== $$file"; \
+		OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m model.records $$file --out $(RECORDS); \
+	done
 
 layout:
 	$(KLAYOUT_PYTHON) layout/erramp.py build/gds/erramp.gds
