@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: sim plots margins records-model layout layout-plot crossings test deps pytest signoff clean
+.PHONY: sim plots model records-model layout layout-plot crossings test deps pytest signoff clean
 
 sim:
 	$(SIGNOFF) sim signoff/dawnbuck.toml buck --corner $(CORNER) --at vdd=3.6
@@ -14,11 +14,20 @@ sim:
 plots: sim
 	$(PYTHON) doc/plots.py
 
-margins:
-	$(PYTHON) -m model.light_margin
+# the model bench at each corner, its parameter files and cases kept in build/model
+MODEL_CORNERS := tt ss_cold ff_hot
+
+model: layout
+	@mkdir -p build/model
+	@set -e; for corner in $(MODEL_CORNERS); do \
+		$(SIGNOFF) sim signoff/dawnbuck.toml model --corner $$corner -j 2 | tee build/model/$$corner.log; \
+		cp build/signoff/dawnbuck.sim.model/spec/model/$$corner/model.json build/model/$$corner.json; \
+		cp build/signoff/dawnbuck.sim.model/spec/model/$$corner/cases.csv build/model/$$corner.cases.csv; \
+		cp build/signoff/dawnbuck.sim.model/spec/model/$$corner/loops.npz build/model/$$corner.loops.npz; \
+	done
 
 # averaged-model records from the model bench's parameter files, one a corner, outside CI
-MODEL_PARAMETERS ?=
+MODEL_PARAMETERS ?= $(wildcard build/model/*.json)
 RECORDS := doc/records
 
 records-model:

@@ -46,10 +46,11 @@ xshortz rzm dcm_b cz agnd sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=8 ad=2.32 as=2.32
 xcc1 cz comp sky130_fd_pr__cap_mim_m3_1 w=27 l=30  $ 3.3 pF with cc2, gbw near 10 MHz
 xcc2 cz comp sky130_fd_pr__cap_mim_m3_1 w=27 l=30
 
-* dcm inverter and r2 switch
+* dcm inverter, r2 and r3 switches
 xdcmp dcm_b dcm vdda vdda sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdcmn dcm_b dcm agnd agnd sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xshort r2m dcm_b c1 agnd sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 1 kohm against 145 kohm, open only in discontinuous conduction
+xshort r2m dcm_b c1 agnd sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 1 kohm against 665 kohm, open only in discontinuous conduction
+xshort3 fb dcm_b r3x agnd sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=40 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ about 100 ohm beside r3's 4.1 kohm
 
 * r1, 125 kohm
 xr1a fb r1a agnd sky130_fd_pr__res_high_po w=0.69 l=51.96  $ 25 kohm strips
@@ -58,8 +59,44 @@ xr1c r1b r1c agnd sky130_fd_pr__res_high_po w=0.69 l=51.96
 xr1d r1c r1d agnd sky130_fd_pr__res_high_po w=0.69 l=51.96
 xr1e r1d sum agnd sky130_fd_pr__res_high_po w=0.69 l=51.96
 
-* r3 and c3, 4.1 kohm and 77 pF
-xr3 fb c3 agnd sky130_fd_pr__res_high_po w=0.69 l=7.59
+* r3 and c3, 4.1 kohm and 77 pF, and 1 Mohm more in series with r3 that dcm puts in
+xr3 r3x c3 agnd sky130_fd_pr__res_high_po w=0.69 l=7.59
+xr3b1 fb r3b1 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46  $ 36 strips, so c3's zero and pole nearly cancel and the network acts as type ii
+xr3b2 r3b1 r3b2 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr3b3 r3b2 r3b3 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr3b4 r3b3 r3b4 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr3b5 r3b4 r3b5 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr3b6 r3b5 r3b6 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr3b7 r3b6 r3b7 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr3b8 r3b7 r3b8 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr3b9 r3b8 r3b9 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr3b10 r3b9 r3b10 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr3b11 r3b10 r3b11 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr3b12 r3b11 r3b12 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr3b13 r3b12 r3b13 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr3b14 r3b13 r3b14 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr3b15 r3b14 r3b15 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr3b16 r3b15 r3b16 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr3b17 r3b16 r3b17 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr3b18 r3b17 r3b18 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr3b19 r3b18 r3b19 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr3b20 r3b19 r3b20 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr3b21 r3b20 r3b21 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr3b22 r3b21 r3b22 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr3b23 r3b22 r3b23 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr3b24 r3b23 r3b24 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr3b25 r3b24 r3b25 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr3b26 r3b25 r3b26 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr3b27 r3b26 r3b27 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr3b28 r3b27 r3b28 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr3b29 r3b28 r3b29 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr3b30 r3b29 r3b30 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr3b31 r3b30 r3b31 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr3b32 r3b31 r3b32 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr3b33 r3b32 r3b33 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr3b34 r3b33 r3b34 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr3b35 r3b34 r3b35 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr3b36 r3b35 r3x agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
 xc3u1 sum c3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30.25  $ 1.83 pF units, top plate on sum so the bottom plate's parasitic sits behind r3
 xc3u2 sum c3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30.25
 xc3u3 sum c3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30.25
@@ -103,17 +140,35 @@ xc3u40 sum c3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30.25
 xc3u41 sum c3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30.25
 xc3u42 sum c3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30.25
 
-* r2, two 145 kohm segments
+* r2, 145 kohm, and 665 kohm more that dcm puts in series
 xr2a sum r2a agnd sky130_fd_pr__res_high_po w=0.69 l=60.46  $ 29 kohm strips
 xr2b r2a r2b agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
 xr2c r2b r2c agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
 xr2d r2c r2d agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
 xr2e r2d r2m agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
-xr2f r2m r2f agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
-xr2g r2f r2g agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
-xr2h r2g r2h agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
-xr2i r2h r2i agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
-xr2j r2i c1 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr2s1 r2m r2s1 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46  $ 23 strips, r2 5.6 times in discontinuous conduction
+xr2s2 r2s1 r2s2 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr2s3 r2s2 r2s3 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr2s4 r2s3 r2s4 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr2s5 r2s4 r2s5 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr2s6 r2s5 r2s6 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr2s7 r2s6 r2s7 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr2s8 r2s7 r2s8 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr2s9 r2s8 r2s9 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr2s10 r2s9 r2s10 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr2s11 r2s10 r2s11 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr2s12 r2s11 r2s12 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr2s13 r2s12 r2s13 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr2s14 r2s13 r2s14 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr2s15 r2s14 r2s15 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr2s16 r2s15 r2s16 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr2s17 r2s16 r2s17 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr2s18 r2s17 r2s18 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr2s19 r2s18 r2s19 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr2s20 r2s19 r2s20 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr2s21 r2s20 r2s21 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr2s22 r2s21 r2s22 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
+xr2s23 r2s22 c1 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
 
 * c1 and c2, 69 pF and 2.2 pF
 xc1u1 c1 comp sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.82 pF units

@@ -179,6 +179,7 @@ transistor_rows = [
         (8, 0.5, 1, "rzm", "dcm_b", "cz"),
         (1, 0.5, 1, "dcm_b", "dcm", "agnd"),
         (4, 0.5, 1, "r2m", "dcm_b", "c1"),
+        (10, 0.5, 4, "fb", "dcm_b", "r3x"),
     ]),
     # input pair, common centroid over two rows
     ("pair", "tail", [
@@ -216,13 +217,21 @@ transistor_rows = [
     ]),
 ]
 
-r1 = [(51.96, "fb", "r1a"), (51.96, "r1b", "r1a"), (51.96, "r1b", "r1c"), (51.96, "r1d", "r1c"), (51.96, "r1d", "sum")]
-r2 = [(60.46, "sum", "r2a"), (60.46, "r2b", "r2a"), (60.46, "r2b", "r2c"), (60.46, "r2d", "r2c"), (60.46, "r2d", "r2m"),
-      (60.46, "r2f", "r2m"), (60.46, "r2f", "r2g"), (60.46, "r2h", "r2g"), (60.46, "r2h", "r2i"), (60.46, "c1", "r2i")]
+def chain(length, nodes):
+    """Strips in series, each joined to the next at alternate ends."""
+    return [(length, nodes[k], nodes[k + 1]) if k % 2 == 0 else (length, nodes[k + 1], nodes[k])
+            for k in range(len(nodes) - 1)]
+
+
+r1 = chain(51.96, ["fb", "r1a", "r1b", "r1c", "r1d", "sum"])
+r2 = chain(60.46, ["sum", "r2a", "r2b", "r2c", "r2d", "r2m"] + [f"r2s{k}" for k in range(1, 23)] + ["c1"])
+r3b = chain(60.46, ["fb"] + [f"r3b{k}" for k in range(1, 36)] + ["r3x"])
+
 resistor_arrays = [
     [(60.46, "agnd", "agnd")] + r2 + [(60.46, "agnd", "agnd")],
     [(51.96, "agnd", "agnd")] + r1 + [(51.96, "agnd", "agnd")],
-    [(7.59, "agnd", "agnd"), (7.59, "fb", "c3"), (7.59, "agnd", "agnd")],
+    [(60.46, "agnd", "agnd")] + r3b + [(60.46, "agnd", "agnd")],
+    [(7.59, "agnd", "agnd"), (7.59, "r3x", "c3"), (7.59, "agnd", "agnd")],
     [(20, "agnd", "agnd"), (20, "out1", "rzm"), (15, "cz", "rzm"), (15, "agnd", "agnd")],
 ]
 
@@ -239,7 +248,7 @@ def row_nets(devices, tap):
 
 
 track_sets = [row_nets(devices, tap) for _, tap, devices in transistor_rows]
-resistor_top = {"fb", "out1", "cz", "c1", "c3", "sum", "comp", "agnd"}    # also feed the mim risers
+resistor_top = {"fb", "r3x", "out1", "cz", "c1", "c3", "sum", "comp", "agnd"}    # also feed the mim risers
 resistor_bottom = {"sum", "r2m", "rzm", "c3", "agnd"}
 track_sets += [resistor_bottom, resistor_top]
 trunk_nets = sorted({net for nets in track_sets for net in nets if sum(net in s for s in track_sets) > 1})

@@ -10,20 +10,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
-from model import loop
+from model import loop, network
+from model.board import CAPACITANCE, CLOCK_HIGH, ESR, FSW, INDUCTANCE, INDUCTOR_R, SUPPLIES, VOUT, WIRING_R
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# board and operating range
-VOUT = 1.0
-INDUCTANCE = 10e-6
-INDUCTOR_R = 1.05
-CAPACITANCE = 10e-6
-ESR = 5e-3
-FSW = 1e6
-WIRING_R = 0.03
-SUPPLIES = (3.0, 3.6, 4.2)
 FULL_LOAD = 80e-3
 PWM_LOADS = (10e-3, 20e-3, 40e-3, 60e-3, 80e-3)
 LIGHT_LOADS = (1e-3, 2e-3, 3e-3, 5e-3, 7e-3, 10e-3, 15e-3, 20e-3, 25e-3, 30e-3, 35e-3,
@@ -287,7 +280,7 @@ def pwm_cases(blocks):
 
 def plant(case, blocks, frequency):
     """Control (comp) to output, with the comparator's and switch's delay."""
-    bias = "low" if case.state == "dcm" else "full"
+    bias = "low" if case.mode == "light" else "full"
     delay = np.exp(-2j * np.pi * frequency * blocks.delay[bias])
     if case.conduction == "dcm":
         point = loop.dcm_point(case.supply, VOUT, case.load, INDUCTANCE, FSW, *light_resistances(blocks))
@@ -354,19 +347,62 @@ def describe(result):
             f"{result.crossover / 1e3:.1f} kHz {result.margin:.1f} deg")
 
 
-def parameters(blocks_by_supply, corner):
-    """Parameters for the time-domain records, at the corner's own supply where one figure is needed."""
-    first = blocks_by_supply[min(blocks_by_supply, key=lambda supply: abs(supply - 3.6))]
+def amplifier_poles(frequency, gain, dc_gain):
+    """Two poles, a0 / ((1 + jf/p1)(1 + jf/p2)) with a0 the dc gain, fitted to the loaded open loop up to 10 MHz."""
+    band = frequency < 1e7
+    unity = loop.margin(frequency, gain)[0]
+
+    def misfit(poles):
+        model = loop.two_pole_gain(frequency[band], dc_gain, *np.exp(poles))
+        return np.log(model / gain[band])
+
+    start = np.log([unity / dc_gain, 3 * unity])
+    first, second = np.sort(np.exp(optimize.least_squares(lambda poles: np.concatenate(
+        [misfit(poles).real, misfit(poles).imag]), start).x))
+    return {"a0": dc_gain, "p1_hz": first, "p2_hz": second}
+
+
+def network_scale(frequency, compensator, amplifier, nominal):
+    """The scale of the network's time constants that fits the simulated compensator, and the largest error (dB)."""
+    band = (frequency > 100) & (frequency < 2e6)
+
+    def response(scale):
+        return loop.type3(frequency[band], nominal.r1, nominal.r2, nominal.r3, nominal.c1 * scale,
+                          nominal.c2 * scale, nominal.c3 * scale, amp_gain=amplifier[band])
+
+    def misfit(scale):
+        return np.sum(np.abs(np.log(response(scale) / compensator[band])) ** 2)
+
+    scale = optimize.minimize_scalar(misfit, bounds=(0.5, 2.0), method="bounded").x
+    error = np.max(np.abs(20 * np.log10(np.abs(response(scale) / compensator[band]))))
+    return scale, error
+
+
+def parameters(blocks, corner, networks_by_state):
+    """Parameters for the records in time, from the blocks at 3.6 V."""
+    typical = blocks[min(blocks, key=lambda supply: abs(supply - 3.6))]
+    amplifiers, networks = {}, {}
+    for bias, state in (("full", "pwm"), ("low", "dcm")):
+        frequency, amplifier = typical.amplifier[state]
+        amplifiers[bias] = amplifier_poles(frequency, amplifier, typical.dc_gain[state])
+        nominal = networks_by_state[state]
+        scale, _ = network_scale(frequency, typical.compensator[state][1], amplifier, nominal)
+        networks["ccm" if state == "pwm" else "dcm"] = {
+            "r1": nominal.r1, "r2": nominal.r2, "r3": nominal.r3,
+            "c1": nominal.c1 * scale, "c2": nominal.c2 * scale, "c3": nominal.c3 * scale}
     return {
         "corner": corner,
         "vref_v": 1.0,
-        "offset_mv": first.offset * 1e3,
-        "dc_gain": first.dc_gain,
-        "ramp": {"valley_v": first.valley, "amplitude_v": first.amplitude},
-        "pwm_delay_ns": {bias: first.delay[bias] * 1e9 for bias in ("full", "low")},
-        "switches": {f"{supply:.1f}": blocks.switches for supply, blocks in blocks_by_supply.items()},
-        "iq_ua": first.iq,
-        "idle_threshold_ns": first.idle_threshold * 1e9,
+        "offset_mv": typical.offset * 1e3,
+        "amp": amplifiers,
+        "network": networks,
+        "ramp": {"valley_v": typical.valley, "amplitude_v": typical.amplitude},
+        "pwm_delay_ns": {bias: typical.delay[bias] * 1e9 for bias in ("full", "low")},
+        "switches": {f"{supply:.1f}": block.switches for supply, block in blocks.items()},
+        "iq_ua": typical.iq,
+        "idle_threshold_ns": typical.idle_threshold * 1e9,
+        # the ramp is held at its valley while clk is high, so no pulse is shorter than that and the delay
+        "shortest_pulse_ns": (CLOCK_HIGH + typical.delay["low"]) * 1e9,
     }
 
 
@@ -433,7 +469,14 @@ def main():
               f"rpa {block.switches['rpa']:.3f} rna {block.switches['rna']:.3f} ohm, "
               f"gain {20 * math.log10(block.dc_gain['pwm']):.1f}/{20 * math.log10(block.dc_gain['dcm']):.1f} dB")
 
-    (folder / "model.json").write_text(json.dumps(parameters(blocks, corner), indent=1) + "\n")
+    text = network.NETLIST.read_text()
+    networks = {"pwm": network.network_from_netlist(text), "dcm": network.dcm_network(text)}
+    for state, nominal in networks.items():
+        frequency, amplifier = here.amplifier[state]
+        scale, error = network_scale(frequency, here.compensator[state][1], amplifier, nominal)
+        print(f"# {state}: network time constants {scale:.3f} of nominal, equations within {error:.2f} dB "
+              f"of the simulated compensator")
+    (folder / "model.json").write_text(json.dumps(parameters(blocks, corner, networks), indent=1) + "\n")
     curves = {}
     for result in (full, low):
         frequency, gain, _, _ = loop_gain(result.case, blocks[result.case.supply])

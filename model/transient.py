@@ -8,7 +8,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy import integrate, optimize
 
-from model.light_margin import CAPACITANCE, ESR, FSW, INDUCTANCE, INDUCTOR_R, WIRING_R
+from model.board import CAPACITANCE, ESR, FSW, INDUCTANCE, INDUCTOR_R, WIRING_R
 
 SUPPLIES = ("3.0", "3.6", "4.2")
 SEGMENT_A_SHARE = 1 / 8
