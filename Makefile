@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: sim plots margins records-model layout layout-plot crossings test deps pytest signoff clean
+.PHONY: sim plots margins records-model datasheet layout layout-plot crossings test deps pytest signoff clean
 
 sim:
 	$(SIGNOFF) sim signoff/dawnbuck.toml buck --corner $(CORNER) --at vdd=3.6
@@ -28,6 +28,17 @@ records-model:
 		echo "== $$file"; \
 		OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m model.records $$file --out $(RECORDS); \
 	done
+
+# datasheet tables from the values of a full CI run (build/signoff/dawnbuck/spec/values.csv), outside CI
+VALUES ?=
+RUN ?=
+
+datasheet:
+	@test -n "$(strip $(VALUES))" || \
+		{ echo "datasheet: give VALUES=path/to/values.csv, the spec/values.csv of a full CI run of signoff/dawnbuck.toml"; exit 2; }
+	@test -n "$(strip $(RUN))" || \
+		{ echo "datasheet: give RUN=\"CI run of commit ...\", the run that wrote VALUES"; exit 2; }
+	$(PYTHON) doc/datasheet_tables.py "$(VALUES)" --run "$(RUN)" --out doc
 
 layout:
 	$(KLAYOUT_PYTHON) layout/erramp.py build/gds/erramp.gds
