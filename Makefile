@@ -26,6 +26,9 @@ model: layout
 		cp build/signoff/dawnbuck.sim.model/spec/model/$$corner/loops.npz build/model/$$corner.loops.npz; \
 	done
 
+model-plots:
+	$(PYTHON) -m model.plots
+
 # averaged-model records from the model bench's parameter files, one a corner, outside CI
 MODEL_PARAMETERS ?= $(wildcard build/model/*.json)
 RECORDS := doc/records

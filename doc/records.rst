@@ -3,9 +3,9 @@ Model records
 
 The load-step and efficiency records come from an averaged large-signal model of the converter in time (model/transient.py). It has seven states. The power stage holds the mean inductor current and the output capacitor's voltage, and the output at fb is that voltage plus the ESR drop. The Type III network holds the voltages across C1, C2 and C3, and the error amplifier is two poles, a0 / ((1 + s/p1)(1 + s/p2)), driving comp from vref plus its offset less v(sum). The model is integrated with scipy's Radau method at fixed tolerances, one switching cycle at a time.
 
-Duty is the share of the period until the ramp crosses comp, (comp - valley) / amplitude, plus the comparator's delay, limited to 0 to 1. In continuous conduction the inductor sees duty times the supply less the output, less the mean current through the inductor's 1.05 ohm, the 30 mohm of sw wiring and each switch with its own 30 mohm of pvin or pgnd wiring for its share of the period. PWM mode is always continuous, and its inductor current may reverse. In light-load mode the switches are segment A alone and conduction is discontinuous while the falling interval ends before the clock. That interval follows the full-order model of "Averaged modeling of PWM converters operating in discontinuous conduction mode" (Sun, Mitchell, Greuel, Krein and Bass), d2 = 2 L fsw i / (d1 v_on) - d1, limited to 1 - d1, with each interval's drop taken at half the peak as in the loop equations. A cycle without a pulse counts as idle throughout, because it leaves the zero-cross latch set.
+Duty is the share of the period until the ramp crosses comp, (comp - valley) / amplitude, plus the comparator's delay, limited to 0 to 1. In continuous conduction the inductor sees duty times the supply less the output, less the mean current through the inductor's 1.05 ohm, the 30 mohm of sw wiring and each switch with its own 30 mohm of pvin or pgnd wiring for its share of the period. PWM mode is always continuous, and its inductor current may reverse. In light-load mode the switches are segment A alone and conduction is discontinuous while the falling interval ends before the clock. That interval follows the full-order model of "Averaged modeling of PWM converters operating in discontinuous conduction mode" (Sun, Mitchell, Greuel, Krein and Bass), d2 = 2 L fsw i / (d1 v_on) - d1, limited to 1 - d1, with each interval's drop taken at half the peak as in the loop equations. A cycle without a pulse counts as idle throughout, because no hs pulse clears the latches that record the zero cross and the idle time.
 
-dcm is a discrete state, updated at each clock from the state at the end of the cycle. It is set after a cycle idle for at least the idle threshold, cleared after a cycle in continuous conduction and held otherwise. While it is set, R2 is doubled and the amplifier has its low-bias poles. The comparator's delay follows the mode, not dcm. A settled start in the held band is taken with dcm set, as if the load had risen from below.
+dcm is a discrete state, updated at each clock from the state at the end of the cycle. It is set after a cycle idle for at least the idle threshold, cleared after a cycle in continuous conduction and held otherwise. While it is set, the network takes its dcm values (R2 5.6 times, and 1 Mohm in series with R3) and the amplifier has its low-bias poles. The comparator's delay follows the mode, not dcm. A settled start in the held band is taken with dcm set, as if the load had risen from below.
 
 Parameters
 ----------
@@ -22,7 +22,7 @@ Each corner's figures come from one JSON file written by the model bench. Only t
      - The corner's name (it names the output files) and the regulated level, vref plus the offset
    * - amp.full and amp.low (a0, p1_hz, p2_hz)
      - Amplifier poles with dcm clear and set
-   * - network.single and network.double (r1, r2, r3, c1, c2, c3)
+   * - network.ccm and network.dcm (r1, r2, r3, c1, c2, c3)
      - Network with dcm clear and set
    * - ramp.valley_v, ramp.amplitude_v
      - Modulator

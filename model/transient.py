@@ -105,7 +105,7 @@ def parse_parameters(text):
                  for bias in ("full", "low")}
     network = {size: Network(*(_value(tree, ("network", size, name))
                                for name in ("r1", "r2", "r3", "c1", "c2", "c3")))
-               for size in ("single", "double")}
+               for size in ("ccm", "dcm")}
     switches = {}
     for supply in SUPPLIES:
         figures = [_value(tree, ("switches", supply, name)) for name in ("rp", "rn", "rpa", "rna")]
@@ -177,8 +177,8 @@ class Intervals:
 
     @property
     def idle(self):
-        """Share of the period at zero current. A skipped cycle leaves the zero-cross latch set, so it
-        counts as idle throughout."""
+        """Share of the period at zero current. No hs pulse clears the latches of the zero cross and the idle
+        time in a skipped cycle, so it counts as idle throughout."""
         if self.rising == 0 and not self.continuous:
             return 1.0
         return 1 - self.rising - self.falling
@@ -255,7 +255,7 @@ def duty(comp, valley, amplitude, delay, fsw=FSW):
 
 @dataclass(frozen=True)
 class Setting:
-    """What dcm switches: R2 double and the amplifier at low bias while it is set."""
+    """What dcm switches: the network's dcm values and the amplifier at low bias while it is set."""
     network: Network
     amplifier: Amplifier
     delay: float
@@ -271,8 +271,8 @@ class Converter:
         # the comparator's bias follows the mode, the network's and amplifier's follow dcm
         delay = parameters.delay["low" if mode == "light" else "full"]
         self.settings = {
-            False: Setting(parameters.network["single"], parameters.amplifier["full"], delay),
-            True: Setting(parameters.network["double"], parameters.amplifier["low"], delay),
+            False: Setting(parameters.network["ccm"], parameters.amplifier["full"], delay),
+            True: Setting(parameters.network["dcm"], parameters.amplifier["low"], delay),
         }
 
     def duty(self, comp, dcm):

@@ -27,7 +27,7 @@ def stage(on_r=0.2, off_r=0.2, series_r=1.08, esr=0.0, zero_cross=False, vin=3.6
 def test_reads_the_case_file():
     read = transient.read_parameters(CASE)
     assert read.corner == "round"
-    assert read.network["double"].r2 == 2 * read.network["single"].r2
+    assert read.network["dcm"].r2 == 2 * read.network["ccm"].r2
     assert read.switches["3.6"].cgp == pytest.approx(60e-12)
     assert read.delay["low"] == pytest.approx(60e-9)
     assert read.iq["full"] == pytest.approx(200e-6)
@@ -66,7 +66,7 @@ def replaced(path, value):
     without(("corner",)),
     without(("vref_v",)),
     without(("amp", "low", "p2_hz")),
-    without(("network", "double")),
+    without(("network", "dcm")),
     without(("switches", "4.2", "rna")),
     without(("switches", "3.0")),
     without(("iq_ua", "low")),
@@ -74,7 +74,7 @@ def replaced(path, value):
     replaced(("ramp", "amplitude_v"), "0.8"),
     replaced(("ramp", "amplitude_v"), None),
     replaced(("switches", "3.6", "rp"), -0.27),
-    replaced(("network", "single", "c3"), 0),
+    replaced(("network", "ccm", "c3"), 0),
     replaced(("pwm_delay_ns", "full"), True),
     replaced(("corner",), "../tt"),
     replaced(("corner",), 7),
@@ -169,7 +169,7 @@ def test_zero_cross_stops_reverse_current_pwm_does_not():
 # compensation
 
 def test_network_and_amplifier_linearised_are_type3():
-    net, amp = parameters().network["single"], parameters().amplifier["full"]
+    net, amp = parameters().network["ccm"], parameters().amplifier["full"]
 
     def rates(x, fb):
         return np.array(transient.compensation_rates(net, amp, 1.0, fb, *x))
