@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by hand calculation, and the plan was changed for every finding. A second reading of the plan added cases 11 and 12, the review of the first release added cases 13 to 15, and cases 16 to 18 were found while this release was built. The table keeps each failing case, its severity, the fix and the run that covers it in this release. Rows of signoff/dawnbuck.toml run in CI. Block benches (zcd_trip, control_seq and the others) are run with signoff sim while designing and are not part of CI. A run that is not built yet is said to be so.
+The plan was reviewed before design work by hand calculation, and the plan was changed for every finding. A second reading of the plan added cases 11 and 12, the review of the first release added cases 13 to 15, cases 16 to 18 were found while the previous release was built, and case 17 was closed in this one. The table keeps each failing case, its severity, the fix and the run that covers it in this release. Rows of signoff/dawnbuck.toml run in CI. Block benches (zcd_trip, control_seq and the others) are run with signoff sim while designing and are not part of CI. A run that is not built yet is said to be so.
 
 .. list-table::
    :header-rows: 1
@@ -93,10 +93,10 @@ The plan was reviewed before design work by hand calculation, and the plan was c
      - The quarter bias of ib_ea and the amplifier's second nulling segment follow dcm too, so the amplifier runs at full bias whenever R2 is single. The worst margin in continuous conduction is then 65.3 degrees at the same point (make margins, extracted amplifier, commit fe52f7d).
      - bias_dc (ib_ea_ccm_ua), light_80ma_ring at ss_cold and 4.2 V, make margins.
    * - 17
-     - Light-load mode at 1 to 3 mA. The discontinuous plant's gain above its pole falls with the square root of the load, so the crossover drops below the network's zeros. The loop equations give 29.9 degrees at ff_hot, 3.0 V and 1 mA, and 39.8 degrees at 3 mA (make margins, extracted amplifier, commit fe52f7d). At 1 mA the on-time (59 ns) is shorter than the shortest pulse, so cycles are skipped and the averaged loop does not describe the converter.
+     - Light-load mode at 1 to 3 mA. The discontinuous plant's gain above its pole falls with the square root of the load, so the crossover drops below the network's zeros. The loop equations gave 29.9 degrees at ff_hot, 3.0 V and 1 mA (commit fe52f7d), and the model bench 31.0 to 43.8 degrees over the corners (commit 59f07b9). Doubling R2 further does not help, because near the boundary the discontinuous plant falls at 20 dB a decade against the Type III's rising mid-band gain, and the crossover there runs up to R2 C2's pole.
      - serious
-     - Open. It is listed under loop_pm_low, which the model bench will judge.
-     - light_1ma, light_1ma_high_start and light_1ma_low_start on transistors; make margins.
+     - While dcm is set, R2 is 5.6 times its value and 1 Mohm is in series with R3 (switched by an NMOS of about 100 ohm, like R2's segment), so C3's zero and pole nearly cancel and the network acts as Type II. Worst light-load margin 52.7 degrees at ss_cold on the schematic; PWM mode and the amplifier's own margins are unchanged within 1 degree.
+     - loop_pm_low (model bench, extracted erramp) at every corner; light rows on transistors.
    * - 18
      - The extracted amplifier has C1's bottom plate (0.56 pF) on comp, which lowers its full-bias margin at ff_hot from 65.4 degrees (schematic) to 58.9 degrees (limit 55).
      - minor
