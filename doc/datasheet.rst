@@ -224,7 +224,7 @@ The curves are plots kept beside this document. The table gives the source of ea
      - Transistors, load-step target (not in this release)
    * - doc/loop_gain.png
      - Converter loop gain and phase in PWM mode and light-load mode
-     - Model (not made in this release)
+     - Model bench with erramp extracted, ``make model`` and ``make model-plots`` on commit 676b500
    * - doc/waveforms.png
      - Switch node, inductor current and output over three cycles in PWM mode at 80 mA and light-load mode at 10 mA, tt, 3.6 V
      - Schematic with erramp extracted, ``make plots`` on commit ca17aab
@@ -237,7 +237,7 @@ Light-load mode
 
 In PWM mode both segments of each switch array are driven, the low-side switch conducts whenever the high-side switch is off apart from the dead time, and the inductor current may reverse at light load. In light-load mode only segment A, an eighth of each array, is driven, which cuts the gate charge. zcd compares sw with pgnd. When the inductor current falls to zero, sw rises through pgnd, zc is asserted, and it resets the zero-cross latch in control, which turns the low-side switch off until the next on-time. zc is ignored for a blanking time after hs falls (33.7 ns at tt, schematic, control_seq by ``signoff sim`` on the circuits of commit 2c9d2a0), because sw rings at that edge. zcd has a built-in early-trip threshold, because sw rises only slowly near the crossing and a comparator judged on a step would fire late.
 
-Conduction is then discontinuous below the boundary load and continuous above it. The discontinuous plant has one low-frequency pole and less gain, and it is compensated with a doubled mid-band gain of the network and the amplifier at a quarter of its bias. The continuous plant is the LC filter, which has almost no margin with those settings. control therefore derives dcm from the zero-cross latch, and dcm alone switches the settings that suit only the discontinuous plant.
+Conduction is then discontinuous below the boundary load and continuous above it. The discontinuous plant has one low-frequency pole and less gain. It is compensated as Type II: R2 is raised 5.6 times, 1 Mohm in series with R3 brings C3's zero and pole together near 2 kHz, and the amplifier runs at a quarter of its bias. The continuous plant is the LC filter, which has almost no margin with those settings. control therefore derives dcm from the zero-cross latch, and dcm alone switches the settings that suit only the discontinuous plant.
 
 .. list-table:: Settings of each mode
    :header-rows: 1
@@ -263,7 +263,7 @@ Conduction is then discontinuous below the boundary load and continuous above it
      - full
      - full
      - a quarter
-   * - Second R2 segment of the network and the amplifier's second nulling segment
+   * - Second R2 segment, R3's series 1 Mohm and the amplifier's second nulling segment
      - out
      - out
      - in

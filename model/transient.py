@@ -9,6 +9,7 @@ import numpy as np
 from scipy import integrate, optimize
 
 from model.board import CAPACITANCE, ESR, FSW, INDUCTANCE, INDUCTOR_R, WIRING_R
+from model.network import Network
 
 SUPPLIES = ("3.0", "3.6", "4.2")
 SEGMENT_A_SHARE = 1 / 8
@@ -34,16 +35,6 @@ class Amplifier:
     a0: float
     p1: float
     p2: float
-
-
-@dataclass(frozen=True)
-class Network:
-    r1: float
-    r2: float
-    r3: float
-    c1: float
-    c2: float
-    c3: float
 
 
 @dataclass(frozen=True)

@@ -2,7 +2,7 @@
 
 dawnbuck is a 1 MHz voltage-mode synchronous buck converter for the core rail of a lithium-ion handset power chip. It takes a 3.0 to 4.2 V cell down to 1.0 V through an external 10 uH inductor (1.05 ohm) and a 10 uF ceramic capacitor, at up to 80 mA. Every device is a SKY130 g5v0d10v5 transistor, res_high_po resistor or cap_mim_m3_1 capacitor, from -20 to 85 C.
 
-The output is sensed directly at fb, so the reference and the error amplifier's offset appear one for one at the output. A folded-cascode error amplifier with a Type III network sets comp, a two-stage comparator sets pwm against a 1 MHz ramp, and a reset-dominant latch turns the high-side switch on at each clock and off when the ramp crosses comp. In light-load mode only an eighth of each switch array is driven, and a zero-cross comparator on sw resets a latch that turns the low-side switch off as soon as the inductor current reverses. While conduction is discontinuous the amplifier's bias drops to a quarter and the network's mid-band gain doubles. A cycle in which the ramp starts above comp is skipped, so light-load mode regulates down to no load.
+The output is sensed directly at fb, so the reference and the error amplifier's offset appear one for one at the output. A folded-cascode error amplifier with a Type III network sets comp, a two-stage comparator sets pwm against a 1 MHz ramp, and a reset-dominant latch turns the high-side switch on at each clock and off when the ramp crosses comp. In light-load mode only an eighth of each switch array is driven, and a zero-cross comparator on sw resets a latch that turns the low-side switch off as soon as the inductor current reverses. While conduction is discontinuous the amplifier's bias drops to a quarter and the network turns Type II with a higher mid-band gain. A cycle in which the ramp starts above comp is skipped, so light-load mode regulates down to no load.
 
 ```
               comp          pwm            hs, ls_en         gpa, gpb, gna, gnb
@@ -56,7 +56,7 @@ Switch node, inductor current and output over three measured cycles, typical cor
 
 light_load is sampled into light_mode at each clk pulse, so a mode change never cuts a phase. In light-load mode only segment A of each switch array is driven, ib_cmp drops to a quarter, ib_zcd biases the zero-cross comparator, and the zero-cross latch turns the low-side switch off when the inductor current reverses. Conduction is then discontinuous at light load and continuous above the boundary, which the loop equations put at 34.6, 38.1 and 40.7 mA at 3.0, 3.6 and 4.2 V.
 
-The two plants need different compensation. The discontinuous plant has one pole near 400 Hz at 10 mA and less gain, so the network's mid-band gain is doubled by a second R2 segment, and the amplifier can run at a quarter of its bias. The continuous plant is the LC filter, which with R2 doubled or a quarter-bias amplifier has almost no margin (design review, cases 11 and 16). control therefore derives dcm from the zero-cross latch, and dcm alone switches the settings that suit only the discontinuous plant: the second R2 segment, ib_ea at a quarter, and the amplifier's second nulling segment.
+The two plants need different compensation. The discontinuous plant has one pole near 400 Hz at 10 mA (40 Hz at 1 mA) and less gain. Against it the Type III network's two zeros leave too little phase at 1 mA, and its rising mid-band gain pushes the crossover near the boundary up to its own poles (design review, case 17). While conduction is discontinuous the network is therefore made Type II: a second R2 segment raises R2 5.6 times, and 1 Mohm in series with R3 brings C3's zero and pole together near 2 kHz, so the mid-band gain stays flat. The amplifier can then run at a quarter of its bias. The continuous plant is the LC filter, which with those settings has almost no margin (design review, cases 11 and 16). control therefore derives dcm from the zero-cross latch, and dcm alone switches the settings that suit only the discontinuous plant: the second R2 segment, R3's series resistor, ib_ea at a quarter, and the amplifier's second nulling segment.
 
 dcm is a latch that is transparent while clk is high. It takes its state from the cycle just ended:
 
@@ -120,11 +120,11 @@ Each block is one subcircuit in circuits/ with its own bench in benches/. The fi
 | circuits/ | One SPICE subcircuit a block, and dawnbuck.spice, which joins them with estimated wire loads and 30 mohm on each of pvin, pgnd and sw |
 | benches/ | ngspice decks for the converter (buck, light, light5) and for each block |
 | signoff/ | The sign-off configuration, the locked rows it includes, and the pending list |
-| model/ | Averaged loop equations of the converter (numpy and scipy), and the margin sweep light_margin.py |
+| model/ | The model: its command bench (bench.py and decks/), the loop equations (loop.py), the network read from the netlist, the averaged model in time (transient.py), its records (records.py) and the loop plot (plots.py) |
 | layout/ | klayout.db scripts that draw erramp (erramp.py) and plot it (plot.py) |
 | corners/ | The corner crossings, a configuration that adds five corners to the sign-off one |
-| tests/ | pytest tests of the loop equations, and planted faults under tests/faults/ |
-| doc/ | Design review, design failures, corner crossings, and the scripts of the plots |
+| tests/ | pytest tests of the model, the measurement scripts and the datasheet tables, hand-made inputs in tests/cases/, and planted faults under tests/faults/ |
+| doc/ | Datasheet, design review, design failures, corner crossings, the records (doc/records/), and the scripts of the plots and tables |
 
 ## Layout
 
@@ -146,7 +146,7 @@ The drawn cell, with wells, diffusion, poly, metal1 to metal4, resistor implant 
 
 ## Use
 
-`make sim` runs the converter at the typical corner in PWM mode at 80 mA and in light-load mode at 10 mA, and prints the figures of each run. `make margins` prints the averaged loop's crossover and phase margin over load, supply and corner in both modes. It reads the network from circuits/erramp.spice, and the amplifier's figures from ea_loop are typed into model/light_margin.py with the run they came from. `make layout` draws erramp into build/gds/erramp.gds, and `make layout-plot` redraws doc/erramp_layout.png from it. `make crossings` runs each block's bench once at the five corner crossings, and the light bench at the fast, cold one with 10 mismatch samples, keeping the printed logs under build/crossings/ (doc/corners.rst holds the figures). It is not part of CI. `make test` installs the Python packages, runs the pytest tests, draws the layout and then runs `signoff run` on every configuration in signoff/. CI runs `.ci/run`, which calls `make test`.
+`make sim` runs the converter at the typical corner in PWM mode at 80 mA and in light-load mode at 10 mA, and prints the figures of each run. `make model` runs the model bench at tt, ss_cold and ff_hot and keeps its parameter files, case tables and loop curves in build/model/. `make records-model` makes the model's load-step and efficiency records in doc/records/ from those files, and `make model-plots` draws doc/loop_gain.png. `make datasheet VALUES=... RUN=...` writes the datasheet's characteristics and open items from the values of a full CI run. `make layout` draws erramp into build/gds/erramp.gds, and `make layout-plot` redraws doc/erramp_layout.png from it. `make crossings` runs each block's bench once at the five corner crossings, and the light bench at the fast, cold one with 10 mismatch samples, keeping the printed logs under build/crossings/ (doc/corners.rst holds the figures). It is not part of CI. `make test` installs the Python packages, runs the pytest tests, draws the layout and then runs `signoff run` on every configuration in signoff/. CI runs `.ci/run`, which calls `make test`.
 
 signoff is the project's sign-off tool, installed on the machine, and the project needs it. The last line of its report is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints first.
 
