@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: sim plots margins layout layout-plot crossings test deps pytest signoff clean
+.PHONY: sim plots margins layout layout-plot crossings light-sweep step-transistor test deps pytest signoff clean
 
 sim:
 	$(SIGNOFF) sim signoff/dawnbuck.toml buck --corner $(CORNER) --at vdd=3.6
@@ -61,6 +61,27 @@ crossings: layout
 	@log=build/crossings/light.ff_cold_4v2.log; \
 	$(SIGNOFF) sim $(CROSSINGS) light --corner ff_cold_4v2 --samples 10 $(AT_ff_cold_4v2) --at iload=0.01 --at dvout=0 -j $(LIGHT_JOBS) > $$log 2>&1; \
 	status=$$?; cat $$log; exit $$status
+
+# records on transistors, outside CI; the tables and plots under records/ are committed, the runs stay in build/records
+RECORDS := records/records.toml
+RECORD_JOBS ?= 3
+SWEEP_LOADS := 0.0001,0.0002,0.0005,0.001,0.002,0.005,0.01,0.015
+SWEEP := $(SIGNOFF) sim $(RECORDS) sweep --corner tt --at vdd=3.6 --at iload=$(SWEEP_LOADS) -j $(RECORD_JOBS)
+STEP := $(SIGNOFF) sim $(RECORDS) step --corner tt --at vdd=3.6 -j 1
+
+# a failed point must still reach the table, so the table is written whatever the runs' status
+light-sweep: layout
+	@mkdir -p build/records
+	-$(SWEEP) --at light=1 --out build/records/sweep_light
+	-$(SWEEP) --at light=0 --out build/records/sweep_pwm
+	$(PYTHON) -m records.sweep --loads $(SWEEP_LOADS) \
+		--mode light build/records/sweep_light "$(SWEEP) --at light=1" \
+		--mode pwm build/records/sweep_pwm "$(SWEEP) --at light=0"
+
+step-transistor: layout
+	@mkdir -p build/records
+	-$(STEP) --out build/records/step
+	$(PYTHON) -m records.step --runs build/records/step --command "$(STEP)"
 
 clean:
 	rm -rf build spec

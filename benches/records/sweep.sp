@@ -1,0 +1,111 @@
+dawnbuck efficiency at one light load, in light-load or pwm mode
+.param iload=10m light=1 dvout=0
+.param ipeak={sqrt(2*iload*1u/(10u*(1/(vdd-1)+1)))}
+.param ton={light > 0.5 ? min(ipeak*10u/(vdd-1), (1.0+iload*3.0)/vdd*1u) : (1.0+iload*1.3)/vdd*1u}
+.param comp0={ramp_valley+ramp_slope*(ton-40n)}
+.csparam load_a={iload}
+.csparam mode={light}
+.include circuits/dawnbuck.spice
+.include benches/converter.inc
+
+.control
+save v(out) v(oc) v(pvin) v(vdda) v(ibias) i(vpin) i(vdin) i(vload) i(vil) v(xtop.hs) v(xtop.ramp) v(xtop.xea.out1) v(xtop.comp)
+
+* window by load
+* below 5 mA in light-load mode cycles are skipped, so the window grows to hold several pulses at the lightest loads
+let settle_cycles = 40
+let window_cycles = 20
+if mode > 0.5
+  if load_a < 4.9m
+    let window_cycles = 40
+  end
+  if load_a < 0.9m
+    let window_cycles = 80
+  end
+end
+let t_start = settle_cycles*1u
+let t_half = t_start + window_cycles*0.5u
+let t_stop = t_start + window_cycles*1u
+
+* short first run: ramp and amplifier balance
+tran 2n 2.2u 0 2n
+meas tran ramp_lo find v(xtop.ramp) at=1.045u
+meas tran ramp_hi find v(xtop.ramp) at=1.99u
+meas tran x0_run avg v(xtop.xea.out1) from=300n to=2.2u
+let slope_run = (ramp_hi-ramp_lo)/945n
+alterparam ramp_valley = $&ramp_lo
+alterparam ramp_slope = $&slope_run
+alterparam x0 = $&x0_run
+reset
+
+* comp's level from 20 cycles
+tran 2n 20u 0 2n
+meas tran comp_run avg v(xtop.comp) from=10u to=20u
+alterparam comp_meas = $&comp_run
+set comp_start = "$&comp_run"
+reset
+
+* settle, then measure whole cycles
+tran 2n $&t_stop 0 2n
+meas tran il0 find i(vil) at=0
+meas tran vfirst avg v(out) from=$&t_start to=$&t_half
+meas tran vlast avg v(out) from=$&t_half to=$&t_stop
+meas tran vout_mean avg v(out) from=$&t_start to=$&t_stop
+meas tran vmax max v(out) from=$&t_start to=$&t_stop
+meas tran vmin min v(out) from=$&t_start to=$&t_stop
+meas tran il_mean avg i(vil) from=$&t_start to=$&t_stop
+meas tran il_min min i(vil) from=$&t_start to=$&t_stop
+let p_pvin = v(pvin)*i(vpin)
+let p_vdda = v(vdda)*i(vdin)
+let p_out = v(out)*i(vload)
+let v_cap = v(out)-v(oc)
+meas tran ppvin avg p_pvin from=$&t_start to=$&t_stop
+meas tran pvdda avg p_vdda from=$&t_start to=$&t_stop
+meas tran vib avg v(ibias) from=$&t_start to=$&t_stop
+meas tran pout avg p_out from=$&t_start to=$&t_stop
+meas tran idda avg i(vdin) from=$&t_start to=$&t_stop
+meas tran vcap_start find v_cap at=$&t_start
+
+* pulses: rising edges of hs inside the window
+let points = length(time)
+let vcap_stop = v_cap[points-1]
+let hs_high = v(xtop.hs) gt 1.8
+let hs_rise = hs_high[1,points-1] gt hs_high[0,points-2]
+let inside = (time[1,points-1] gt t_start) * (time[1,points-1] le t_stop)
+let pulses = mean(hs_rise*inside)*(points-1)
+
+* the capacitor's change of stored energy over the window counts as output power, taken from its own voltage at
+* the window's ends, because with skipped cycles the halves' means depend on where the pulses fall
+let pcap = 0.5*10u*(vcap_stop^2-vcap_start^2)/(t_stop-t_start)
+let pin = ppvin+pvdda+vib*10u
+let efficiency = 100*(pout+pcap)/pin
+let drift_mv = (vlast-vfirst)*1000/(window_cycles/2)
+
+let il0_ma = il0*1000
+let load_ma = load_a*1000
+let il_mean_ma = il_mean*1000
+let irev_ma = -il_min*1000
+let vout_pp_mv = (vmax-vmin)*1000
+let pout_uw = pout*1e6
+let pcap_uw = pcap*1e6
+let pin_uw = pin*1e6
+let iq = idda*1e6
+echo "load_ma = $&load_ma"
+echo "light_mode = $&mode"
+echo "settle_cycles = $&settle_cycles"
+echo "window_cycles = $&window_cycles"
+echo "il0_ma = $&il0_ma"
+echo "comp0_v = $comp_start"
+echo "drift_mv_per_cycle = $&drift_mv"
+echo "vout_mean_v = $&vout_mean"
+echo "vout_pp_mv = $&vout_pp_mv"
+echo "irev_peak_ma = $&irev_ma"
+echo "il_mean_ma = $&il_mean_ma"
+echo "pulses = $&pulses"
+echo "pout_uw = $&pout_uw"
+echo "cap_power_uw = $&pcap_uw"
+echo "pin_uw = $&pin_uw"
+echo "iq_ua = $&iq"
+echo "efficiency_pct = $&efficiency"
+.endc
+.end
