@@ -9,10 +9,6 @@ from records.common import commit, read_figures
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-# the deck's timing: 10 mA to 80 mA at 40 us, back at 100 us, end at 160 us, edges of 1 us
-RISE = 40e-6
-FALL = 100e-6
-END = 160e-6
 PERIOD = 1e-6
 SETTLED_CYCLES = 10
 BAND = 2e-3
@@ -137,11 +133,15 @@ def main(argv=None):
         raise SystemExit(f"{args.runs}: expected one run of the step bench, found {len(folders)}")
     folder = folders[0].parent
     printed = read_figures((folder / "run.log").read_text(errors="replace"))
+    missing = [name for name in ("rise_us", "fall_us", "end_us") if name not in printed]
+    if missing:
+        raise SystemExit(f"{folder}/run.log: {' '.join(missing)} not printed")
+    rise, fall, end = (printed[name] * 1e-6 for name in ("rise_us", "fall_us", "end_us"))
     wave = read_wave(folder / "step_wave.txt")
     revision = commit(ROOT)
 
-    rows = [format_row("10 to 80 mA", edge_figures(wave["time"], wave["v(out)"], RISE, FALL)),
-            format_row("80 to 10 mA", edge_figures(wave["time"], wave["v(out)"], FALL, END))]
+    rows = [format_row("10 to 80 mA", edge_figures(wave["time"], wave["v(out)"], rise, fall)),
+            format_row("80 to 10 mA", edge_figures(wave["time"], wave["v(out)"], fall, end))]
     with open(args.table, "w", newline="") as handle:
         handle.write("# load step on transistors, PWM mode, tt, 3.6 V, 27 C, erramp extracted and the other blocks "
                      "schematic, 70 mA current load with 1 us edges on a 100 ohm resistor\n")

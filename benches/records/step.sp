@@ -2,7 +2,7 @@ dawnbuck load step from 10 mA to 80 mA and back, pwm mode
 .param iload=10m light=0 dvout=0
 .param comp0={ramp_valley+ramp_slope*((1.0+iload*1.3)/vdd*1u-40n)}
 * edges of the step, and the end of the run
-.param istep=70m t_rise=40u t_fall=100u t_end=160u
+.param istep=70m t_rise=40u t_fall=140u t_end=240u
 .csparam rise_s={t_rise}
 .csparam fall_s={t_fall}
 .csparam end_s={t_end}
@@ -55,9 +55,15 @@ set wr_vecnames
 wrdata step_wave.txt v(out) i(vil) i(vload)
 
 let il0_ma = il0*1000
+let rise_us = rise_s*1e6
+let fall_us = fall_s*1e6
+let end_us = end_s*1e6
 let drift_pre = (pre_last-pre_first)*1000/5
 let drift_high = (high_last-high_first)*1000/5
 let drift_post = (post_last-post_first)*1000/5
+echo "rise_us = $&rise_us"
+echo "fall_us = $&fall_us"
+echo "end_us = $&end_us"
 echo "il0_ma = $&il0_ma"
 echo "comp0_v = $comp_start"
 echo "drift_before_mv_per_cycle = $&drift_pre"

@@ -1,7 +1,11 @@
 dawnbuck efficiency at one light load, in light-load or pwm mode
 .param iload=10m light=1 dvout=0
 .param ipeak={sqrt(2*iload*1u/(10u*(1/(vdd-1)+1)))}
-.param ton={light > 0.5 ? min(ipeak*10u/(vdd-1), (1.0+iload*3.0)/vdd*1u) : (1.0+iload*1.3)/vdd*1u}
+* below about 3 mA in light-load mode the on-time of discontinuous conduction is shorter than the shortest pulse, and
+* comp sits where a cycle just starts to switch, 82 ns of ramp at tt (hs rises about 70 ns after clk); a start below
+* that level left the output drooping for 240 us at 0.1 mA before the first pulse
+.param ton_min=82n
+.param ton={light > 0.5 ? max(ton_min, min(ipeak*10u/(vdd-1), (1.0+iload*3.0)/vdd*1u)) : (1.0+iload*1.3)/vdd*1u}
 .param comp0={ramp_valley+ramp_slope*(ton-40n)}
 .csparam load_a={iload}
 .csparam mode={light}
@@ -11,16 +15,27 @@ dawnbuck efficiency at one light load, in light-load or pwm mode
 .control
 save v(out) v(oc) v(pvin) v(vdda) v(ibias) i(vpin) i(vdin) i(vload) i(vil) v(xtop.hs) v(xtop.ramp) v(xtop.xea.out1) v(xtop.comp)
 
-* window by load
-* below 5 mA in light-load mode cycles are skipped, so the window grows to hold several pulses at the lightest loads
+* settling and window by load
+* in light-load mode the loop slows as the load falls and cycles are skipped below about 3 mA, so both grow there,
+* and the window holds several pulses even at 0.1 mA
 let settle_cycles = 40
 let window_cycles = 20
 if mode > 0.5
+  let settle_cycles = 60
   if load_a < 4.9m
+    let settle_cycles = 100
     let window_cycles = 40
   end
+  if load_a < 1.9m
+    let settle_cycles = 150
+  end
   if load_a < 0.9m
-    let window_cycles = 80
+    let settle_cycles = 200
+    let window_cycles = 60
+  end
+  if load_a < 0.49m
+    let settle_cycles = 300
+    let window_cycles = 100
   end
 end
 let t_start = settle_cycles*1u
