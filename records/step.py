@@ -112,7 +112,8 @@ def plot(path, wave, revision):
     axes[1].set_ylabel("current (mA)")
     axes[1].set_xlabel("time (us)")
     axes[1].legend(fontsize=8, loc="upper right")
-    axes[0].set_title(f"load step 10 to 80 mA, PWM mode, tt, 3.6 V, transistors, commit {revision}", fontsize=9)
+    axes[0].set_title(f"load step 10 to 80 mA, PWM mode, tt, 3.6 V, transistors with erramp extracted, commit {revision}",
+                      fontsize=9)
     for axis in axes:
         axis.grid(alpha=0.3)
     figure.tight_layout()

@@ -90,7 +90,7 @@ def plot(path, rows, revision):
     axis.set_xscale("log")
     axis.set_xlabel("load (mA)")
     axis.set_ylabel("efficiency (%)")
-    axis.set_title(f"tt, 3.6 V, transistors, commit {revision}", fontsize=9)
+    axis.set_title(f"tt, 3.6 V, transistors with erramp extracted, commit {revision}", fontsize=9)
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=8)
     figure.tight_layout()
