@@ -198,7 +198,7 @@ Source names what was simulated. model is the converter's averaged loop, fed wit
 Typical curves
 --------------
 
-The curves are plots kept beside this document. The table gives the source of each and the command that makes it, and for a plot already made, the run it came from. A plot marked as not in this release has no command yet.
+The curves are plots kept beside this document. The table gives the source of each, the command that makes it and the run it came from.
 
 .. list-table::
    :header-rows: 1
@@ -207,21 +207,21 @@ The curves are plots kept beside this document. The table gives the source of ea
    * - Figure
      - Shows
      - Source and command
-   * - doc/records/efficiency_*.png
-     - Efficiency against load, 0.1 to 80 mA, PWM and light-load modes, 3.6 V, one plot for each corner
-     - Model, ``make records-model``
-   * - doc/records/light_sweep*.png
-     - Efficiency against load in both modes at light load, tt, 3.6 V
-     - Transistors, light-load sweep target (not in this release)
-   * - doc/records/load_steps_pwm_*.png
-     - Output during a 10 to 80 mA load step and back in PWM mode, at 3.0, 3.6 and 4.2 V, one plot for each corner
-     - Model, ``make records-model``
-   * - doc/records/load_step_light_*.png
-     - Output during a 1 to 10 mA load step and back in light-load mode, 3.6 V, one plot for each corner
-     - Model, ``make records-model``
-   * - doc/records/step*.png
-     - Output during a 10 to 80 mA load step in PWM mode, tt, 3.6 V
-     - Transistors, load-step target (not in this release)
+   * - doc/records/efficiency_tt.png
+     - Efficiency against load, 0.1 to 80 mA, PWM and light-load modes, 3.6 V, tt (tables for the three corners beside it)
+     - Model, ``make model`` and ``make records-model`` on commit 676b500
+   * - doc/records/light_sweep.png
+     - Efficiency against load in both modes, 0.1 to 15 mA, tt, 3.6 V
+     - Transistors, erramp extracted, ``make light-sweep`` (run named in doc/records/light_sweep.csv)
+   * - doc/records/load_steps_pwm_tt.png
+     - Output during a 10 to 80 mA load step and back in PWM mode, at 3.0, 3.6 and 4.2 V, tt
+     - Model, ``make model`` and ``make records-model`` on commit 676b500
+   * - doc/records/load_step_light_tt.png
+     - Output during a 1 to 10 mA load step and back in light-load mode, 3.6 V, tt
+     - Model, ``make model`` and ``make records-model`` on commit 676b500
+   * - doc/records/step.png
+     - Output and inductor current during a 10 to 80 mA load step and back in PWM mode, tt, 3.6 V
+     - Transistors, erramp extracted, ``make step-transistor`` (run named in doc/records/step.csv)
    * - doc/loop_gain.png
      - Converter loop gain and phase in PWM mode and light-load mode
      - Model bench with erramp extracted, ``make model`` and ``make model-plots`` on commit 676b500

@@ -69,6 +69,35 @@ dcm is a latch that is transparent while clk is high. It takes its state from th
 
 The held band is a hysteresis in load, 24.1 to 38.1 mA at 3.6 V. A loop that rings near the boundary gives a cycle without a zero cross, which clears dcm, and dcm is set again only well inside discontinuous conduction, so a load at the boundary cannot toggle the network into a limit cycle. The idle time is taken from an RC of res_high_po and MIM (290 ns). The two latches that record the zero cross and the idle are cleared only while hs is high after clk falls, so they can only rise while clk is high and cannot race the next on-time. A skipped cycle leaves them set, so dcm stays set while cycles are skipped.
 
+## Model
+
+The model bench (`model` in signoff/dawnbuck.toml, `python3 -m model.bench`) runs once at each corner. It writes its decks into the run's folder from the corner's header and the cells that signoff supplies, with erramp extracted, and simulates the blocks at 3.0, 3.6 and 4.2 V. A simulation that fails, or a figure that is missing, ends the bench with a non-zero exit.
+
+| Deck | Blocks | Gives |
+|---|---|---|
+| model/decks/compensator.sp | bias, erramp with its network, pwmcomp as load | fb to comp (AC) in PWM mode and in light-load mode with dcm clear and set, the amplifier's loaded open loop, DC gain (.tf), input noise (.noise) |
+| ea_dc | bias, erramp, pwmcomp | offset |
+| ramp_tr | bias, ramp, pwmcomp | valley and amplitude |
+| pwmcomp_delay | bias, pwmcomp | delay at full and low bias |
+| control_seq | control, driver, powerstage | hs turn-off delay, and the dcm detector's idle threshold |
+| powerstage_ron | powerstage | Rp and Rn of both segments and of segment A, with the supply as gate drive |
+
+The loop gain is the simulated compensator times the averaged plant: continuous conduction with the series resistance of the switches, inductor and wiring, or the full-order discontinuous plant, each with the PWM gain vin/vramp and the comparator's and control's delay. PWM mode is swept over 10 to 80 mA and light-load mode over 1 to 80 mA and the boundary, each load with the dcm state that the detector gives it (both states in the held band). The mean output at 80 mA is vref plus the amplifier's offset, less comp's distance from its follower level over the DC gain. An integrating loop holds the cycle mean of fb, so the triangular ripple does not move it. The output noise integrates the amplifier's and network's input noise from .noise through the closed loop, T/(1+T), from 10 Hz to 10 MHz. It is an estimate, because ngspice has no periodic noise analysis. The network's time constants fitted to the simulated compensator, and the amplifier's two poles, go into the parameter file of the model in time (model/transient.py).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| loop_pm_full_deg, least over 3.0 to 4.2 V and 10 to 80 mA | 58.5 | 47.7 | 61.8 |
+| crossover_full_khz at that case | 98.4 | 120.8 | 71.0 |
+| loop_pm_low_deg, least over 3.0 to 4.2 V and 1 to 80 mA | 55.0 | 52.1 | 51.4 |
+| crossover_low_khz at that case | 37.1 | 36.6 | 8.7 |
+| vout_mean_v at 80 mA, corner supply | 0.99998 | 0.99999 | 0.99996 |
+| offset_mv | -0.018 | -0.011 | -0.037 |
+| dc_gain_db | 123.2 | 128.5 | 112.6 |
+| ripple_mv at 80 mA, worst supply | 1.47 | 1.47 | 1.47 |
+| noise_uv_rms (estimate) | 13.3 | 12.3 | 14.7 |
+
+These come from the model bench in the full signoff run of commit 1c791fb. The least PWM margin is at 4.2 V and 10 mA at every corner, and the least light-load margin at the boundary (tt and ss_cold) or in the held band at 3.0 V (ff_hot). model_vout_tt (0.99998 V) agrees with regulation_tt on transistors (0.99999 V) within 0.02 mV. The planted fault c3_tenth, C3 drawn with 4 of its 42 units in the schematic and the layout alike, takes loop_pm_full to 12.7 degrees at ff_hot.
+
 ## Block ports
 
 | Cell | Ports |
