@@ -8,6 +8,9 @@
 * a trapezoidal step of 5 ns across a switching edge flipped a latch, and at 5 ns the body diodes of the switches stalled the
 * timestep after a reverse-current turn-off, so the runs use gear and a 2 ns step limit
 .options method=gear
+* with the pwm latch's inputs swapped the timestep stalled at a driver node, so every node has 1 Tohm to ground
+* (a picoamp at these voltages)
+.options rshunt=1e12
 
 * cell with 50 mohm and its ceramic, vdda through an rc filter
 vbat bat 0 {vdd}

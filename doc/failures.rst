@@ -103,3 +103,6 @@ Each failure met while the circuits were designed, with its cause and the fix th
    * - After that fix, light_1ma_low_start read 0.59 mA at tt (limit at least 1 mA, schematic, commit 613dbfd).
      - Started 5 mV low at 1 mA, the faster loop delivers 4 to 7 mA for 20 cycles, crosses 1.0 V at cycle 11 and overshoots by 1.8 mV. Even the shortest pulse carries more than 1 mA, so comp must fall below the ramp's valley before cycles are skipped, and the output sits high while the integrator brings it there. The measured window (cycles 20 to 30) then holds mostly skipped cycles. At ss_cold and ff_hot the row reads 1.89 and 1.69 mA.
      - Open, listed in signoff/pending. Cycles switch after the low start, which is what the row guards.
+   * - The planted fault pwm_latch_swapped was no longer caught: its buck run stopped at 4.7 us with a timestep too small at a driver node, which signoff counts as an error, not a failed row (full signoff run of commit 1c791fb).
+     - With the latch's inputs swapped the high side stays on, and with this release's network the run meets a stiff instant at a node that only gate and junction capacitance hold. The unfaulted runs never reach it.
+     - The converter benches give every node 1 Tohm to ground (rshunt). The faulted run then completes at 2.97 V and fails regulation_tt, and the unfaulted buck run at tt moves by 0.1 mV (0.99990 V against 0.99999 V).
