@@ -114,7 +114,7 @@ Where cycles are skipped, comp rests at the level at which a cycle just starts t
 
 Efficiency is the output power plus the power into the output capacitor, over the input power at the pvin, vdda and ibias pins, averaged over the window. The capacitor's share is its change of stored energy from its own voltage (without the ESR drop) at the two ends of the window. With a few pulses in a window the means of its halves depend on where the pulses fall, so the converter benches' estimate from those means is not used here. The drift is the difference between the output's means over the two halves of the window, per cycle. The ripple is the output's peak-to-peak over the window, and the reverse current is the most negative inductor current in it. A pulse is a rising edge of hs in the window.
 
-The table below is from ``make light-sweep`` on commit ff7e018, which took 44 min 38 s of wall time on a shared 8-core machine (123 CPU-minutes). Every point met the drift bound, and the full table, with the capacitor's share, the controller current and the mean inductor current, is doc/records/light_sweep.csv.
+The table below is from ``make light-sweep`` on commit d310207, with this release's network (the converter benches' 1 Tohm node shunt came one commit later), run beside other simulations on the 8-core machine in 52 min of wall time. The point at 5 mA in light-load mode drifted 0.028 mV a cycle, outside the bound, and is marked unsettled in the table and the plot. Every other point met the bound. The full table, with the capacitor's share, the controller current and the mean inductor current, is doc/records/light_sweep.csv.
 
 .. list-table::
    :header-rows: 1
@@ -129,81 +129,81 @@ The table below is from ``make light-sweep`` on commit ff7e018, which took 44 mi
      - PWM mode (%)
      - Drift (mV/cycle)
    * - 0.1
-     - 19.2
-     - -0.0009
-     - 0.99999
-     - 0.22
-     - 1.96
-     - 17 in 100
-     - 7.8
-     - 0.0104
-   * - 0.2
-     - 30.1
-     - 0.0000
-     - 0.99997
+     - 18.1
+     - -0.0003
+     - 0.99996
      - 0.27
      - 1.96
-     - 22 in 100
-     - 6.5
-     - -0.0031
+     - 11 in 100
+     - -0.1
+     - -0.0062
+   * - 0.2
+     - 35.3
+     - 0.0079
+     - 1.00019
+     - 0.93
+     - 1.96
+     - 25 in 100
+     - 5.5
+     - -0.0100
    * - 0.5
-     - 44.7
-     - -0.0070
-     - 1.00002
-     - 0.68
+     - 47.4
+     - 0.0003
+     - 0.99990
+     - 0.51
      - 1.96
      - 16 in 60
-     - 17.0
-     - -0.0035
+     - 17.1
+     - 0.0024
    * - 1
-     - 56.9
-     - -0.0056
-     - 1.00004
-     - 0.39
-     - 1.96
-     - 19 in 40
-     - 30.2
-     - -0.0132
-   * - 2
-     - 64.3
-     - -0.0041
-     - 0.99997
-     - 0.54
-     - 1.97
-     - 36 in 40
-     - 48.8
-     - 0.0079
-   * - 5
-     - 83.3
-     - 0.0129
-     - 0.99959
-     - 0.76
-     - 1.96
-     - 20 in 20
-     - 69.9
-     - 0.0160
-   * - 10
-     - 87.6
-     - -0.0079
+     - 57.2
+     - 0.0016
      - 0.99995
-     - 0.80
+     - 0.52
+     - 1.96
+     - 20 in 40
+     - 30.8
+     - -0.0131
+   * - 2
+     - 64.5
+     - -0.0009
+     - 0.99999
+     - 0.56
+     - 1.97
+     - 37 in 40
+     - 46.5
+     - -0.0101
+   * - 5
+     - 83.9 (unsettled)
+     - 0.0282
+     - 1.00008
+     - 0.94
+     - 1.97
+     - 20 in 20
+     - 69.5
+     - 0.0092
+   * - 10
+     - 87.7
+     - -0.0045
+     - 1.00004
+     - 0.99
      - 1.96
      - 20 in 20
-     - 81.2
-     - -0.0088
+     - 81.3
+     - -0.0066
    * - 15
-     - 88.5
-     - 0.0175
-     - 0.99867
-     - 1.07
+     - 88.6
+     - 0.0060
+     - 0.99962
+     - 0.85
      - 1.96
      - 20 in 20
      - 85.7
-     - -0.0039
+     - -0.0105
 
-In light-load mode the reverse current is 1.96 mA at every load, because the zero-cross comparator turns the low-side switch off at the same current whatever the load. In PWM mode it is the valley of a 72 mA ripple less the load (36.2 mA at 0.1 mA, 21.9 mA at 15 mA), and the output ripple is 1.1 to 1.3 mV.
+In light-load mode the reverse current is 1.96 mA at every load, because the zero-cross comparator turns the low-side switch off at the same current whatever the load. In PWM mode it is the valley of a 72 mA ripple less the load (36.6 mA at 0.1 mA, 21.8 mA at 15 mA), and the output ripple is 1.2 to 1.3 mV.
 
-Three caveats apply to the figures. At 5 and 15 mA in light-load mode the drift is within its bound, but the mean output is still 0.4 and 1.3 mV low and 199 and 159 uW still flow into the capacitor, so those points have not fully settled after 60 cycles. In PWM mode below 2 mA the capacitor's share over the window (-64 to 85 uW) is as large as the output power itself, so those efficiencies show only that PWM mode wastes almost all of its input there, and the dip from 0.1 to 0.2 mA is not significant. The light5 bench of the sign-off configuration gives 78.4 % in light-load mode at 5 mA (CI run of commit 2c9d2a0) after 20 cycles of settling, against 83.3 % here. The difference has not been traced.
+In PWM mode below 2 mA the capacitor's share over the window is as large as the output power itself (the efficiency at 0.1 mA reads -0.1 %), so those efficiencies show only that PWM mode wastes almost all of its input there. The light5 bench of the sign-off configuration reads 81.0 % in light-load mode and 69.7 % in PWM mode at 5 mA (CI run of commit a500d9f) after 20 cycles of settling, against 83.9 % (unsettled) and 69.5 % here. The difference in light-load mode has not been traced.
 
 Load step
 ^^^^^^^^^
@@ -212,7 +212,7 @@ Load step
 
 Each settled mean is the output's mean over the 10 whole cycles before an edge or before the end of the run. Undershoot and overshoot are the output's lowest and highest values after the edge, less the settled mean before it, so they include the switching ripple. The recovery time runs from the start of the edge to the last sample that lies more than 2 mV from the settled mean at the end of the hold. The drift is taken over the same 10 cycles as that mean.
 
-The table below is from ``make step-transistor`` on commit ff7e018, which took 12 min 45 s of wall time. Both holds met the drift bound of 0.02 mV a cycle over their last 10 cycles.
+The table below is from ``make step-transistor`` on commit d310207, with this release's network (the converter benches' 1 Tohm node shunt came one commit later). The hold at 10 mA ends within the drift bound of 0.02 mV a cycle, and the start drifted -0.022 mV a cycle before the step. The model's step at the same corner and supply (doc/records/load_steps_tt.csv, ``make records-model`` on commit 676b500) is given beside it.
 
 .. list-table::
    :header-rows: 1
@@ -221,26 +221,26 @@ The table below is from ``make step-transistor`` on commit ff7e018, which took 1
      - Settled mean before (V)
      - Undershoot (mV)
      - Overshoot (mV)
-     - Settled mean after (V)
      - Recovery to 2 mV (us)
-     - Drift at the end (mV/cycle)
+     - Model: undershoot, overshoot (mV)
+     - Model: recovery (us)
    * - 10 to 80 mA
      - 1.00004
-     - 13.15
-     - 0.45
-     - 1.00000
-     - 37.2
-     - 0.018
+     - 13.17
+     - 0.41
+     - 37.1
+     - 12.20, 0.00
+     - 26.1
    * - 80 to 10 mA
-     - 1.00000
-     - 0.67
-     - 12.79
-     - 0.99998
+     - 0.99986
+     - 0.48
+     - 12.91
      - 35.7
-     - -0.005
+     - 0.00, 12.21
+     - 26.1
 
-The output reaches its lowest point 4.1 us after the load starts to rise and then returns with a time constant of about 15 to 20 us (from the cycle means of the kept waveform), so it enters the 2 mV band only after about 37 us. The falling edge mirrors it.
+The model's undershoot is 1.0 mV (7 %) smaller than the transistors', and its recovery 11 us shorter. The transistors' extremes include half the switching ripple (about 0.7 mV), which the averaged model leaves out, and the transistors' recovery is measured to the last sample outside the 2 mV band, ripple included.
 
 .. image:: records/step.png
 
-Output and inductor current over the step (``make step-transistor`` on commit ff7e018, erramp extracted and the other blocks schematic).
+Output and inductor current over the step (``make step-transistor`` on commit d310207, erramp extracted and the other blocks schematic).

@@ -15,38 +15,39 @@ ibias ─► bias ─► ib_ea, ib_cmp, ib_ramp, ib_zcd
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/dawnbuck.toml`, the CI run of commit 2c9d2a0 (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores). erramp is simulated as its extracted layout in every bench, and the other blocks as schematics, all as transistors. Worst is the worst value over the corners tt (3.6 V, 27 C), ss_cold (3.0 V, -20 C, resistors and capacitors high) and ff_hot (4.2 V, 85 C, low), the supplies and temperatures that each row names, and its mismatch samples.
+Every figure below comes from one `signoff run signoff/dawnbuck.toml`, the CI run of commit a500d9f (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores). erramp is simulated as its extracted layout in every bench, and the other blocks as schematics, all as transistors. The model's rows come from the model bench, which simulates bias, erramp (extracted), ramp, pwmcomp, control, driver and powerstage at each corner. Worst is the worst value over the corners tt (3.6 V, 27 C), ss_cold (3.0 V, -20 C, resistors and capacitors high) and ff_hot (4.2 V, 85 C, low), the supplies and temperatures that each row names, and its mismatch samples.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| ea_offset_sigma, error-amplifier offset sigma (extracted) | at most 2 mV | 0.65 mV | ff_hot, 30 samples |
-| ea_pm_full, amplifier phase margin, full bias (extracted) | at least 55 deg | 58.9 deg | ff_hot |
-| ea_pm_low, amplifier phase margin, low bias (extracted) | at least 55 deg | 63.0 deg | ff_hot |
-| ea_ugf_full, amplifier unity-gain frequency (extracted) | at least 4 MHz | 7.78 MHz | ff_hot |
-| loop_pm_full, converter-loop margin, full bias (model) | at least 45 deg | not measured | model bench not built |
-| loop_pm_low, converter-loop margin, low bias (model) | at least 45 deg | not measured | model bench not built |
-| vout_80ma, mean output at 80 mA, 3.0 and 4.2 V | 0.98 to 1.02 V | 0.9998 V | ss_cold, 3.0 V |
-| efficiency_80ma, at 3.6 V, -20 and 85 C | at least 78 % | 87.1 % | ss_cold, 85 C |
-| irev_light, reverse current at 10 mA, light-load mode | at most 15 mA | 1.97 mA | tt, sample 2 of 10 |
+| ea_offset_sigma, error-amplifier offset sigma (extracted) | at most 2 mV | 0.74 mV | ff_hot, 30 samples |
+| ea_pm_full, amplifier phase margin, full bias (extracted) | at least 55 deg | 58.1 deg | ff_hot |
+| ea_pm_low, amplifier phase margin, low bias (extracted) | at least 55 deg | 66.7 deg | ff_hot |
+| ea_ugf_full, amplifier unity-gain frequency (extracted) | at least 4 MHz | 7.81 MHz | ff_hot |
+| loop_pm_full, converter-loop margin, full bias (model) | at least 45 deg | 47.7 deg | ss_cold, 4.2 V, 10 mA |
+| loop_pm_low, converter-loop margin, low bias (model) | at least 45 deg | 51.4 deg | ff_hot, 3.0 V, 25 mA |
+| vout_80ma, mean output at 80 mA, 3.0 and 4.2 V | 0.98 to 1.02 V | 0.9998 V | ss_cold, 4.2 V |
+| efficiency_80ma, at 3.6 V, -20 and 85 C | at least 78 % | 87.0 % | ss_cold, 85 C |
+| irev_light, reverse current at 10 mA, light-load mode | at most 15 mA | 2.11 mA | ss_cold, sample 7 of 10 |
 | iq_full, controller current at full bias | at most 500 uA | 176 uA | tt, 3.6 V |
 | regulation_tt, mean output at 80 mA | 0.98 to 1.02 V | 0.9999 V | tt, 3.6 V |
-| model_vout_tt, mean output at 80 mA (model) | 0.98 to 1.02 V | not measured | model bench not built |
-| efficiency_80ma_stretch (stretch) | at least 85 % | 87.5 % | tt, 3.6 V |
-| light_gain_stretch, light-load gain at 5 mA (stretch) | at least 15 points | 9.3 points, missed | tt, 3.6 V |
-| light_vout_10ma, mean output at 10 mA, light-load mode | 0.98 to 1.02 V | 0.9984 V | ff_hot |
+| model_vout_tt, mean output at 80 mA (model) | 0.98 to 1.02 V | 1.0000 V (0.99998) | tt, 3.6 V |
+| model_agreement_mv, model against regulation_tt (goal) | at most 5 mV | 0.084 mV | tt, 3.6 V |
+| efficiency_80ma_stretch (stretch) | at least 85 % | 87.8 % | tt, 3.6 V |
+| light_gain_stretch, light-load gain at 5 mA (stretch) | at least 15 points | 11.3 points, missed | tt, 3.6 V |
+| light_vout_10ma, mean output at 10 mA, light-load mode | 0.98 to 1.02 V | 0.9995 V | ss_cold |
 | light_1ma, mean output at 1 mA, light-load mode | 0.98 to 1.02 V | 0.9975 V | ff_hot |
 | light_1ma_high_start, mean inductor current, output started 5 mV high | at most 1 mA | 0.000 mA (every cycle skipped) | tt and ff_hot |
-| light_1ma_low_start, mean inductor current, output started 5 mV low | at least 1 mA | 1.67 mA | ff_hot |
-| light_80ma_ring, output peak-to-peak, light-load mode at 80 mA, 4.2 V, started 5 mV low | at most 4 mV | 1.57 mV | tt |
-| light_80ma_vout, mean output, the same run | 0.98 to 1.02 V | 1.0012 V | tt |
-| light_boundary_ring, output peak-to-peak, light-load mode at 38 mA, 3.6 V, started 5 mV low | at most 4 mV | 1.11 mV | tt |
+| light_1ma_low_start, mean inductor current, output started 5 mV low | at least 1 mA | 0.78 mA, missed | tt (ff_hot 1.47 mA) |
+| light_80ma_ring, output peak-to-peak, light-load mode at 80 mA, 4.2 V, started 5 mV low | at most 4 mV | 1.54 mV | tt |
+| light_80ma_vout, mean output, the same run | 0.98 to 1.02 V | 1.0009 V | tt |
+| light_boundary_ring, output peak-to-peak, light-load mode at 38 mA, 3.6 V, started 5 mV low | at most 4 mV | 1.19 mV | ss_cold |
 | blanking_fast_cold, early zc pulse blanked, ff, -20 C, 4.2 V | pass | pass | ff_hot, -20 C, 4.2 V |
-| buck_settled, drift of the output at 80 mA, 3.0 and 4.2 V | within 0.02 mV a cycle | 0.032 mV a cycle, missed | ss_cold, 3.0 V (also ff_hot, 4.2 V: 0.024) |
-| light_settled, drift of the output at 10 mA, light-load mode | within 0.02 mV a cycle | -0.031 mV a cycle, missed | ss_cold (also ff_hot: -0.021) |
-| light5_pwm_settled, drift at 5 mA, PWM mode | within 0.02 mV a cycle | 0.002 mV a cycle | tt, 3.6 V |
-| light5_light_settled, drift at 5 mA, light-load mode | within 0.02 mV a cycle | -0.020 mV a cycle | tt, 3.6 V |
+| buck_settled, drift of the output at 80 mA, 3.0 and 4.2 V | within 0.02 mV a cycle | 0.023 mV a cycle, missed | ss_cold, 4.2 V |
+| light_settled, drift of the output at 10 mA, light-load mode | within 0.02 mV a cycle | -0.017 mV a cycle | ss_cold |
+| light5_pwm_settled, drift at 5 mA, PWM mode | within 0.02 mV a cycle | -0.010 mV a cycle | tt, 3.6 V |
+| light5_light_settled, drift at 5 mA, light-load mode | within 0.02 mV a cycle | -0.008 mV a cycle | tt, 3.6 V |
 
-The rows from light_vout_10ma on are the project's own. The model's rows and their agreement goal, and the two drift rows that miss at ss_cold and ff_hot, are on the pending list (signoff/pending), which also names every part of the specification not built yet. At 5 mA the same run gives 69.1 % in PWM mode and 78.4 % in light-load mode, with the output capacitor's change of stored energy counted. Of the 1.32 mW lost in light-load mode, 0.41 mW is the controller (113 uA from vdda) and 0.91 mW the power path. The two planted faults of the converter (the amplifier's inputs swapped in the schematic and the drawn cell alike, and the PWM latch's set and reset exchanged) fail regulation_tt, as they must. `signoff run signoff/erramp.toml` in the same CI run ends SIGNOFF PASS (see Layout).
+The rows from light_vout_10ma on are the project's own. The two rows that miss, buck_settled at ss_cold and 4.2 V and light_1ma_low_start at tt, are on the pending list (signoff/pending) with their reasons. Every other row of the specification and its agreement goal are met, so those two rows are all that stands between this release and SIGNOFF PASS (the stretch row light_gain_stretch gates nothing). At 5 mA the same run gives 69.7 % in PWM mode and 81.0 % in light-load mode, with the output capacitor's change of stored energy counted. The three planted faults of the converter fail their rows, as they must: the amplifier's inputs swapped in the schematic and the drawn cell alike, and the PWM latch's set and reset exchanged, fail regulation_tt, and C3 drawn with a tenth of its units fails loop_pm_full (12.7 to 23.6 degrees). The datasheet (doc/datasheet.rst) holds the same run's figures as minimum, typical and maximum.
 
 ![Switch node, inductor current and output at the typical corner](doc/waveforms.png)
 
@@ -115,12 +116,12 @@ ib_ea is at full bias unless dcm is set, ib_cmp is at a quarter in light-load mo
 
 ## Blocks
 
-Each block is one subcircuit in circuits/ with its own bench in benches/. The figures below are from `signoff sim signoff/dawnbuck.toml BENCH --corner tt` (typical corner, 3.6 V, 27 C). Those of bias, erramp and control, which changed in this release, are from the circuits of commit 2c9d2a0, with erramp extracted. The others are from the circuits of commit 95476a5, schematic, which those blocks still have. These benches are run while designing and are not part of CI.
+Each block is one subcircuit in circuits/ with its own bench in benches/. The figures below are from `signoff sim signoff/dawnbuck.toml BENCH --corner tt` (typical corner, 3.6 V, 27 C). Those of erramp are from the CI run of commit a500d9f (extracted), and those of bias and control from the circuits of commit 2c9d2a0. The others are from the circuits of commit 95476a5, schematic, which those blocks still have. These benches are run while designing and are not part of CI.
 
 | Block | Bench | Figures at tt |
 |---|---|---|
 | bias | bias_dc | ib_ea and ib_cmp 10.3 uA in PWM mode, ib_cmp 2.6 uA in light-load mode, ib_ea 2.6 uA only while dcm is set, ib_ramp 10.3 uA, ib_zcd 10.3 uA in light-load mode |
-| erramp | ea_loop | extracted: DC gain 123 dB, unity-gain frequency 9.53 MHz with 63.6 degrees at full bias, 2.33 MHz with 72.4 degrees at low bias |
+| erramp | ea_loop | extracted: DC gain 123 dB, unity-gain frequency 9.55 MHz with 62.8 degrees at full bias, 2.28 MHz with 77.1 degrees at low bias |
 | ramp | ramp_tr | valley 0.39 V, amplitude 0.80 V (0.71 V at ss_cold, 0.94 V at ff_hot), 21 uA |
 | pwmcomp | pwmcomp_delay | delay 10.2 ns rising and 9.1 ns falling at full bias, 31.9 ns and 18.0 ns at low bias, 10 mV overdrive, 52.6 uA and 12.2 uA |
 | zcd | zcd_trip | equivalent trip current 1.4 mA early on a 0.16 mV/ns sw ramp (-0.2 mA at ss_cold, 2.9 mA at ff_hot), 32 uA in light-load mode |
@@ -157,21 +158,21 @@ Each block is one subcircuit in circuits/ with its own bench in benches/. The fi
 
 ## Layout
 
-erramp is drawn from the kit's layers by layout/erramp.py, with every device at its schematic size. The g5v0d10v5 transistors sit in four rows under one thick-oxide marker, each row with its own taps and its own metal2 tracks, and vertical metal3 trunks on the left join the rows. The input pair is a common-centroid array of two rows, each unit as four fingers of 18 um, with a dummy at each row end, in its own well on tail. The folding sinks and the top sources are interdigitated between dummies. R1, R2, R3 and the nulling resistors are res_high_po strips in arrays with a dummy strip at each end. The MIM units sit in two blocks of three columns, one with its bottom plate on comp (C1, cc1, cc2 and C2) and one on c3 (C3, whose top plate is on sum, so the bottom plate's parasitic sits behind R3 and not on the amplifier's input). Every dummy is shorted, so LVS drops it. out1 and cz are labelled, so the converter benches can probe them in the extracted netlist.
+erramp is drawn from the kit's layers by layout/erramp.py, with every device at its schematic size. The g5v0d10v5 transistors sit in four rows under one thick-oxide marker, each row with its own taps and its own metal2 tracks, and vertical metal3 trunks on the left join the rows. The input pair is a common-centroid array of two rows, each unit as four fingers of 18 um, with a dummy at each row end, in its own well on tail. The folding sinks and the top sources are interdigitated between dummies. R1, R2 with its second segment (28 strips), R3, R3's series resistor (36 strips) and the nulling resistors are res_high_po strips in arrays with a dummy strip at each end, and the two switches that dcm opens sit in the NMOS row. The MIM units sit in two blocks of three columns, one with its bottom plate on comp (C1, cc1, cc2 and C2) and one on c3 (C3, whose top plate is on sum, so the bottom plate's parasitic sits behind R3 and not on the amplifier's input). Every dummy is shorted, so LVS drops it. out1 and cz are labelled, so the converter benches can probe them in the extracted netlist.
 
 | Figure | Value |
 |---|---|
-| Cell area (erramp.area_um2) | 136,556 um2 |
+| Cell area (erramp.area_um2) | 138,228 um2 |
 | DRC, the kit's KLayout deck and Magic | no violation |
-| LVS, netgen | 134 devices and 9 ports match |
-| Wiring capacitance (erramp.wiring_fF) | 4,873 fF, capacitance only |
-| ea_offset_sigma, extracted, 30 samples at each corner | 0.65 mV at ff_hot, the worst corner (0.647 to 0.651 mV over the three), against at most 2 mV |
+| LVS, netgen | 189 devices and 9 ports match |
+| Wiring capacitance (erramp.wiring_fF) | 5,040 fF, capacitance only |
+| ea_offset_sigma, extracted, 30 samples at each corner | 0.74 mV at ff_hot, the worst corner (0.733 to 0.741 mV over the three), against at most 2 mV |
 
-These figures come from `signoff run signoff/erramp.toml` in the CI run of commit 2c9d2a0. The planted fault input_pair_gate (one inn unit's gate on vref) fails LVS in the same run, as it must.
+These figures come from `signoff run signoff/erramp.toml` on commit a500d9f, which ends SIGNOFF PASS. The planted fault input_pair_gate (one inn unit's gate on vref) fails LVS in the same run, as it must. The offset sigma rose from 0.65 mV in the previous release, whose input pair is the same. Adding 55 devices reorders the mismatch draws, and a sigma from 30 samples is uncertain by about 13 %; this was not traced further.
 
 ![erramp layout](doc/erramp_layout.png)
 
-The drawn cell, with wells, diffusion, poly, metal1 to metal4, resistor implant and MIM layers shown (`make layout-plot` on commit 2c9d2a0).
+The drawn cell, with wells, diffusion, poly, metal1 to metal4, resistor implant and MIM layers shown (`make layout-plot` on commit a500d9f).
 
 ## Use
 
@@ -183,7 +184,7 @@ The CI run of commit 2c9d2a0 took 23 min 48 s of wall time on 8 cores (173 CPU-m
 
 ## Converter benches
 
-Every converter bench starts from the steady state. A short first run of 2.2 us measures the ramp's starting level and slope and the error amplifier's first-stage balance point at the corner and mismatch sample. A second run of 20 cycles, with comp started from the expected on-time, measures comp's mean over its last 10 cycles. The main run then sets, by .ic, the output, comp (from the second run), the ramp, the amplifier's first stage and Miller node, every latch node, and sw at the output plus 1.05 ohm times the current that the inductor carries as clk rises. That current is the load current less half the ripple, or none in discontinuous conduction, so the operating point starts the inductor where the steady state has it. clk rises at t = 0. The main run settles for 20 cycles and measures 10 whole cycles. Each bench prints il0_ma (inductor current at t = 0), comp0_v (comp's start) and drift_mv_per_cycle (the difference between the output's means over the last and the first five measured cycles, per cycle, which the rows buck_settled, light_settled, light5_pwm_settled and light5_light_settled hold within 0.02 mV a cycle; the first two still miss at ss_cold and are listed in signoff/pending). The converter benches integrate with gear and a 2 ns step limit, because at a 5 ns step a trapezoidal step across a switching edge was seen to flip a latch, and a reverse-current turn-off stalled the timestep.
+Every converter bench starts from the steady state. A short first run of 2.2 us measures the ramp's starting level and slope and the error amplifier's first-stage balance point at the corner and mismatch sample. A second run of 20 cycles, with comp started from the expected on-time, measures comp's mean over its last 10 cycles. The main run then sets, by .ic, the output, comp (from the second run), the ramp, the amplifier's first stage and Miller node, every latch node, and sw at the output plus 1.05 ohm times the current that the inductor carries as clk rises. That current is the load current less half the ripple, or none in discontinuous conduction, so the operating point starts the inductor where the steady state has it. clk rises at t = 0. The main run settles for 20 cycles and measures 10 whole cycles. Each bench prints il0_ma (inductor current at t = 0), comp0_v (comp's start) and drift_mv_per_cycle (the difference between the output's means over the last and the first five measured cycles, per cycle, which the rows buck_settled, light_settled, light5_pwm_settled and light5_light_settled hold within 0.02 mV a cycle; buck_settled still misses at ss_cold and 4.2 V and is listed in signoff/pending). The converter benches integrate with gear and a 2 ns step limit, because at a 5 ns step a trapezoidal step across a switching edge was seen to flip a latch, and a reverse-current turn-off stalled the timestep. Every node has 1 Tohm to ground (rshunt), without which the run with the planted PWM-latch fault stalled at a driver node.
 
 Efficiency is the output power plus the power into the output capacitor, over the input power at the pvin, vdda and ibias pins, averaged over the 10 measured cycles. The capacitor's share is its change of stored energy over the window, taken from the same two halves, and buck prints it (cap_power_uw). iq_ua is the mean vdda current over the same cycles. The gate buffers run from pvin, so iq_ua excludes the switches' gate charge.
 
