@@ -413,7 +413,7 @@ The bench drives the gates with 3.0 V at every corner and holds no resistor or c
 Erramp
 ------
 
-ea_loop takes the open-loop gain from inn to comp of the extracted erramp, loaded by the network and a pwmcomp instance.
+ea_loop takes the open-loop gain from inn to comp of the extracted erramp, loaded by the network and a pwmcomp instance. These figures are from the cell of this release, whose network in discontinuous conduction changed after the other crossings were run (erramp extracted, ``signoff sim corners/crossings.toml ea_loop`` on commit a500d9f).
 
 .. list-table::
    :header-rows: 1
@@ -436,31 +436,31 @@ ea_loop takes the open-loop gain from inn to comp of the extracted erramp, loade
    * - Unity-gain frequency, full bias (MHz)
      - at least 4
      - 12.36
-     - 7.57
-     - 10.63
-     - 9.98
+     - 7.59
+     - 10.68
+     - 10.02
      - 8.97
    * - Phase margin, full bias (deg)
      - at least 55
-     - 62.6
-     - 59.3
-     - 59.3
-     - 59.7
-     - 66.4
+     - 61.8
+     - 58.6
+     - 58.5
+     - 58.9
+     - 65.6
    * - Unity-gain frequency, low bias (MHz)
      - none
-     - 2.86
-     - 2.02
-     - 2.99
-     - 2.72
-     - 1.94
+     - 2.83
+     - 1.98
+     - 2.92
+     - 2.67
+     - 1.90
    * - Phase margin, low bias (deg)
      - at least 55
-     - 80.7
-     - 62.7
-     - 66.6
-     - 65.5
-     - 78.7
+     - 86.7
+     - 66.3
+     - 70.7
+     - 69.4
+     - 84.0
 
 Light load at ff_cold_4v2
 -------------------------

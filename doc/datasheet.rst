@@ -12,7 +12,7 @@ Features:
 - Light-load mode: an eighth of each switch array, zero-cross turn-off of the low-side switch, lower bias and pulse skipping down to no load
 - A compensation setting for discontinuous conduction that follows the conduction state, with hysteresis in load
 - Separate controller supply (vdda), so the controller current can be measured
-- Error amplifier and its network laid out, with no DRC violation and an LVS match in the CI run of commit 2c9d2a0, and every other block a schematic in this release
+- Error amplifier and its network laid out, with no DRC violation and an LVS match (``signoff run signoff/erramp.toml`` on commit a500d9f), and every other block a schematic in this release
 
 Block diagram
 -------------
@@ -195,6 +195,41 @@ Source names what was simulated. model is the converter's averaged loop, fed wit
 
 .. include:: characteristics.rst
 
+The model bench also prints the loop's crossover, the output ripple and an estimate of the output noise at each corner (CI run of commit a500d9f). The noise is the amplifier's and network's input noise from .noise, shaped by the closed loop and integrated from 10 Hz to 10 MHz. It is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure (model)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Crossover at the least PWM margin (kHz)
+     - 98.4
+     - 120.8
+     - 71.0
+   * - Crossover at the least light-load margin (kHz)
+     - 37.1
+     - 36.6
+     - 8.7
+   * - Output ripple at 80 mA, worst supply (mV peak to peak)
+     - 1.47
+     - 1.47
+     - 1.47
+   * - Output noise, estimate (uV rms)
+     - 13.3
+     - 12.3
+     - 14.7
+   * - Amplifier offset, nominal sample (mV)
+     - -0.018
+     - -0.011
+     - -0.037
+   * - Amplifier DC gain (dB)
+     - 123.2
+     - 128.5
+     - 112.6
+
 Typical curves
 --------------
 
@@ -230,7 +265,7 @@ The curves are plots kept beside this document. The table gives the source of ea
      - Schematic with erramp extracted, ``make plots`` on commit ca17aab
    * - doc/erramp_layout.png
      - The drawn error amplifier and its network
-     - Layout, ``make layout-plot`` on commit 2c9d2a0
+     - Layout, ``make layout-plot`` on commit a500d9f
 
 Light-load mode
 ---------------

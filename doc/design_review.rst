@@ -95,7 +95,7 @@ The plan was reviewed before design work by hand calculation, and the plan was c
    * - 17
      - Light-load mode at 1 to 3 mA. The discontinuous plant's gain above its pole falls with the square root of the load, so the crossover drops below the network's zeros. The loop equations gave 29.9 degrees at ff_hot, 3.0 V and 1 mA (commit fe52f7d), and the model bench 31.0 to 43.8 degrees over the corners (commit 59f07b9). Doubling R2 further does not help, because near the boundary the discontinuous plant falls at 20 dB a decade against the Type III's rising mid-band gain, and the crossover there runs up to R2 C2's pole.
      - serious
-     - While dcm is set, R2 is 5.6 times its value and 1 Mohm is in series with R3 (switched by an NMOS of about 100 ohm, like R2's segment), so C3's zero and pole nearly cancel and the network acts as Type II. Worst light-load margin 52.7 degrees at ss_cold on the schematic; PWM mode and the amplifier's own margins are unchanged within 1 degree.
+     - While dcm is set, R2 is 5.6 times its value and 1 Mohm is in series with R3 (switched by an NMOS of about 100 ohm, like R2's segment), so C3's zero and pole nearly cancel and the network acts as Type II. The worst light-load margin is then 51.4 degrees (ff_hot, 3.0 V, 25 mA, extracted erramp, CI run of commit a500d9f). The least PWM margin moved from 47.9 to 47.7 degrees (ss_cold) and the amplifier's full-bias margin at ff_hot from 58.9 to 58.1 degrees.
      - loop_pm_low (model bench, extracted erramp) at every corner; light rows on transistors.
    * - 18
      - The extracted amplifier has C1's bottom plate (0.56 pF) on comp, which lowers its full-bias margin at ff_hot from 65.4 degrees (schematic) to 58.9 degrees (limit 55).

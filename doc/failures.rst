@@ -99,7 +99,7 @@ Each failure met while the circuits were designed, with its cause and the fix th
      - The second run starts from the deck's own offset, as before, and light_1ma_low_start reads 1.67 mA at ff_hot.
    * - The model bench gave a light-load margin of 37.6 degrees at tt, 3.0 V and 1 mA (31.0 at ff_hot, 43.8 at ss_cold), with R2 doubled in discontinuous conduction (extracted erramp at tt, schematic at the other corners, commit 59f07b9).
      - The discontinuous plant is one pole near 40 Hz at 1 mA, so the loop crosses near 4 kHz with two integrators' lag, below the network's zeros at 8 and 16 kHz.
-     - Three attempts on the R2 segment alone failed. With R2 4.4 times, 1 mA reached 45.0 degrees at ff_hot, but near the boundary at 4.2 V the crossover rose to 110 kHz, against R2 C2's pole at 115 kHz, and left 30.1 degrees at ss_cold (model bench, schematic, three corners). With R2 3 to 3.4 times, and C2 0.5 to 1.8 times with R2 3.4 to 5 times, the worst case moved between 1 mA and the boundary, at best 45.2 degrees with the PWM margin down to 46 degrees (equations with the simulated amplifier). C1 four times larger in discontinuous conduction gave 47 degrees for 207 pF more MIM. The fix puts 1 Mohm in series with R3 as well as making R2 5.6 times larger while dcm is set, so C3's zero and pole sit together near 2 kHz and the network acts as Type II with a flat mid-band gain (design review, case 17). The worst light-load margin is then 52.7 degrees (ss_cold) on the schematic.
+     - Three attempts on the R2 segment alone failed. With R2 4.4 times, 1 mA reached 45.0 degrees at ff_hot, but near the boundary at 4.2 V the crossover rose to 110 kHz, against R2 C2's pole at 115 kHz, and left 30.1 degrees at ss_cold (model bench, schematic, three corners). With R2 3 to 3.4 times, and C2 0.5 to 1.8 times with R2 3.4 to 5 times, the worst case moved between 1 mA and the boundary, at best 45.2 degrees with the PWM margin down to 46 degrees (equations with the simulated amplifier). C1 four times larger in discontinuous conduction gave 47 degrees for 207 pF more MIM. The fix puts 1 Mohm in series with R3 as well as making R2 5.6 times larger while dcm is set, so C3's zero and pole sit together near 2 kHz and the network acts as Type II with a flat mid-band gain (design review, case 17). The worst light-load margin is then 52.7 degrees (ss_cold) on the schematic and 51.4 degrees (ff_hot) with erramp extracted (CI run of commit a500d9f).
    * - After that fix, light_1ma_low_start read 0.59 mA at tt (limit at least 1 mA, schematic, commit 613dbfd).
      - Started 5 mV low at 1 mA, the faster loop delivers 4 to 7 mA for 20 cycles, crosses 1.0 V at cycle 11 and overshoots by 1.8 mV. Even the shortest pulse carries more than 1 mA, so comp must fall below the ramp's valley before cycles are skipped, and the output sits high while the integrator brings it there. The measured window (cycles 20 to 30) then holds mostly skipped cycles. At ss_cold and ff_hot the row reads 1.89 and 1.69 mA.
      - Open, listed in signoff/pending. Cycles switch after the low start, which is what the row guards.

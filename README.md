@@ -97,7 +97,7 @@ The loop gain is the simulated compensator times the averaged plant: continuous 
 | ripple_mv at 80 mA, worst supply | 1.47 | 1.47 | 1.47 |
 | noise_uv_rms (estimate) | 13.3 | 12.3 | 14.7 |
 
-These come from the model bench in the full signoff run of commit 1c791fb. The least PWM margin is at 4.2 V and 10 mA at every corner, and the least light-load margin at the boundary (tt and ss_cold) or in the held band at 3.0 V (ff_hot). model_vout_tt (0.99998 V) agrees with regulation_tt on transistors (0.99999 V) within 0.02 mV. The planted fault c3_tenth, C3 drawn with 4 of its 42 units in the schematic and the layout alike, takes loop_pm_full to 12.7 degrees at ff_hot.
+These come from the model bench in the CI run of commit a500d9f. The least PWM margin is at 4.2 V and 10 mA at every corner, and the least light-load margin at the boundary (tt and ss_cold) or in the held band at 3.0 V (ff_hot). model_vout_tt (0.99998 V) agrees with regulation_tt on transistors (0.99990 V) within 0.084 mV, the goal model_agreement_mv. The planted fault c3_tenth, C3 drawn with 4 of its 42 units in the schematic and the layout alike, takes loop_pm_full to 12.7 degrees at ff_hot.
 
 ## Block ports
 
@@ -148,7 +148,8 @@ Each block is one subcircuit in circuits/ with its own bench in benches/. The fi
 | Path | Contents |
 |---|---|
 | circuits/ | One SPICE subcircuit a block, and dawnbuck.spice, which joins them with estimated wire loads and 30 mohm on each of pvin, pgnd and sw |
-| benches/ | ngspice decks for the converter (buck, light, light5) and for each block |
+| benches/ | ngspice decks for the converter (buck, light, light5), for each block, and for the records (benches/records/) |
+| records/ | The records' configuration and the scripts that turn their runs into tables and plots |
 | signoff/ | The sign-off configuration, the locked rows it includes, and the pending list |
 | model/ | The model: its command bench (bench.py and decks/), the loop equations (loop.py), the network read from the netlist, the averaged model in time (transient.py), its records (records.py) and the loop plot (plots.py) |
 | layout/ | klayout.db scripts that draw erramp (erramp.py) and plot it (plot.py) |
@@ -176,7 +177,7 @@ The drawn cell, with wells, diffusion, poly, metal1 to metal4, resistor implant 
 
 ## Use
 
-`make sim` runs the converter at the typical corner in PWM mode at 80 mA and in light-load mode at 10 mA, and prints the figures of each run. `make model` runs the model bench at tt, ss_cold and ff_hot and keeps its parameter files, case tables and loop curves in build/model/. `make records-model` makes the model's load-step and efficiency records in doc/records/ from those files, and `make model-plots` draws doc/loop_gain.png. `make datasheet VALUES=... RUN=...` writes the datasheet's characteristics and open items from the values of a full CI run. `make layout` draws erramp into build/gds/erramp.gds, and `make layout-plot` redraws doc/erramp_layout.png from it. `make crossings` runs each block's bench once at the five corner crossings, and the light bench at the fast, cold one with 10 mismatch samples, keeping the printed logs under build/crossings/ (doc/corners.rst holds the figures). It is not part of CI. `make test` installs the Python packages, runs the pytest tests, draws the layout and then runs `signoff run` on every configuration in signoff/. CI runs `.ci/run`, which calls `make test`.
+`make sim` runs the converter at the typical corner in PWM mode at 80 mA and in light-load mode at 10 mA, and prints the figures of each run. `make model` runs the model bench at tt, ss_cold and ff_hot and keeps its parameter files, case tables and loop curves in build/model/. `make records-model` makes the model's load-step and efficiency records in doc/records/ from those files, and `make model-plots` draws doc/loop_gain.png. `make datasheet VALUES=... RUN=...` writes the datasheet's characteristics and open items from the values of a full CI run. `make light-sweep` and `make step-transistor` run the transistor records, the light-load sweep from 0.1 to 15 mA in both modes and the 10 to 80 mA load step, and write their tables and plots to doc/records/ (doc/records.rst). These targets are not part of CI. `make layout` draws erramp into build/gds/erramp.gds, and `make layout-plot` redraws doc/erramp_layout.png from it. `make crossings` runs each block's bench once at the five corner crossings, and the light bench at the fast, cold one with 10 mismatch samples, keeping the printed logs under build/crossings/ (doc/corners.rst holds the figures). It is not part of CI. `make test` installs the Python packages, runs the pytest tests, draws the layout and then runs `signoff run` on every configuration in signoff/. CI runs `.ci/run`, which calls `make test`.
 
 signoff is the project's sign-off tool, installed on the machine, and the project needs it. The last line of its report is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints first.
 
