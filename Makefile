@@ -11,7 +11,9 @@ sim:
 	$(SIGNOFF) sim signoff/dawnbuck.toml buck --corner $(CORNER) --at vdd=3.6
 	$(SIGNOFF) sim signoff/dawnbuck.toml light --corner $(CORNER) --samples 0
 
-plots: sim
+# a missed row must not stop the plots, which need only the runs
+plots:
+	-$(MAKE) sim
 	$(PYTHON) doc/plots.py
 
 # the model bench at each corner, its parameter files and cases kept in build/model

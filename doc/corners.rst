@@ -37,7 +37,7 @@ The signed-off corners pair slow transistors with -20 C, a 3.0 V cell and high r
      - 85 C
      - high
 
-The figures of ramp, pwmcomp, zcd, driver and powerstage come from one run of ``make crossings`` on the circuits of commit c303c1e, schematic, which those blocks still have. bias, erramp and control changed after that run (low bias following dcm, erramp drawn, the blanking mended), so their benches and the light bench were run again on the circuits of commit ca17aab, with erramp extracted. Each run is ``signoff sim corners/crossings.toml BENCH --corner NAME`` with the corner's own supply and temperature given by ``--at``, and the light bench runs at ff_cold_4v2 and 10 mA with 10 mismatch samples and one run without mismatch. The printed logs are kept under build/crossings/. The target is not part of CI. On a shared 8-core machine the block benches took 4 minutes, one run at a time, and the 11 light runs about 15 to 19 minutes, three at a time.
+The figures of ramp, pwmcomp, zcd, driver and powerstage come from one run of ``make crossings`` on the circuits of commit c303c1e, schematic, which those blocks still have. bias and control changed after that run (low bias following dcm, the blanking mended), so their benches were run again on the circuits of commit ca17aab. erramp's network changed again in this release, so ea_loop and the light bench were run on commit a500d9f, with erramp extracted. Each run is ``signoff sim corners/crossings.toml BENCH --corner NAME`` with the corner's own supply and temperature given by ``--at``, and the light bench runs at ff_cold_4v2 and 10 mA with 10 mismatch samples and one run without mismatch. The printed logs are kept under build/crossings/. The target is not part of CI. On a shared 8-core machine the block benches took 4 minutes, one run at a time, and the 11 light runs about 15 to 19 minutes, three at a time.
 
 The budgets are those of the block specifications. Supply currents are budgeted at the typical corner only and are left out here, but the logs hold them. A miss is marked in its cell.
 
@@ -465,7 +465,7 @@ ea_loop takes the open-loop gain from inn to comp of the extracted erramp, loade
 Light load at ff_cold_4v2
 -------------------------
 
-The light bench runs the whole converter in light-load mode at 10 mA from the steady state, as in sign-off, with 10 mismatch samples and once without mismatch. Its log also judges the 1 mA rows, whose load and starting offset are overridden in this run, so those lines do not apply.
+These figures are from the network of this release (erramp extracted, ``signoff sim corners/crossings.toml light --corner ff_cold_4v2 --samples 10`` on commit a500d9f). The light bench runs the whole converter in light-load mode at 10 mA from the steady state, as in sign-off, with 10 mismatch samples and once without mismatch. Its log also judges the 1 mA rows, whose load and starting offset are overridden in this run, so those lines do not apply.
 
 .. list-table::
    :header-rows: 1
@@ -476,15 +476,15 @@ The light bench runs the whole converter in light-load mode at 10 mA from the st
      - ff_cold_4v2
    * - Peak reverse inductor current (mA)
      - at most 15
-     - 1.989 to 1.995 over 10 samples, worst in sample 2
+     - 1.988 to 1.993 over 10 samples, worst in sample 7
    * - Mean output (V)
      - 0.98 to 1.02
-     - 0.9979 to 1.0026 over 10 samples, 0.9995 without mismatch
+     - 0.9980 to 1.0017 over 10 samples, 1.0003 without mismatch
    * - Output drift over the measured cycles (mV a cycle)
      - within 0.02 without mismatch (light_settled)
-     - 0.016 without mismatch, -0.068 to 0.049 over the samples
+     - 0.007 without mismatch, -0.125 to 0.168 over the samples
 
-The mismatch samples drift more than the run without mismatch. No row holds their drift, and the cause was not traced.
+The mismatch samples drift more than the run without mismatch, and more than in the previous release (-0.068 to 0.049). No row holds their drift, and the cause was not traced.
 
 Misses
 ------

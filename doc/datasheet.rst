@@ -262,7 +262,7 @@ The curves are plots kept beside this document. The table gives the source of ea
      - Model bench with erramp extracted, ``make model`` and ``make model-plots`` on commit 676b500
    * - doc/waveforms.png
      - Switch node, inductor current and output over three cycles in PWM mode at 80 mA and light-load mode at 10 mA, tt, 3.6 V
-     - Schematic with erramp extracted, ``make plots`` on commit ca17aab
+     - Schematic with erramp extracted, ``make plots`` on commit 23bdbf4
    * - doc/erramp_layout.png
      - The drawn error amplifier and its network
      - Layout, ``make layout-plot`` on commit a500d9f

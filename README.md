@@ -51,7 +51,7 @@ The rows from light_vout_10ma on are the project's own. The two rows that miss, 
 
 ![Switch node, inductor current and output at the typical corner](doc/waveforms.png)
 
-Switch node, inductor current and output over three measured cycles, typical corner, 3.6 V, with erramp extracted and the other blocks schematic (made by doc/plots.py from the buck and light runs of `make sim` on commit ca17aab). In light-load mode the low-side switch turns off near zero current, and sw rings freely until the next cycle.
+Switch node, inductor current and output over three measured cycles, typical corner, 3.6 V, with erramp extracted and the other blocks schematic (made by doc/plots.py from the buck and light runs of `make sim` on commit 23bdbf4). In light-load mode the low-side switch turns off near zero current, and sw rings freely until the next cycle.
 
 ## Light-load mode
 
