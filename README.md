@@ -15,7 +15,7 @@ ibias ─► bias ─► ib_ea, ib_cmp, ib_ramp, ib_zcd
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/dawnbuck.toml`, the CI run of commit a500d9f (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores). erramp is simulated as its extracted layout in every bench, and the other blocks as schematics, all as transistors. The model's rows come from the model bench, which simulates bias, erramp (extracted), ramp, pwmcomp, control, driver and powerstage at each corner. Worst is the worst value over the corners tt (3.6 V, 27 C), ss_cold (3.0 V, -20 C, resistors and capacitors high) and ff_hot (4.2 V, 85 C, low), the supplies and temperatures that each row names, and its mismatch samples.
+Every figure below comes from one `signoff run signoff/dawnbuck.toml`, the CI run of commit a500d9f (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores). The CI run of commit 76ec0f9, which changed only documents and records, gave identical figures. erramp is simulated as its extracted layout in every bench, and the other blocks as schematics, all as transistors. The model's rows come from the model bench, which simulates bias, erramp (extracted), ramp, pwmcomp, control, driver and powerstage at each corner. Worst is the worst value over the corners tt (3.6 V, 27 C), ss_cold (3.0 V, -20 C, resistors and capacitors high) and ff_hot (4.2 V, 85 C, low), the supplies and temperatures that each row names, and its mismatch samples.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -181,7 +181,7 @@ The drawn cell, with wells, diffusion, poly, metal1 to metal4, resistor implant 
 
 signoff is the project's sign-off tool, installed on the machine, and the project needs it. The last line of its report is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints first.
 
-The CI run of commit 2c9d2a0 took 23 min 48 s of wall time on 8 cores (173 CPU-minutes), from `time bash .ci/run` in a fresh clone with an empty HOME. signoff's spec check of the converter took 1321 s of it and its planted faults 89 s. The same run of commit bbcfd1b, whose figures were identical, took 27 min 17 s (spec check 1550 s), so the run's time varies by about 15 % on this machine.
+The CI run of commit 76ec0f9 took 28 min 9 s of wall time on 8 cores (197 CPU-minutes), from `time bash .ci/run` in a fresh clone with an empty HOME, and its figures are identical to those of a500d9f above. signoff's spec check of the converter took 1470 s of it and its planted faults 200 s. The model bench and the fault c3_tenth added about 12 CPU-minutes to the previous release's 173. The previous release's runs varied by about 15 % on this machine, so a run can come within a minute or two of 30 minutes.
 
 ## Converter benches
 
