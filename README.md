@@ -181,7 +181,7 @@ The drawn cell, with wells, diffusion, poly, metal1 to metal4, resistor implant 
 
 signoff is the project's sign-off tool, installed on the machine, and the project needs it. The last line of its report is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints first.
 
-The CI run of commit 76ec0f9 took 28 min 9 s of wall time on 8 cores (197 CPU-minutes), from `time bash .ci/run` in a fresh clone with an empty HOME, and its figures are identical to those of a500d9f above. signoff's spec check of the converter took 1470 s of it and its planted faults 200 s. The model bench and the fault c3_tenth added about 12 CPU-minutes to the previous release's 173. The previous release's runs varied by about 15 % on this machine, so a run can come within a minute or two of 30 minutes.
+The CI run of commit 76ec0f9 took 28 min 9 s of wall time on 8 cores (197 CPU-minutes), from `time bash .ci/run` in a fresh clone with an empty HOME, and its figures are identical to those of a500d9f above. signoff's spec check of the converter took 1470 s of it and its planted faults 200 s. The previous release's run used 173 CPU-minutes; the difference was not broken down. The previous release's runs varied by about 15 % on this machine, so a run can come within a minute or two of 30 minutes.
 
 ## Converter benches
 
