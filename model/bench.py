@@ -140,12 +140,21 @@ def bench_body(name):
     return (ROOT / "benches" / f"{name}.sp").read_text()
 
 
+def resistances(rp, rn):
+    """Inductor, high-side and low-side path resistance, each with its 30 mohm of wiring (sw, pvin, pgnd)."""
+    return INDUCTOR_R + WIRING_R, rp + WIRING_R, rn + WIRING_R
+
+
 def ccm_duty(supply, load, rp, rn):
-    return loop.ccm_duty(supply, VOUT, load, INDUCTOR_R + WIRING_R, rp + WIRING_R, rn + WIRING_R)
+    return loop.ccm_duty(supply, VOUT, load, *resistances(rp, rn))
+
+
+def supply_tag(supply):
+    return f"{supply:.1f}".replace(".", "v")
 
 
 def measure_blocks(folder, header, netlist, supply):
-    tag = f"{supply:.1f}".replace(".", "v")
+    tag = supply_tag(supply)
 
     ramp = simulate(folder, f"ramp_{tag}", compose(bench_body("ramp_tr"), header, netlist, supply),
                     ["valley_v", "amplitude_v", "ramp_iq_ua"])
@@ -190,7 +199,7 @@ def measure_blocks(folder, header, netlist, supply):
 
 
 def measure_compensator(folder, header, netlist, supply, compdc):
-    tag = f"{supply:.1f}".replace(".", "v")
+    tag = supply_tag(supply)
     control = ["set num_threads=1", "set wr_singlescale", f"alterparam compdc={compdc:.6f}"]
     for state, (light_mode, dcm) in STATES.items():
         control += [f"alterparam lm={light_mode}", f"alterparam dm={dcm}", "reset",
@@ -243,11 +252,11 @@ class Result:
 
 
 def light_resistances(blocks):
-    return INDUCTOR_R + WIRING_R, blocks.switches["rpa"] + WIRING_R, blocks.switches["rna"] + WIRING_R
+    return resistances(blocks.switches["rpa"], blocks.switches["rna"])
 
 
 def pwm_resistances(blocks):
-    return INDUCTOR_R + WIRING_R, blocks.switches["rp"] + WIRING_R, blocks.switches["rn"] + WIRING_R
+    return resistances(blocks.switches["rp"], blocks.switches["rn"])
 
 
 def dcm_states(idle, threshold):
