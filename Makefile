@@ -7,9 +7,12 @@ CORNER ?= tt
 
 .PHONY: sim plots model model-plots records-model datasheet light-sweep step-transistor layout layout-plot crossings test deps pytest signoff clean
 
-sim:
-	$(SIGNOFF) sim signoff/dawnbuck.toml buck --corner $(CORNER) --at vdd=3.6
-	$(SIGNOFF) sim signoff/dawnbuck.toml light --corner $(CORNER) --samples 0
+GDS := build/gds/erramp.gds
+
+# one run each: pwm mode at 80 mA and light-load mode at 10 mA, 3.6 V, 27 C
+sim: deps $(GDS)
+	$(SIGNOFF) sim signoff/dawnbuck.toml buck --corner $(CORNER) --at vdd=3.6 --at temp=27
+	$(SIGNOFF) sim signoff/dawnbuck.toml light --corner $(CORNER) --samples 0 --at vdd=3.6 --at iload=0.01 --at dvout=0
 
 # a missed row must not stop the plots, which need only the runs
 plots:
@@ -19,7 +22,7 @@ plots:
 # the model bench at each corner, its parameter files and cases kept in build/model
 MODEL_CORNERS := tt ss_cold ff_hot
 
-model: layout
+model: $(GDS)
 	@mkdir -p build/model
 	@set -e; for corner in $(MODEL_CORNERS); do \
 		$(SIGNOFF) sim signoff/dawnbuck.toml model --corner $$corner -j 2 | tee build/model/$$corner.log; \
@@ -54,11 +57,15 @@ datasheet:
 		{ echo "datasheet: give RUN=\"CI run of commit ...\", the run that wrote VALUES"; exit 2; }
 	$(PYTHON) doc/datasheet_tables.py "$(VALUES)" --run "$(RUN)" --out doc
 
-layout:
-	$(KLAYOUT_PYTHON) layout/erramp.py build/gds/erramp.gds
+# layout always redraws, so that a patched script reaches the cell; the targets that only read the cell build it once
+$(GDS): layout/erramp.py
+	$(KLAYOUT_PYTHON) layout/erramp.py $@
 
-layout-plot: layout
-	$(KLAYOUT_PYTHON) layout/plot.py build/gds/erramp.gds doc/erramp_layout.png
+layout:
+	$(KLAYOUT_PYTHON) layout/erramp.py $(GDS)
+
+layout-plot: $(GDS)
+	$(KLAYOUT_PYTHON) layout/plot.py $(GDS) doc/erramp_layout.png
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -86,7 +93,7 @@ AT_ff_hot_rc_high := --at vdd=4.2 --at temp=85
 BLOCK_BENCHES := bias_dc ramp_tr pwmcomp_delay zcd_trip control_seq driver_deadtime powerstage_ron ea_loop
 LIGHT_JOBS ?= 3
 
-crossings: layout
+crossings: $(GDS)
 	@mkdir -p build/crossings
 	@status=0; $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(BLOCK_BENCHES), \
 		echo "== $(bench) $(corner)"; \
@@ -107,7 +114,7 @@ SWEEP := $(SIGNOFF) sim $(RECORD_CONFIG) sweep --corner tt --at vdd=3.6 --at ilo
 STEP := $(SIGNOFF) sim $(RECORD_CONFIG) step --corner tt --at vdd=3.6 -j 1
 
 # a failed point must still reach the table, so the table is written whatever the runs' status
-light-sweep: layout
+light-sweep: $(GDS)
 	@mkdir -p build/records
 	-$(SWEEP) --at light=1 --out build/records/sweep_light
 	-$(SWEEP) --at light=0 --out build/records/sweep_pwm
@@ -115,7 +122,7 @@ light-sweep: layout
 		--mode light build/records/sweep_light "$(SWEEP) --at light=1" \
 		--mode pwm build/records/sweep_pwm "$(SWEEP) --at light=0"
 
-step-transistor: layout
+step-transistor: $(GDS)
 	@mkdir -p build/records
 	-$(STEP) --out build/records/step
 	$(PYTHON) -m records.step --runs build/records/step --command "$(STEP)"
