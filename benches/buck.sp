@@ -5,7 +5,7 @@ dawnbuck at 80 mA in pwm mode
 .include benches/converter.inc
 
 .control
-save v(out) v(pvin) v(vdda) v(ibias) i(vpin) i(vdin) i(vload) i(vil) v(xtop.ramp) v(xtop.xea.out1) v(xtop.comp)
+save v(out) v(oc) v(pvin) v(vdda) v(ibias) i(vpin) i(vdin) i(vib) i(vload) i(vil) v(xtop.ramp) v(xtop.xea.out1) v(xtop.comp)
 * short first run: ramp valley and slope, and the amplifier's balance point, at this corner and sample
 tran 2n 2.2u 0 2n
 meas tran ramp_lo find v(xtop.ramp) at=1.045u
@@ -18,41 +18,33 @@ alterparam x0 = $&x0_run
 reset
 
 * a second run of 20 cycles finds comp's level, because the network's slow tail settles from a computed comp
+* il0 is taken here, because the main run keeps only its window and starts from the same inductor current
 tran 2n 20u 0 2n
+meas tran il0 find i(vil) at=0
 meas tran comp_run avg v(xtop.comp) from=10u to=20u
 alterparam comp_meas = $&comp_run
 set comp_start = "$&comp_run"
+let il0_ma = il0*1000
+set il0_ma = "$&il0_ma"
 reset
 
-* settle 20 cycles, measure 10
-tran 2n 30u 0 2n
-meas tran il0 find i(vil) at=0
+* settle 20 cycles, measure 10, keeping only the window for the energy balance
+tran 2n 30u 20u 2n
 meas tran vfirst avg v(out) from=20u to=25u
 meas tran vlast avg v(out) from=25u to=30u
 meas tran vout_mean avg v(out) from=20u to=30u
-let p_pvin = v(pvin)*i(vpin)
-let p_vdda = v(vdda)*i(vdin)
-let p_out = v(out)*i(vload)
-meas tran ppvin avg p_pvin from=20u to=30u
-meas tran pvdda avg p_vdda from=20u to=30u
-meas tran vib avg v(ibias) from=20u to=30u
-meas tran pout avg p_out from=20u to=30u
 meas tran idda avg i(vdin) from=20u to=30u
+let vcap = v(out)-v(oc)
+set wr_singlescale
+set wr_vecnames
+wrdata energy.dat v(pvin) i(vpin) v(vdda) i(vdin) v(ibias) i(vib) v(out) i(vload) vcap i(vil)
 
-let il0_ma = il0*1000
 let drift_mv = (vlast-vfirst)*1000/5
-
-* power into the output capacitor, from the change of its stored energy over the window
-let pcap = 10u*vout_mean*(vlast-vfirst)/5u
-let efficiency = 100*(pout+pcap)/(ppvin+pvdda+vib*10u)
-let pcap_uw = pcap*1e6
 let iq = idda*1e6
-echo "il0_ma = $&il0_ma"
+echo "il0_ma = $il0_ma"
 echo "comp0_v = $comp_start"
 echo "drift_mv_per_cycle = $&drift_mv"
 echo "vout_mean_v = $&vout_mean"
-echo "cap_power_uw = $&pcap_uw"
-echo "efficiency_pct = $&efficiency"
 echo "iq_ua = $&iq"
 .endc
 .end

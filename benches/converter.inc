@@ -17,12 +17,13 @@ vbat bat 0 {vdd}
 rbat bat cell 50m
 ccell cell 0 10u
 vpin cell pvin 0
-vdin cell vdda_f 0
-rdda vdda_f vdda 10
-cdda vdda 0 1u
+rdda cell vdda_f 10
+cdda vdda_f 0 1u
+vdin vdda_f vdda 0
 
 * references and clock
-iib 0 ibias 10u
+iib 0 ibs 10u
+vib ibs ibias 0
 vrefs refs 0 1.0
 rref refs vref 10k
 vclk clks 0 pulse(0 {vdd} 0 2n 2n 38n 1u)

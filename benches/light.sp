@@ -34,13 +34,28 @@ meas tran vfirst avg v(out) from=20u to=25u
 meas tran vlast avg v(out) from=25u to=30u
 meas tran vout_mean avg v(out) from=20u to=30u
 meas tran il_mean avg i(vil) from=20u to=30u
+meas tran il_start avg i(vil) from=0 to=10u
 meas tran il_min min i(vil) from=20u to=30u
 meas tran vmax max v(out) from=20u to=30u
 meas tran vmin min v(out) from=20u to=30u
 
+* recovery: the last of the first 20 cycles whose mean lies more than 1 mV from the window's mean
+let cycle = 0
+let recover = 0
+while cycle < 20
+  let t0 = cycle*1e-6
+  let t1 = t0 + 1e-6
+  meas tran vcycle avg v(out) from=$&t0 to=$&t1
+  if abs(vcycle - vout_mean) > 1e-3
+    let recover = cycle + 1
+  end
+  let cycle = cycle + 1
+end
+
 let il0_ma = il0*1000
 let drift_mv = (vlast-vfirst)*1000/5
 let il_mean_ma = il_mean*1000
+let il_start_ma = il_start*1000
 let irev_ma = -il_min*1000
 let vout_pp_mv = (vmax-vmin)*1000
 echo "il0_ma = $&il0_ma"
@@ -48,6 +63,8 @@ echo "comp0_v = $comp_start"
 echo "drift_mv_per_cycle = $&drift_mv"
 echo "vout_mean_v = $&vout_mean"
 echo "il_mean_ma = $&il_mean_ma"
+echo "il_start_ma = $&il_start_ma"
+echo "recover_cycles = $&recover"
 echo "irev_peak_ma = $&irev_ma"
 echo "vout_pp_mv = $&vout_pp_mv"
 .endc

@@ -7,14 +7,16 @@ dawnbuck at 5 mA in pwm and light-load modes
 .include benches/converter.inc
 
 .control
-save v(out) v(pvin) v(vdda) v(ibias) i(vpin) i(vdin) i(vload) v(xtop.ramp) v(xtop.xea.out1) v(xtop.comp)
+save v(out) v(oc) v(pvin) v(vdda) v(ibias) i(vpin) i(vdin) i(vib) i(vload) i(vil) v(xtop.ramp) v(xtop.xea.out1) v(xtop.comp)
+set wr_singlescale
+set wr_vecnames
 let mode = 0
 while mode < 2
   alterparam light = $&mode
   alterparam comp_meas = -1
   reset
 
-  * short first run: ramp and amplifier balance, then 20 cycles for comp's level as in light.sp, 20 to settle and 10 measured
+  * short first run: ramp and amplifier balance, then 20 cycles for comp's level as in light.sp
   tran 2n 2.2u 0 2n
   meas tran ramp_lo find v(xtop.ramp) at=1.045u
   meas tran ramp_hi find v(xtop.ramp) at=1.99u
@@ -28,36 +30,32 @@ while mode < 2
   meas tran comp_run avg v(xtop.comp) from=10u to=20u
   alterparam comp_meas = $&comp_run
   reset
-  tran 2n 30u 0 2n
 
-  meas tran vfirst avg v(out) from=20u to=25u
-  meas tran vlast avg v(out) from=25u to=30u
-  meas tran vout_mean avg v(out) from=20u to=30u
-  let p_pvin = v(pvin)*i(vpin)
-  let p_vdda = v(vdda)*i(vdin)
-  let p_out = v(out)*i(vload)
-  meas tran ppvin avg p_pvin from=20u to=30u
-  meas tran pvdda avg p_vdda from=20u to=30u
-  meas tran vib avg v(ibias) from=20u to=30u
-  meas tran pout avg p_out from=20u to=30u
-  let pcap = 10u*vout_mean*(vlast-vfirst)/5u
-  let drift_mv = (vlast-vfirst)*1000/5
+  * settle 20 cycles, then 10 measured in pwm mode and 40 in light-load mode, whose loop is slower and whose
+  * pulses do not repeat every cycle
+  * the window's ends are kept as variables, because a vector belongs to the plot of the run before
+  let half = 5 + mode*15
+  let t_half = 20e-6 + half*1e-6
+  let t_stop = 20e-6 + 2*half*1e-6
+  set half = "$&half"
+  set t_half = "$&t_half"
+  set t_stop = "$&t_stop"
+  tran 2n $t_stop 20u 2n
+  meas tran vfirst avg v(out) from=20u to=$t_half
+  meas tran vlast avg v(out) from=$t_half to=$t_stop
+  let vcap = v(out)-v(oc)
+  let drift_mv = (vlast-vfirst)*1000/$half
   if mode = 0
-    let pwm_pct = 100*(pout+pcap)/(ppvin+pvdda+vib*10u)
-    set pwm_pct = "$&pwm_pct"
+    wrdata energy_pwm.dat v(pvin) i(vpin) v(vdda) i(vdin) v(ibias) i(vib) v(out) i(vload) vcap i(vil)
     set drift_pwm = "$&drift_mv"
   else
-    let light_pct = 100*(pout+pcap)/(ppvin+pvdda+vib*10u)
+    wrdata energy_light.dat v(pvin) i(vpin) v(vdda) i(vdin) v(ibias) i(vib) v(out) i(vload) vcap i(vil)
     set drift_light = "$&drift_mv"
   end
   let mode = mode + 1
 end
 
-let gain = light_pct - $pwm_pct
 echo "drift_pwm_mv_per_cycle = $drift_pwm"
 echo "drift_light_mv_per_cycle = $drift_light"
-echo "efficiency_pwm_pct = $pwm_pct"
-echo "efficiency_light_pct = $&light_pct"
-echo "efficiency_gain_pts = $&gain"
 .endc
 .end

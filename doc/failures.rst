@@ -102,7 +102,16 @@ Each failure met while the circuits were designed, with its cause and the fix th
      - Three attempts on the R2 segment alone failed. With R2 4.4 times, 1 mA reached 45.0 degrees at ff_hot, but near the boundary at 4.2 V the crossover rose to 110 kHz, against R2 C2's pole at 115 kHz, and left 30.1 degrees at ss_cold (model bench, schematic, three corners). With R2 3 to 3.4 times, and C2 0.5 to 1.8 times with R2 3.4 to 5 times, the worst case moved between 1 mA and the boundary, at best 45.2 degrees with the PWM margin down to 46 degrees (equations with the simulated amplifier). C1 four times larger in discontinuous conduction gave 47 degrees for 207 pF more MIM. The fix puts 1 Mohm in series with R3 as well as making R2 5.6 times larger while dcm is set, so C3's zero and pole sit together near 2 kHz and the network acts as Type II with a flat mid-band gain (design review, case 17). The worst light-load margin is then 52.7 degrees (ss_cold) on the schematic and 51.4 degrees (ff_hot) with erramp extracted (CI run of commit a500d9f).
    * - After that fix, light_1ma_low_start read 0.59 mA at tt (limit at least 1 mA, schematic, commit 613dbfd).
      - Started 5 mV low at 1 mA, the faster loop delivers 4 to 7 mA for 20 cycles, crosses 1.0 V at cycle 11 and overshoots by 1.8 mV. Even the shortest pulse carries more than 1 mA, so comp must fall below the ramp's valley before cycles are skipped, and the output sits high while the integrator brings it there. The measured window (cycles 20 to 30) then holds mostly skipped cycles. At ss_cold and ff_hot the row reads 1.89 and 1.69 mA.
-     - Open, listed in signoff/pending. Cycles switch after the low start, which is what the row guards.
+     - The row now reads what it guards, that cycles switch after the low start: the mean inductor current over the first 10 cycles (at least 1 mA), with a second row light_1ma_low_recovery that wants the output's cycle mean back within 1 mV of its mean over the measured cycles within 20 cycles. At tt on the schematic with erramp extracted the run gives 5.5 mA and 12 cycles (signoff sim before this release's CI run).
    * - The planted fault pwm_latch_swapped was no longer caught: its buck run stopped at 4.7 us with a timestep too small at a driver node, which signoff counts as an error, not a failed row (full signoff run of commit 1c791fb).
      - With the latch's inputs swapped the high side stays on, and with this release's network the run meets a stiff instant at a node that only gate and junction capacitance hold. The unfaulted runs never reach it.
      - The converter benches give every node 1 Tohm to ground (rshunt). The faulted run then completes at 2.97 V and fails regulation_tt, and the unfaulted buck run at tt moves by 0.1 mV (0.99990 V against 0.99999 V).
+   * - iq_ua read 176 uA at tt where the controller draws 187 uA at its vdda pin (buck bench, 3.6 V, 27 C, schematic with erramp extracted).
+     - The bench measured vdda's current ahead of its 10 ohm and 1 uF filter, whose 10 us time constant had not settled 20 cycles after the start, so the filtered current still lagged the controller's.
+     - The zero-volt source that measures vdda sits at the pin, after the filter, and ibias gets one of its own, so the energy balance takes every input at its pin.
+   * - The 5 mA efficiencies moved with the measuring window (light-load mode 81.0 % over 10 cycles and 84.1 % over 30, design review case 20).
+     - Each was corrected by the output capacitor's energy taken from the difference of two half-window means, which in light-load mode follow where the pulses fall, and the inductor's stored energy was left out.
+     - Every efficiency is an energy balance over whole cycles (measure/balance.py): input and output energy integrated at the pins, plus the change of energy stored in the output capacitor and the inductor between the window's two ends, which fall on the same clock edge. Light-load mode at 5 mA is measured over 40 cycles.
+   * - A converter transient was to run about twice as fast with its figures unchanged (design review case 28), and three attempts moved the light-load figures (ngspice on copies of the tt runs, 10 mA light-load and 80 mA PWM).
+     - trtol = 20 ran the PWM bench 1.4 times faster with its output within 0.1 mV, but left the light-load bench as slow and moved its drift from -0.001 to 0.032 mV a cycle and its mean output by 0.7 mV at 1 mA. A second run of 10 cycles in place of 20 ran the bench 1.2 times faster and moved the light-load output by 0.7 mV and its drift to 0.029 mV a cycle. reltol = 0.002 moved the light-load inductor current by 0.5 mA and the drift to -0.057 mV a cycle. A light-load run spends its time across the whole cycle (about 950 timepoints a cycle at four Newton iterations each, against 500 for the 2 ns step limit alone), so no one event can be made cheaper.
+     - Not fixed. The light-load output is settled to only about 0.5 mV after 20 cycles, so any change of the integration moves it by more than the 0.2 mV that a faster bench may move it. The benches keep their integration, and the CI time is stated in the README.

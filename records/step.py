@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from records.common import commit, read_figures
+from records.common import commit, read_figures, read_wave
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -16,24 +16,6 @@ DECIMATION = 10e-9
 
 COLUMNS = ["edge", "mean_before_v", "undershoot_mv", "overshoot_mv", "mean_after_v", "recovery_us",
            "drift_after_mv_per_cycle"]
-
-
-def read_wave(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    path = pathlib.Path(path)
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise ValueError(f"{path}: empty")
-    names = lines[0].split()
-    try:
-        values = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError:
-        raise ValueError(f"{path}: a value is not a number") from None
-    if values.ndim != 2 or values.shape[1] != len(names) or len(values) < 2:
-        raise ValueError(f"{path}: {len(names)} columns named, rows do not match")
-    if np.any(np.diff(values[:, 0]) <= 0):
-        raise ValueError(f"{path}: time does not increase")
-    return {name: values[:, k] for k, name in enumerate(names)}
 
 
 def window_mean(time, value, start, stop):

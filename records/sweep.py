@@ -12,7 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 DRIFT_LIMIT = 0.02
 
 COLUMNS = ["mode", "load_ma", "status", "efficiency_pct", "drift_mv_per_cycle", "vout_mean_v", "vout_pp_mv",
-           "irev_peak_ma", "pulses", "window_cycles", "settle_cycles", "cap_power_uw", "iq_ua", "il_mean_ma"]
+           "irev_peak_ma", "pulses", "window_cycles", "settle_cycles", "dstore_nj", "iq_ua", "il_mean_ma"]
 NEEDED = COLUMNS[3:]
 
 
@@ -34,6 +34,10 @@ def point(mode, load, folder):
         row["status"] = "failed: not run"
         return row
     figures = read_figures(log.read_text(errors="replace"))
+    # the energy balance runs after the deck and prints into its own log
+    balance = folder / "post.log"
+    if balance.exists():
+        figures |= read_figures(balance.read_text(errors="replace"))
     missing = [name for name in NEEDED if name not in figures]
     if missing:
         row["status"] = "failed: " + " ".join(missing) + " not printed"

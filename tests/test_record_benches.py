@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from records import step, sweep
+from records.common import read_wave
 from records.common import read_figures
 
 LOG = """vfirst              =  9.943842e-01 from=  2.000000e-05 to=  2.500000e-05
@@ -15,9 +16,12 @@ vout_pp_mv = 0.7994
 irev_peak_ma = 4.10557E-05
 il_mean_ma = 0.49
 pulses = 7
-cap_power_uw = -1.5
 iq_ua = 93.6566
-efficiency_pct = 61.25
+"""
+
+POST = """efficiency_pct = 61.25
+dstore_nj = -1.5
+window_cycles = 80
 """
 
 
@@ -25,7 +29,7 @@ efficiency_pct = 61.25
 
 def test_echo_lines_read_and_meas_lines_skipped():
     figures = read_figures(LOG.format(drift="-0.0099925"))
-    assert figures["efficiency_pct"] == 61.25
+    assert figures["iq_ua"] == 93.6566
     assert figures["irev_peak_ma"] == pytest.approx(4.10557e-5)
     assert figures["drift_mv_per_cycle"] == pytest.approx(-0.0099925)
     assert "vfirst" not in figures
@@ -42,12 +46,14 @@ def test_garbled_value_fails():
 
 # sweep table
 
-def run(tmp_path, name, text):
+def run(tmp_path, name, text, post=POST):
     folder = tmp_path / "spec" / "sweep" / name
     folder.mkdir(parents=True)
     (folder / "run.sp").write_text("")
     if text is not None:
         (folder / "run.log").write_text(text)
+    if post is not None:
+        (folder / "post.log").write_text(post)
     return folder
 
 
@@ -67,11 +73,16 @@ def test_drift_beyond_limit_either_sign_is_unsettled(tmp_path, drift):
 
 
 def test_missing_figure_is_failed(tmp_path):
-    text = LOG.format(drift="0.001").replace("efficiency_pct = 61.25\n", "efficiency_pct = \n")
-    row = sweep.point("light", 0.5e-3, run(tmp_path, "tt_iload_0.0005_vdd_3.6", text))
+    post = POST.replace("efficiency_pct = 61.25\n", "efficiency_pct = \n")
+    row = sweep.point("light", 0.5e-3, run(tmp_path, "tt_iload_0.0005_vdd_3.6", LOG.format(drift="0.001"), post))
     assert row["status"].startswith("failed")
     assert "efficiency_pct" in row["status"]
     assert "efficiency_pct" not in row
+
+
+def test_missing_balance_is_failed(tmp_path):
+    row = sweep.point("light", 0.5e-3, run(tmp_path, "tt_iload_0.0005_vdd_3.6", LOG.format(drift="0.001"), None))
+    assert row["status"] == "failed: efficiency_pct dstore_nj not printed"
 
 
 def test_missing_run_is_kept_as_failed(tmp_path):
@@ -154,7 +165,7 @@ def test_window_mean_of_a_ramp():
 def test_wave_read(tmp_path):
     path = tmp_path / "wave.txt"
     path.write_text(" time v(out) i(vil)\n 0 1.0 0.01\n 1e-9 1.001 0.02\n")
-    wave = step.read_wave(path)
+    wave = read_wave(path)
     assert list(wave) == ["time", "v(out)", "i(vil)"]
     assert wave["i(vil)"][1] == 0.02
 
@@ -165,9 +176,9 @@ def test_garbled_wave_fails(tmp_path, text):
     path = tmp_path / "wave.txt"
     path.write_text(text)
     with pytest.raises(ValueError):
-        step.read_wave(path)
+        read_wave(path)
 
 
 def test_missing_wave_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
-        step.read_wave(tmp_path / "wave.txt")
+        read_wave(tmp_path / "wave.txt")

@@ -13,7 +13,7 @@ dawnbuck efficiency at one light load, in light-load or pwm mode
 .include benches/converter.inc
 
 .control
-save v(out) v(oc) v(pvin) v(vdda) v(ibias) i(vpin) i(vdin) i(vload) i(vil) v(xtop.hs) v(xtop.ramp) v(xtop.xea.out1) v(xtop.comp)
+save v(out) v(oc) v(pvin) v(vdda) v(ibias) i(vpin) i(vdin) i(vib) i(vload) i(vil) v(xtop.hs) v(xtop.ramp) v(xtop.xea.out1) v(xtop.comp)
 
 * settling and window by load
 * in light-load mode the loop slows as the load falls and cycles are skipped below about 3 mA, so both grow there,
@@ -53,16 +53,18 @@ alterparam ramp_slope = $&slope_run
 alterparam x0 = $&x0_run
 reset
 
-* comp's level from 20 cycles
+* comp's level from 20 cycles; il0 here, because the main run keeps only its window and starts from the same current
 tran 2n 20u 0 2n
+meas tran il0 find i(vil) at=0
 meas tran comp_run avg v(xtop.comp) from=10u to=20u
 alterparam comp_meas = $&comp_run
 set comp_start = "$&comp_run"
+let il0_ma = il0*1000
+set il0_ma = "$&il0_ma"
 reset
 
-* settle, then measure whole cycles
-tran 2n $&t_stop 0 2n
-meas tran il0 find i(vil) at=0
+* settle, then measure whole cycles, keeping only the window for the energy balance
+tran 2n $&t_stop $&t_start 2n
 meas tran vfirst avg v(out) from=$&t_start to=$&t_half
 meas tran vlast avg v(out) from=$&t_half to=$&t_stop
 meas tran vout_mean avg v(out) from=$&t_start to=$&t_stop
@@ -70,46 +72,28 @@ meas tran vmax max v(out) from=$&t_start to=$&t_stop
 meas tran vmin min v(out) from=$&t_start to=$&t_stop
 meas tran il_mean avg i(vil) from=$&t_start to=$&t_stop
 meas tran il_min min i(vil) from=$&t_start to=$&t_stop
-let p_pvin = v(pvin)*i(vpin)
-let p_vdda = v(vdda)*i(vdin)
-let p_out = v(out)*i(vload)
-let v_cap = v(out)-v(oc)
-meas tran ppvin avg p_pvin from=$&t_start to=$&t_stop
-meas tran pvdda avg p_vdda from=$&t_start to=$&t_stop
-meas tran vib avg v(ibias) from=$&t_start to=$&t_stop
-meas tran pout avg p_out from=$&t_start to=$&t_stop
 meas tran idda avg i(vdin) from=$&t_start to=$&t_stop
-meas tran vcap_start find v_cap at=$&t_start
+let vcap = v(out)-v(oc)
+set wr_singlescale
+set wr_vecnames
+wrdata energy.dat v(pvin) i(vpin) v(vdda) i(vdin) v(ibias) i(vib) v(out) i(vload) vcap i(vil)
 
-* pulses: rising edges of hs inside the window
+* pulses: rising edges of hs in the window
 let points = length(time)
-let vcap_stop = v_cap[points-1]
 let hs_high = v(xtop.hs) gt 1.8
-let hs_rise = hs_high[1,points-1] gt hs_high[0,points-2]
-let inside = (time[1,points-1] gt t_start) * (time[1,points-1] le t_stop)
-let pulses = mean(hs_rise*inside)*(points-1)
-
-* the capacitor's change of stored energy over the window counts as output power, taken from its own voltage at
-* the window's ends, because with skipped cycles the halves' means depend on where the pulses fall
-let pcap = 0.5*10u*(vcap_stop^2-vcap_start^2)/(t_stop-t_start)
-let pin = ppvin+pvdda+vib*10u
-let efficiency = 100*(pout+pcap)/pin
+let pulses = mean(hs_high[1,points-1] gt hs_high[0,points-2])*(points-1)
 let drift_mv = (vlast-vfirst)*1000/(window_cycles/2)
 
-let il0_ma = il0*1000
 let load_ma = load_a*1000
 let il_mean_ma = il_mean*1000
 let irev_ma = -il_min*1000
 let vout_pp_mv = (vmax-vmin)*1000
-let pout_uw = pout*1e6
-let pcap_uw = pcap*1e6
-let pin_uw = pin*1e6
 let iq = idda*1e6
 echo "load_ma = $&load_ma"
 echo "light_mode = $&mode"
 echo "settle_cycles = $&settle_cycles"
 echo "window_cycles = $&window_cycles"
-echo "il0_ma = $&il0_ma"
+echo "il0_ma = $il0_ma"
 echo "comp0_v = $comp_start"
 echo "drift_mv_per_cycle = $&drift_mv"
 echo "vout_mean_v = $&vout_mean"
@@ -117,10 +101,6 @@ echo "vout_pp_mv = $&vout_pp_mv"
 echo "irev_peak_ma = $&irev_ma"
 echo "il_mean_ma = $&il_mean_ma"
 echo "pulses = $&pulses"
-echo "pout_uw = $&pout_uw"
-echo "cap_power_uw = $&pcap_uw"
-echo "pin_uw = $&pin_uw"
 echo "iq_ua = $&iq"
-echo "efficiency_pct = $&efficiency"
 .endc
 .end
