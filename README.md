@@ -187,6 +187,6 @@ The CI run of commit 76ec0f9 took 28 min 9 s of wall time on 8 cores (197 CPU-mi
 
 Every converter bench starts from the steady state. A short first run of 2.2 us measures the ramp's starting level and slope and the error amplifier's first-stage balance point at the corner and mismatch sample. A second run of 20 cycles, with comp started from the expected on-time, measures comp's mean over its last 10 cycles. The main run then sets, by .ic, the output, comp (from the second run), the ramp, the amplifier's first stage and Miller node, every latch node, and sw at the output plus 1.05 ohm times the current that the inductor carries as clk rises. That current is the load current less half the ripple, or none in discontinuous conduction, so the operating point starts the inductor where the steady state has it. clk rises at t = 0. The main run settles for 20 cycles and measures 10 whole cycles. Each bench prints il0_ma (inductor current at t = 0), comp0_v (comp's start) and drift_mv_per_cycle (the difference between the output's means over the last and the first five measured cycles, per cycle, which the rows buck_settled, light_settled, light5_pwm_settled and light5_light_settled hold within 0.02 mV a cycle; buck_settled still misses at ss_cold and 4.2 V and is listed in signoff/pending). The converter benches integrate with gear and a 2 ns step limit, because at a 5 ns step a trapezoidal step across a switching edge was seen to flip a latch, and a reverse-current turn-off stalled the timestep. Every node has 1 Tohm to ground (rshunt), without which the run with the planted PWM-latch fault stalled at a driver node.
 
-Efficiency is the output power plus the power into the output capacitor, over the input power at the pvin, vdda and ibias pins, averaged over the 10 measured cycles. The capacitor's share is its change of stored energy over the window, taken from the same two halves, and buck prints it (cap_power_uw). iq_ua is the mean vdda current over the same cycles. The gate buffers run from pvin, so iq_ua excludes the switches' gate charge.
+Efficiency is an energy balance over whole cycles. The main run keeps only its measured window, and the deck writes the pin voltages and currents, the output capacitor's voltage and the inductor current into the run's folder. measure/balance.py, the bench's post script, integrates the input energy at the pvin, vdda and ibias pins and the energy into the load, and adds to the output the change of energy stored in the output capacitor and the inductor between the window's two ends. Both ends fall on a clk edge, and the script refuses a window that is not a whole number of cycles. Each bench prints that change as dstore_nj. buck measures 10 cycles, and light5 measures 10 in PWM mode and 40 in light-load mode, whose pulses do not repeat every cycle. vdda and ibias are measured by zero-volt sources at the pins, after the supply's RC filter. iq_ua is the mean vdda pin current over the window. The gate buffers run from pvin, so iq_ua excludes the switches' gate charge.
 
 The rows light_80ma_ring and light_boundary_ring start light-load mode 5 mV low at 80 mA (4.2 V) and at 38 mA (3.6 V), so that a poorly damped loop rings through the measured cycles. Their figure is the output's peak-to-peak over those cycles, against 4 mV, three times the switching ripple at 80 mA. The first release's loop, which oscillated at ±6 mV, would miss it by three times. Each run starts with dcm set, so the detector must clear it.
