@@ -9,10 +9,10 @@ CORNER ?= tt
 
 GDS := build/gds/erramp.gds
 
-# one run each: pwm mode at 80 mA and light-load mode at 10 mA, 3.6 V, 27 C
+# pwm mode at 80 mA, 3.6 V, 27 C, and light-load mode at each of its rows' loads and starts
 sim: deps $(GDS)
 	$(SIGNOFF) sim signoff/dawnbuck.toml buck --corner $(CORNER) --at vdd=3.6 --at temp=27
-	$(SIGNOFF) sim signoff/dawnbuck.toml light --corner $(CORNER) --samples 0 --at vdd=3.6 --at iload=0.01 --at dvout=0
+	$(SIGNOFF) sim signoff/dawnbuck.toml light --corner $(CORNER) --samples 0
 
 # a missed row must not stop the plots, which need only the runs
 plots:
