@@ -106,3 +106,18 @@ Each failure met while the circuits were designed, with its cause and the fix th
    * - The planted fault pwm_latch_swapped was no longer caught: its buck run stopped at 4.7 us with a timestep too small at a driver node, which signoff counts as an error, not a failed row (full signoff run of commit 1c791fb).
      - With the latch's inputs swapped the high side stays on, and with this release's network the run meets a stiff instant at a node that only gate and junction capacitance hold. The unfaulted runs never reach it.
      - The converter benches give every node 1 Tohm to ground (rshunt). The faulted run then completes at 2.97 V and fails regulation_tt, and the unfaulted buck run at tt moves by 0.1 mV (0.99990 V against 0.99999 V).
+   * - In light-load mode at 5 mA the low side turned off about 30 ns after it turned on, with 18 to 21 mA still flowing, and the rest of each discharge ran through the body diodes (0.35 mW of 1.16 mW lost at tt, 1.30 mW of 2.33 mW at ff_hot, doc/light_loss.rst, commit 3074c74).
+     - The falling sw edge turns zcd's input units on hard and draws their channel charge from g, which came back to about 70 mV low once the low side was on and took over 100 ns to recover. Until then 20 mA of forward current read as reversed, so zc rose as the blanking ended. zcd_trip never showed it, because its sw falls only to -60 mV and trips 380 ns later.
+     - A minimum replica of the input switches with the input units, and 65 fF from g to its inverse returns the same charge at each edge. The low side now turns off near 2 mA at tt and 4 mA at ff_hot (scratch runs of 8 cycles at 5 mA).
+   * - Holding zc low for 60 ns after sw fell, then for 105 ns, still let the low side turn off at 15 to 20 mA, then at 5 to 12 mA (tt, 5 mA, scratch runs of 8 cycles on the zcd of commit 3074c74).
+     - g was still about 30 mV low when the shorter hold ended and about 10 mV low after the longer one, and the hold's inverter on its slow RC drew about 15 uA.
+     - The hold was dropped for the charge return above.
+   * - With the charge-return cap driven by a plain inverter on sw, g still started each discharge about 12 mV low (tt, 5 mA, scratch run of 8 cycles).
+     - The inverter switched near 1.3 V, above sw's idle level of 1.0 V, where the input units are already off, so each rise of sw pulled g down and the short on-time left little time to recover.
+     - The replica switches at the input units' own threshold.
+   * - The replica's gate to the cap drew about 2.5 uA more than expected (tt, 5 mA, scratch run of 8 cycles).
+     - r rises slowly on one 2.4 uA copy, and a gate of 0.5 um length on it conducted through both devices for most of the edge.
+     - The gate's devices are 2 um long, which took 9 uW off zcd's share.
+   * - After the charge return, light_settled read -0.031 mV a cycle at ff_hot (10 mA, no mismatch; 0.001 before), and light_1ma_low_start 0.58 mA at tt (0.78 before; signoff sim on commit e5f331c).
+     - Not traced. The low side now carries each discharge to its end, so a pulse delivers more charge at a given comp, which may leave comp's level from the second run further from the settled one.
+     - Open, listed in signoff/pending. The mismatch samples at ff_hot drift -0.013 to -0.001 mV a cycle, and irev_light holds at 1.79 mA.

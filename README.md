@@ -116,7 +116,7 @@ ib_ea is at full bias unless dcm is set, ib_cmp is at a quarter in light-load mo
 
 ## Blocks
 
-Each block is one subcircuit in circuits/ with its own bench in benches/. The figures below are from `signoff sim signoff/dawnbuck.toml BENCH --corner tt` (typical corner, 3.6 V, 27 C). Those of erramp are from the CI run of commit a500d9f (extracted), and those of bias and control from the circuits of commit 2c9d2a0. The others are from the circuits of commit 95476a5, schematic, which those blocks still have. These benches are run while designing and are not part of CI.
+Each block is one subcircuit in circuits/ with its own bench in benches/. The figures below are from `signoff sim signoff/dawnbuck.toml BENCH --corner tt` (typical corner, 3.6 V, 27 C). Those of erramp are from the CI run of commit a500d9f (extracted), those of bias and control from the circuits of commit 2c9d2a0, and those of zcd from its circuit of commit e5f331c. The others are from the circuits of commit 95476a5, schematic, which those blocks still have. These benches are run while designing and are not part of CI.
 
 | Block | Bench | Figures at tt |
 |---|---|---|
@@ -124,7 +124,7 @@ Each block is one subcircuit in circuits/ with its own bench in benches/. The fi
 | erramp | ea_loop | extracted: DC gain 123 dB, unity-gain frequency 9.55 MHz with 62.8 degrees at full bias, 2.28 MHz with 77.1 degrees at low bias |
 | ramp | ramp_tr | valley 0.39 V, amplitude 0.80 V (0.71 V at ss_cold, 0.94 V at ff_hot), 21 uA |
 | pwmcomp | pwmcomp_delay | delay 10.2 ns rising and 9.1 ns falling at full bias, 31.9 ns and 18.0 ns at low bias, 10 mV overdrive, 52.6 uA and 12.2 uA |
-| zcd | zcd_trip | equivalent trip current 1.4 mA early on a 0.16 mV/ns sw ramp (-0.2 mA at ss_cold, 2.9 mA at ff_hot), 32 uA in light-load mode |
+| zcd | zcd_trip | equivalent trip current 0.45 mA early on a 0.16 mV/ns sw ramp (1.38 mA at ss_cold, 2.25 mA at ff_hot), 35.9 uA in light-load mode |
 | control | control_seq | late pwm starts the cycle, a cycle without pwm is skipped, blanking 33.7 ns, light_mode changes only at clk, dcm set, held, cleared and forced low as its table gives (dcm_ok) |
 | driver | driver_deadtime | dead time 4.6 ns (sw rising) and 4.3 ns (sw falling), 243 pC of gate charge a cycle from pvin |
 | powerstage | powerstage_ron | Rp 0.273 ohm and Rn 0.183 ohm at 3.0 V gate drive, segment A 2.36 ohm and 1.57 ohm |
@@ -155,7 +155,7 @@ Each block is one subcircuit in circuits/ with its own bench in benches/. The fi
 | layout/ | klayout.db scripts that draw erramp (erramp.py) and plot it (plot.py) |
 | corners/ | The corner crossings, a configuration that adds five corners to the sign-off one |
 | tests/ | pytest tests of the model, the measurement scripts and the datasheet tables, hand-made inputs in tests/cases/, and planted faults under tests/faults/ |
-| doc/ | Datasheet, design review, design failures, corner crossings, the records (doc/records/), and the scripts of the plots and tables |
+| doc/ | Datasheet, design review, design failures, corner crossings, the light-load loss at 5 mA (light_loss.rst), the records (doc/records/), and the scripts of the plots and tables |
 
 ## Layout
 
