@@ -106,3 +106,9 @@ Each failure met while the circuits were designed, with its cause and the fix th
    * - The planted fault pwm_latch_swapped was no longer caught: its buck run stopped at 4.7 us with a timestep too small at a driver node, which signoff counts as an error, not a failed row (full signoff run of commit 1c791fb).
      - With the latch's inputs swapped the high side stays on, and with this release's network the run meets a stiff instant at a node that only gate and junction capacitance hold. The unfaulted runs never reach it.
      - The converter benches give every node 1 Tohm to ground (rshunt). The faulted run then completes at 2.97 V and fails regulation_tt, and the unfaulted buck run at tt moves by 0.1 mV (0.99990 V against 0.99999 V).
+   * - A load step from 5 to 60 mA and back in light-load mode undershot 43.2 mV and overshot 25.4 mV at tt, and 52.0 and 30.5 mV at ss_cold (light_step, erramp extracted, circuits of commit b89a0e0), against about 24 mV that a 55 mA step costs at a 37 kHz crossover.
+     - dcm cleared at the first cycle without a zero cross, 8 us into the step, with fb 29 mV below sum. Behind its 1 Mohm series resistor C3 had followed fb only to -1.4 mV, so R3's switch drew 4.5 uA out of sum through 4.1 kohm, and the amplifier lifted comp from 0.65 to 0.85 V to carry it through R2. The R2 segment's 0.12 V vanished with its switch, and comp fell to 0.48 V, below its level at 5 mA. Idle cycles then set dcm again, and dcm changed five times in 9 us (38 to 47 us, schematic erramp, tt). out1 moved by 0.1 V and sum by up to 20 mV for about 0.3 us at each change of ib_ea.
+     - Open, listed in signoff/pending. With ib_ea held at full bias the step read 44.7 and 22.8 mV with four dcm changes (schematic erramp, tt), so ib_ea's switch is not the cause and an RC on it was not kept. The kicks come from the network's state, because C3's voltage and the R2 segment's voltage do not carry over a change of dcm. C3's top plate was then moved from sum to vref while dcm is set, with R3's series resistor shorted, so that C3 follows fb and closes onto sum without a step. The step read 59.8 and 29.4 mV with six dcm changes (schematic erramp, tt), because the discontinuous loop lost its slow lead and let the output fall 36 mV before dcm cleared, so this was not kept. Even without the kicks the output is already 30 mV low when dcm clears, so the row needs dcm to clear sooner or a faster loop while it is set. With the amplifier and network held in their continuous settings throughout, the step read 49.7 and 39.8 mV with dcm changing once each way (schematic erramp, tt), so neither network alone meets the rows either.
+   * - 100 cycles after the step down the output was still 5.1 mV high at tt and 8.0 mV at ss_cold (light_step, erramp extracted, circuits of commit b89a0e0), against 1 mV.
+     - dcm set once, 7 us after the step, but C3 kept the 17.9 mV that it took in continuous conduction behind 1 Mohm, and the R2 segment took comp from 0.59 to 0.45 V within 4 us while the output was still rising. The discontinuous loop at 5 mA then brings a 22 mV overshoot back with a tail of about 60 us (schematic erramp, tt).
+     - Open, listed in signoff/pending, with the undershoot above.

@@ -148,7 +148,7 @@ Each block is one subcircuit in circuits/ with its own bench in benches/. The fi
 | Path | Contents |
 |---|---|
 | circuits/ | One SPICE subcircuit a block, and dawnbuck.spice, which joins them with estimated wire loads and 30 mohm on each of pvin, pgnd and sw |
-| benches/ | ngspice decks for the converter (buck, light, light5), for each block, and for the records (benches/records/) |
+| benches/ | ngspice decks for the converter (buck, light, light5, light_step), for each block, and for the records (benches/records/) |
 | records/ | The records' configuration and the scripts that turn their runs into tables and plots |
 | signoff/ | The sign-off configuration, the locked rows it includes, and the pending list |
 | model/ | The model: its command bench (bench.py and decks/), the loop equations (loop.py), the network read from the netlist, the averaged model in time (transient.py), its records (records.py) and the loop plot (plots.py) |
@@ -188,5 +188,7 @@ The CI run of commit 76ec0f9 took 28 min 9 s of wall time on 8 cores (197 CPU-mi
 Every converter bench starts from the steady state. A short first run of 2.2 us measures the ramp's starting level and slope and the error amplifier's first-stage balance point at the corner and mismatch sample. A second run of 20 cycles, with comp started from the expected on-time, measures comp's mean over its last 10 cycles. The main run then sets, by .ic, the output, comp (from the second run), the ramp, the amplifier's first stage and Miller node, every latch node, and sw at the output plus 1.05 ohm times the current that the inductor carries as clk rises. That current is the load current less half the ripple, or none in discontinuous conduction, so the operating point starts the inductor where the steady state has it. clk rises at t = 0. The main run settles for 20 cycles and measures 10 whole cycles. Each bench prints il0_ma (inductor current at t = 0), comp0_v (comp's start) and drift_mv_per_cycle (the difference between the output's means over the last and the first five measured cycles, per cycle, which the rows buck_settled, light_settled, light5_pwm_settled and light5_light_settled hold within 0.02 mV a cycle; buck_settled still misses at ss_cold and 4.2 V and is listed in signoff/pending). The converter benches integrate with gear and a 2 ns step limit, because at a 5 ns step a trapezoidal step across a switching edge was seen to flip a latch, and a reverse-current turn-off stalled the timestep. Every node has 1 Tohm to ground (rshunt), without which the run with the planted PWM-latch fault stalled at a driver node.
 
 Efficiency is the output power plus the power into the output capacitor, over the input power at the pvin, vdda and ibias pins, averaged over the 10 measured cycles. The capacitor's share is its change of stored energy over the window, taken from the same two halves, and buck prints it (cap_power_uw). iq_ua is the mean vdda current over the same cycles. The gate buffers run from pvin, so iq_ua excludes the switches' gate charge.
+
+light_step starts light-load mode settled at 5 mA and steps the load to 60 mA at 30 us and back at 132 us, with 1 us edges, from a PWL current source beside the load resistor, so each level is held for 102 cycles and the step crosses the boundary both ways. Against the output's mean over the 10 cycles before the step it prints the undershoot and the overshoot over the rest of the run, and the magnitude of the output's mean over the whole cycle that begins 100 us after each step. The rows light_step_under and light_step_over hold the excursions within 25 mV, about what a 55 mA step costs at the light-load crossover near 37 kHz, and light_step_settled_up and light_step_settled_down hold the two means within 1 mV, at tt and ss_cold. On the circuits of commit b89a0e0 with erramp extracted, the step reads 43.2 mV under and 25.4 mV over at tt (52.0 and 30.5 mV at ss_cold), and the output is 0.18 mV off after the step up and 5.1 mV high after the step down (0.10 and 8.0 mV), so three of the rows are listed in signoff/pending. The design failures hold the cause.
 
 The rows light_80ma_ring and light_boundary_ring start light-load mode 5 mV low at 80 mA (4.2 V) and at 38 mA (3.6 V), so that a poorly damped loop rings through the measured cycles. Their figure is the output's peak-to-peak over those cycles, against 4 mV, three times the switching ripple at 80 mA. The first release's loop, which oscillated at ±6 mV, would miss it by three times. Each run starts with dcm set, so the detector must clear it.
