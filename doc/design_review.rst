@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by hand calculation, and the plan was changed for every finding. A second reading of the plan added cases 11 and 12, the review of the first release added cases 13 to 15, cases 16 to 18 were found while the previous release was built, and case 17 was closed in this one. The table keeps each failing case, its severity, the fix and the run that covers it in this release. Rows of signoff/dawnbuck.toml run in CI. Block benches (zcd_trip, control_seq and the others) are run with signoff sim while designing and are not part of CI. A run that is not built yet is said to be so.
+The plan was reviewed before design work by hand calculation, and the plan was changed for every finding. A second reading of the plan added cases 11 and 12, the review of the first release added cases 13 to 15, and cases 16 to 18 were found while the second release was built. The review of the second release added cases 19 to 22, 28 and 31, which this release takes up, and cases 23 to 30 from a reading of the plan for the start-up and reference work, which stand as that work's plan at the end. The table keeps each failing case, its severity, the fix and the run that covers it in this release. Rows of signoff/dawnbuck.toml run in CI. Block benches (zcd_trip, control_seq and the others) are run with signoff sim while designing and are not part of CI. A run that is not built yet is said to be so.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,75 @@ The plan was reviewed before design work by hand calculation, and the plan was c
      - minor
      - None needed for the row. C3's top plate was moved onto sum, which takes sum's own load to agnd from 0.57 pF to 94 fF.
      - ea_pm_full on the extracted erramp at every corner.
+   * - 19
+     - Light-load mode, load step 5 to 60 to 5 mA with 1 us edges, tt, 3.6 V: -43.8 and +22.3 mV, three times the PWM step. dcm clears, sets and clears again within 10 us, comp is kicked from 0.65 to 0.85 to 0.45 V, and 140 us after the step down the output is still 2.8 mV high.
+     - serious
+     - Open. The cause was traced in waveforms (doc/failures.rst). The light-load loop lets the output fall about 30 mV before dcm clears, so the undershoot stays near 30 mV even with a bumpless change. At the clear, C3 has followed fb only partly behind its 1 Mohm, so closing R3's switch pulls sum and the amplifier lifts comp, and the R2 segment's voltage vanishes with its switch. Three attempts did not meet the rows (ib_ea held at full bias, C3 moved to vref while dcm is set, both networks' settings held throughout). Meeting them needs a faster loop while dcm is set and network states that carry over a change of dcm, which changes erramp and its layout.
+     - light_step (rows light_step_under, light_step_over, light_step_settled_up and light_step_settled_down at tt and ss_cold). In the CI run of commit 1170274 the step reads 44.5 mV under and 25.1 mV over at tt (48.0 and 27.3 mV at ss_cold), and the output is 0.24 and 4.8 mV off 100 cycles after the step up and down (0.66 and 7.3 mV). Three rows are open in signoff/pending.
+   * - 20
+     - The 5 mA efficiencies were corrected from two half-window means and moved with the window (81.0 % over 10 cycles and 84.1 % over 30 in light-load mode). An exact balance gave 81.0 and 69.4 % at tt, and at ff_hot light-load mode lost 2.4 mW, twice the loss at tt.
+     - serious
+     - Fixed. Every efficiency is an energy balance over whole cycles at the pins, with the change of energy stored in C and L between the window's ends (measure/balance.py, with its tests). The loss breakdown (doc/light_loss.rst) showed that zcd turned the low side off about 30 ns into each discharge, because the falling sw edge drew its input units' channel charge from the common-gate node. The rest of each discharge ran through the body diodes, 0.35 mW at tt and 1.30 mW at ff_hot. zcd now returns that charge at each edge.
+     - buck and light5 print dstore_nj; rows light_gain_stretch and light5_pwm_efficiency. In the CI run of commit 1170274 light5 gives 69.9 % in PWM mode and 84.7 % in light-load mode at tt (gain 14.8 points against the stretch row's 15).
+   * - 21
+     - light_1ma_low_start read cycles 20 to 30, which the faster light-load loop had already recovered by cycle 11, so it measured a converter at rest and missed (0.78 mA).
+     - minor
+     - Fixed. The row reads the mean inductor current over the first 10 cycles, and light_1ma_low_recovery wants the output's cycle mean back within 1 mV of its mean over the measured cycles within 20 cycles.
+     - light_1ma_low_start and light_1ma_low_recovery at tt and ff_hot. 5.34 and 5.62 mA, 12 and 10 cycles (CI run of commit 1170274).
+   * - 22
+     - layout/erramp.py.orig, a 381-line copy of an earlier layout script, was committed.
+     - minor
+     - Removed.
+     - The tree.
+   * - 31
+     - A fresh clone's ``make sim`` failed, because the sim target did not build the drawn cell that the configuration names.
+     - serious
+     - Fixed. Every target that reads the GDS has it as a file prerequisite, and ``make sim`` installs the Python packages that the energy balance needs.
+     - .ci/run runs ``make sim`` on its clean checkout before ``make test``. It passed in the clean clone of the CI run of commit 1170274.
+   * - 28
+     - CI time. The start-up and reference work adds about 60 CPU-minutes of long runs, which would take CI near 38 minutes.
+     - serious
+     - Open. A converter transient was not made faster without moving its figures. Three attempts (looser truncation tolerance, a second run of 10 cycles, a looser relative tolerance) moved the light-load output by 0.3 to 0.7 mV and its drift by up to 0.06 mV a cycle (doc/failures.rst).
+     - The CI wall time in the README. The CI run of commit 1170274 took 67 min (344 CPU-minutes), with the transistor sweep running beside its last 25 minutes. The two light_step runs alone take about 25 minutes each.
+
+Plan for the start-up and reference work
+----------------------------------------
+
+Cases 23 to 30 come from a reading of the plan for a converter that starts itself and runs on its own reference and bias. None of those blocks is built yet, and each fix below is the plan's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 48
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix planned
+   * - 23
+     - With the on-chip reference, en_int depends only on en and uvlo while the reference takes up to 50 us to start, so soft-start can hand over at once and the loop follows vbg's own edge (10 uF at 1 V in 5 us is 2 A), and on a supply ramp uvlo compares against a vref still near zero.
+     - serious
+     - ref_ok (vref above 0.9 V and the bias flowing) gates en_int, uvlo reads low without it, and the reference holds its figures from 2.4 V.
+   * - 24
+     - Forcing light-load mode until ss_done puts segment B in at the handover, so at 80 mA sw's mean rises about 130 mV and the output overshoots 12 to 17 mV.
+     - serious
+     - While ss_done is low only the zero-cross path and the dcm detector are forced, and the segments and the bias follow light_load.
+   * - 25
+     - Start-up peak current with segment A alone reaches 189 mA at tt and about 213 mA at ff_hot, and comp winds up below the ramp valley for about 11 us before the first pulse.
+     - serious
+     - Soft-start near 200 us with both segments, and comp clamped from below about 20 mV under the valley while ss_done is low.
+   * - 26
+     - Output accuracy on the on-chip reference at 3 sigma: 10 mV systematic and a 3 mV sigma give 20.4 mV, over the specification's 20 mV.
+     - serious
+     - Reference within 7 mV systematic with a sigma of at most 2.5 mV (16.9 mV at 3 sigma), checked over 30 samples a corner.
+   * - 27
+     - ib10 of a current-mode bandgap is vbg over a resistor, about 0.91 times nominal at ss_cold and 1.11 times at ff_hot, which moves the ramp and the amplifier and costs loop_pm_full an estimated 3 to 5 degrees at ss_cold and 4.2 V.
+     - serious
+     - The model and the amplifier benches also run on ib10's value at each corner, and the network's poles move up if the margin is short.
+   * - 29
+     - Shutdown current at ff_hot: the switch arrays leak 60 to 100 times more at 85 C, so 10 to 30 uA is likely against the plan's 5 uA.
+     - minor
+     - The ff_hot figure is printed and stated as simulated, and the row holds 1 uA at tt.
+   * - 30
+     - ib_ss left on after the handover pushes about 0.1 uA into the reference's output, about 10 mV at its impedance.
+     - minor
+     - ib_ss stops at ss_done.

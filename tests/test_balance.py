@@ -6,7 +6,7 @@ from measure import balance
 NAMES = ["time", "v(pvin)", "i(vpin)", "v(vdda)", "i(vdin)", "v(ibias)", "i(vib)", "v(out)", "i(vload)", "vcap", "i(vil)"]
 
 
-def table(path, cycles=10, pvin_current=0.025, vcap=(1.0, 1.001), inductor=(0.04, 0.05), names=NAMES):
+def table(path, cycles=10, pvin_current=0.025, vcap=(1.0, 1.001), inductor=(0.04, 0.05), names=NAMES, lead=0.0):
     time = np.linspace(20e-6, 20e-6 + cycles * 1e-6, 1001)
     ramp = np.linspace(0, 1, time.size)
     columns = {"time": time, "v(pvin)": np.full_like(time, 3.6), "i(vpin)": np.full_like(time, pvin_current),
@@ -14,7 +14,10 @@ def table(path, cycles=10, pvin_current=0.025, vcap=(1.0, 1.001), inductor=(0.04
                "v(ibias)": np.full_like(time, 1.1), "i(vib)": np.full_like(time, 10e-6),
                "v(out)": np.full_like(time, 1.0), "i(vload)": np.full_like(time, 0.08),
                "vcap": vcap[0] + (vcap[1] - vcap[0]) * ramp, "i(vil)": inductor[0] + (inductor[1] - inductor[0]) * ramp}
-    lines = [" ".join(names)] + [" ".join(f"{columns[name][row]:.12e}" for name in names) for row in range(time.size)]
+    if lead:
+        columns = {name: np.concatenate(([values[0] - lead if name == "time" else 0.5], values))
+                   for name, values in columns.items()}
+    lines = [" ".join(names)] + [" ".join(f"{columns[name][row]:.12e}" for name in names) for row in range(columns["time"].size)]
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -40,6 +43,21 @@ def test_ripple_over_whole_cycles_cancels(tmp_path):
     columns = balance.read_waveforms(path)
     columns["i(vpin)"] = columns["i(vpin)"] + 0.02 * np.sin(2 * np.pi * 1e6 * columns["time"])
     assert balance.balance(columns)["energy_in"] == pytest.approx(903.71e-9, rel=1e-6)
+
+
+def test_points_before_the_first_edge_are_left_out(tmp_path):
+    result = balance.balance(balance.read_waveforms(table(tmp_path / "a.dat", lead=1.6e-9)))
+    assert result["cycles"] == 10
+    assert result["energy_in"] == pytest.approx(903.71e-9, rel=1e-9)
+    assert result["stored"] == pytest.approx(14.505e-9, rel=1e-6)
+
+
+@pytest.mark.parametrize("shift", [1.6e-9, -50e-9])
+def test_start_off_an_edge_fails(tmp_path, shift):
+    columns = balance.read_waveforms(table(tmp_path / "a.dat"))
+    columns["time"] = columns["time"] + shift
+    with pytest.raises(ValueError, match="clock edge"):
+        balance.balance(columns)
 
 
 def test_part_of_a_cycle_fails(tmp_path):

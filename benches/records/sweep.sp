@@ -63,8 +63,10 @@ let il0_ma = il0*1000
 set il0_ma = "$&il0_ma"
 reset
 
-* settle, then measure whole cycles, keeping only the window for the energy balance
-tran 2n $&t_stop $&t_start 2n
+* settle, then measure whole cycles, keeping the window for the energy balance from just before its first edge, because
+* the computed start lands a rounding step past it
+let t_keep = t_start - 1n
+tran 2n $&t_stop $&t_keep 2n
 meas tran vfirst avg v(out) from=$&t_start to=$&t_half
 meas tran vlast avg v(out) from=$&t_half to=$&t_stop
 meas tran vout_mean avg v(out) from=$&t_start to=$&t_stop

@@ -15,7 +15,7 @@ ibias ─► bias ─► ib_ea, ib_cmp, ib_ramp, ib_zcd
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/dawnbuck.toml`, the CI run of commit a500d9f (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores). The CI run of commit 76ec0f9, which changed only documents and records, gave identical figures. erramp is simulated as its extracted layout in every bench, and the other blocks as schematics, all as transistors. The model's rows come from the model bench, which simulates bias, erramp (extracted), ramp, pwmcomp, control, driver and powerstage at each corner. Worst is the worst value over the corners tt (3.6 V, 27 C), ss_cold (3.0 V, -20 C, resistors and capacitors high) and ff_hot (4.2 V, 85 C, low), the supplies and temperatures that each row names, and its mismatch samples.
+Every figure below comes from one `signoff run signoff/dawnbuck.toml`, the CI run of commit 1170274 (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores). The commits after it changed documents, the pending list, the order of the rows in signoff/dawnbuck.toml, the records' sweep deck and the energy balance's handling of points before the window's first edge, which the converter benches do not write. erramp is simulated as its extracted layout in every bench, and the other blocks as schematics, all as transistors. The model's rows come from the model bench, which simulates bias, erramp (extracted), ramp, pwmcomp, control, driver and powerstage at each corner. Worst is the worst value over the corners tt (3.6 V, 27 C), ss_cold (3.0 V, -20 C, resistors and capacitors high) and ff_hot (4.2 V, 85 C, low), the supplies and temperatures that each row names, and its mismatch samples.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -23,31 +23,37 @@ Every figure below comes from one `signoff run signoff/dawnbuck.toml`, the CI ru
 | ea_pm_full, amplifier phase margin, full bias (extracted) | at least 55 deg | 58.1 deg | ff_hot |
 | ea_pm_low, amplifier phase margin, low bias (extracted) | at least 55 deg | 66.7 deg | ff_hot |
 | ea_ugf_full, amplifier unity-gain frequency (extracted) | at least 4 MHz | 7.81 MHz | ff_hot |
-| loop_pm_full, converter-loop margin, full bias (model) | at least 45 deg | 47.7 deg | ss_cold, 4.2 V, 10 mA |
-| loop_pm_low, converter-loop margin, low bias (model) | at least 45 deg | 51.4 deg | ff_hot, 3.0 V, 25 mA |
-| vout_80ma, mean output at 80 mA, 3.0 and 4.2 V | 0.98 to 1.02 V | 0.9998 V | ss_cold, 4.2 V |
+| loop_pm_full, converter-loop margin, full bias (model) | at least 45 deg | 47.7 deg | ss_cold |
+| loop_pm_low, converter-loop margin, low bias (model) | at least 45 deg | 51.4 deg | ff_hot |
+| vout_80ma, mean output at 80 mA, 3.0 and 4.2 V | 0.98 to 1.02 V | 0.9997 V | ff_hot, 4.2 V |
 | efficiency_80ma, at 3.6 V, -20 and 85 C | at least 78 % | 87.0 % | ss_cold, 85 C |
-| irev_light, reverse current at 10 mA, light-load mode | at most 15 mA | 2.11 mA | ss_cold, sample 7 of 10 |
-| iq_full, controller current at full bias | at most 500 uA | 176 uA | tt, 3.6 V |
-| regulation_tt, mean output at 80 mA | 0.98 to 1.02 V | 0.9999 V | tt, 3.6 V |
-| model_vout_tt, mean output at 80 mA (model) | 0.98 to 1.02 V | 1.0000 V (0.99998) | tt, 3.6 V |
-| model_agreement_mv, model against regulation_tt (goal) | at most 5 mV | 0.084 mV | tt, 3.6 V |
-| efficiency_80ma_stretch (stretch) | at least 85 % | 87.8 % | tt, 3.6 V |
-| light_gain_stretch, light-load gain at 5 mA (stretch) | at least 15 points | 11.3 points, missed | tt, 3.6 V |
-| light_vout_10ma, mean output at 10 mA, light-load mode | 0.98 to 1.02 V | 0.9995 V | ss_cold |
+| irev_light, reverse current at 10 mA, light-load mode | at most 15 mA | 2.12 mA | ss_cold, sample 7 of 10 |
+| iq_full, controller current at full bias | at most 500 uA | 187 uA | tt, 3.6 V |
+| regulation_tt, mean output at 80 mA | 0.98 to 1.02 V | 1.0000 V | tt, 3.6 V |
+| model_vout_tt, mean output at 80 mA (model) | 0.98 to 1.02 V | 0.99998 V | tt, 3.6 V |
+| model_agreement_mv, model against regulation_tt (goal) | at most 5 mV | 0.017 mV | tt, 3.6 V |
+| efficiency_80ma_stretch (stretch) | at least 85 % | 87.6 % | tt, 3.6 V |
+| light_gain_stretch, light-load gain at 5 mA (stretch) | at least 15 points | 14.8 points, missed | tt, 3.6 V |
+| light_step_under, undershoot, light-load mode, 5 to 60 mA and back | at most 25 mV | 48.0 mV, missed | ss_cold (tt 44.5 mV) |
+| light_step_over, overshoot, the same run | at most 25 mV | 27.3 mV, missed | ss_cold (tt 25.1 mV) |
+| light_step_settled_up, output 100 cycles after the step up | at most 1 mV | 0.66 mV | ss_cold |
+| light_step_settled_down, output 100 cycles after the step down | at most 1 mV | 7.3 mV, missed | ss_cold (tt 4.8 mV) |
+| light_vout_10ma, mean output at 10 mA, light-load mode | 0.98 to 1.02 V | 1.0002 V | tt |
 | light_1ma, mean output at 1 mA, light-load mode | 0.98 to 1.02 V | 0.9975 V | ff_hot |
 | light_1ma_high_start, mean inductor current, output started 5 mV high | at most 1 mA | 0.000 mA (every cycle skipped) | tt and ff_hot |
-| light_1ma_low_start, mean inductor current, output started 5 mV low | at least 1 mA | 0.78 mA, missed | tt (ff_hot 1.47 mA) |
-| light_80ma_ring, output peak-to-peak, light-load mode at 80 mA, 4.2 V, started 5 mV low | at most 4 mV | 1.54 mV | tt |
+| light_1ma_low_start, mean inductor current over the first 10 cycles, output started 5 mV low | at least 1 mA | 5.34 mA | tt (ff_hot 5.62 mA) |
+| light_1ma_low_recovery, cycles until the output is back within 1 mV, the same run | at most 20 cycles | 12 cycles | tt (ff_hot 10) |
+| light_80ma_ring, output peak-to-peak, light-load mode at 80 mA, 4.2 V, started 5 mV low | at most 4 mV | 1.29 mV | ss_cold |
 | light_80ma_vout, mean output, the same run | 0.98 to 1.02 V | 1.0009 V | tt |
-| light_boundary_ring, output peak-to-peak, light-load mode at 38 mA, 3.6 V, started 5 mV low | at most 4 mV | 1.19 mV | ss_cold |
+| light_boundary_ring, output peak-to-peak, light-load mode at 38 mA, 3.6 V, started 5 mV low | at most 4 mV | 1.31 mV | ss_cold |
 | blanking_fast_cold, early zc pulse blanked, ff, -20 C, 4.2 V | pass | pass | ff_hot, -20 C, 4.2 V |
-| buck_settled, drift of the output at 80 mA, 3.0 and 4.2 V | within 0.02 mV a cycle | 0.023 mV a cycle, missed | ss_cold, 4.2 V |
-| light_settled, drift of the output at 10 mA, light-load mode | within 0.02 mV a cycle | -0.017 mV a cycle | ss_cold |
-| light5_pwm_settled, drift at 5 mA, PWM mode | within 0.02 mV a cycle | -0.010 mV a cycle | tt, 3.6 V |
-| light5_light_settled, drift at 5 mA, light-load mode | within 0.02 mV a cycle | -0.008 mV a cycle | tt, 3.6 V |
+| buck_settled, drift of the output at 80 mA, 3.0 and 4.2 V | within 0.02 mV a cycle | 0.024 mV a cycle, missed | ss_cold, 4.2 V |
+| light_settled, drift of the output at 10 mA, light-load mode | within 0.02 mV a cycle | -0.022 mV a cycle, missed | ff_hot |
+| light5_pwm_settled, drift at 5 mA, PWM mode | within 0.02 mV a cycle | 0.012 mV a cycle | tt, 3.6 V |
+| light5_pwm_efficiency, PWM mode at 5 mA | at least 69 % | 69.9 % | tt, 3.6 V |
+| light5_light_settled, drift at 5 mA, light-load mode | within 0.02 mV a cycle | -0.001 mV a cycle | tt, 3.6 V |
 
-The rows from light_vout_10ma on are the project's own. The two rows that miss, buck_settled at ss_cold and 4.2 V and light_1ma_low_start at tt, are on the pending list (signoff/pending) with their reasons. Every other row of the specification and its agreement goal are met, so those two rows are all that stands between this release and SIGNOFF PASS (the stretch row light_gain_stretch gates nothing). At 5 mA the same run gives 69.7 % in PWM mode and 81.0 % in light-load mode, with the output capacitor's change of stored energy counted. The three planted faults of the converter fail their rows, as they must: the amplifier's inputs swapped in the schematic and the drawn cell alike, and the PWM latch's set and reset exchanged, fail regulation_tt, and C3 drawn with a tenth of its units fails loop_pm_full (12.7 to 23.6 degrees). The datasheet (doc/datasheet.rst) holds the same run's figures as minimum, typical and maximum.
+The rows from light_step_under on are the project's own. Every row of the specification and its agreement goal are met. Five of the project's rows miss and are on the pending list (signoff/pending) with their reasons, so the converter ends SIGNOFF OPEN. Three of them are the light-load load step, whose cause is traced in doc/failures.rst and not fixed. buck_settled and light_settled miss by a few thousandths of a millivolt a cycle, at the level by which runs move when only their integration changes. At 5 mA the same run gives 69.9 % in PWM mode and 84.7 % in light-load mode, each an energy balance over 10 and 40 cycles, so light_gain_stretch reads 14.8 points. zcd now returns its input units' channel charge at each sw edge, which stopped the low side turning off 30 ns into each discharge and took the light-load loss at 5 mA from 1.20 to 0.90 mW at tt and from 2.33 to 1.14 mW at ff_hot in scratch runs of the light5 bench over 50 cycles (doc/light_loss.rst). The three planted faults of the converter fail their rows, as they must: the amplifier's inputs swapped in the schematic and the drawn cell alike, and the PWM latch's set and reset exchanged, fail regulation_tt, and C3 drawn with a tenth of its units fails loop_pm_full. The datasheet (doc/datasheet.rst) holds the same run's figures as minimum, typical and maximum.
 
 ![Switch node, inductor current and output at the typical corner](doc/waveforms.png)
 
@@ -149,6 +155,7 @@ Each block is one subcircuit in circuits/ with its own bench in benches/. The fi
 |---|---|
 | circuits/ | One SPICE subcircuit a block, and dawnbuck.spice, which joins them with estimated wire loads and 30 mohm on each of pvin, pgnd and sw |
 | benches/ | ngspice decks for the converter (buck, light, light5, light_step), for each block, and for the records (benches/records/) |
+| measure/ | The energy balance that every efficiency comes from (balance.py), the post script of the buck, light5 and sweep benches |
 | records/ | The records' configuration and the scripts that turn their runs into tables and plots |
 | signoff/ | The sign-off configuration, the locked rows it includes, and the pending list |
 | model/ | The model: its command bench (bench.py and decks/), the loop equations (loop.py), the network read from the netlist, the averaged model in time (transient.py), its records (records.py) and the loop plot (plots.py) |
@@ -177,11 +184,11 @@ The drawn cell, with wells, diffusion, poly, metal1 to metal4, resistor implant 
 
 ## Use
 
-`make sim` runs the converter at the typical corner in PWM mode at 80 mA and in light-load mode at 10 mA, and prints the figures of each run. `make model` runs the model bench at tt, ss_cold and ff_hot and keeps its parameter files, case tables and loop curves in build/model/. `make records-model` makes the model's load-step and efficiency records in doc/records/ from those files, and `make model-plots` draws doc/loop_gain.png. `make datasheet VALUES=... RUN=...` writes the datasheet's characteristics and open items from the values of a full CI run. `make light-sweep` and `make step-transistor` run the transistor records, the light-load sweep from 0.1 to 15 mA in both modes and the 10 to 80 mA load step, and write their tables and plots to doc/records/ (doc/records.rst). These targets are not part of CI. `make layout` draws erramp into build/gds/erramp.gds, and `make layout-plot` redraws doc/erramp_layout.png from it. `make crossings` runs each block's bench once at the five corner crossings, and the light bench at the fast, cold one with 10 mismatch samples, keeping the printed logs under build/crossings/ (doc/corners.rst holds the figures). It is not part of CI. `make test` installs the Python packages, runs the pytest tests, draws the layout and then runs `signoff run` on every configuration in signoff/. CI runs `.ci/run`, which calls `make test`.
+`make sim` installs the Python packages, draws erramp if build/gds/erramp.gds is missing or older than its script, and runs the converter at the typical corner in PWM mode at 80 mA (3.6 V, 27 C) and in light-load mode at the loads and starts of the light rows, printing the figures of each run. `make model` runs the model bench at tt, ss_cold and ff_hot and keeps its parameter files, case tables and loop curves in build/model/. `make records-model` makes the model's load-step and efficiency records in doc/records/ from those files, and `make model-plots` draws doc/loop_gain.png. `make datasheet VALUES=... RUN=...` writes the datasheet's characteristics and open items from the values of a full CI run. `make light-sweep` and `make step-transistor` run the transistor records, the light-load sweep in both modes (0.1 to 15 mA, or the loads in amperes given as `SWEEP_LOADS=0.0001,0.001,0.005`) and the 10 to 80 mA load step, and write their tables and plots to doc/records/ (doc/records.rst). These targets are not part of CI. `make layout` draws erramp into build/gds/erramp.gds, and `make layout-plot` redraws doc/erramp_layout.png from it. `make crossings` runs each block's bench once at the five corner crossings, and the light bench at the fast, cold one with 10 mismatch samples, keeping the printed logs under build/crossings/ (doc/corners.rst holds the figures). It is not part of CI. `make test` installs the Python packages, runs the pytest tests, draws the layout and then runs `signoff run` on every configuration in signoff/. CI runs `.ci/run`, which runs `make sim` on its clean checkout and then `make test`.
 
 signoff is the project's sign-off tool, installed on the machine, and the project needs it. The last line of its report is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints first.
 
-The CI run of commit 76ec0f9 took 28 min 9 s of wall time on 8 cores (197 CPU-minutes), from `time bash .ci/run` in a fresh clone with an empty HOME, and its figures are identical to those of a500d9f above. signoff's spec check of the converter took 1470 s of it and its planted faults 200 s. The previous release's run used 173 CPU-minutes; the difference was not broken down. The previous release's runs varied by about 15 % on this machine, so a run can come within a minute or two of 30 minutes.
+The CI run of commit 1170274 took 67 min 5 s of wall time on 8 cores (344 CPU-minutes of user time), from `time bash .ci/run` in a fresh clone with an empty HOME. Three to six simulations of the transistor sweep (make light-sweep) ran beside its last 25 minutes, so a run on a quiet machine will be shorter, but not within the 30 minutes that CI aims at. `make sim` takes about 4 minutes at its start. The two light_step runs take about 25 minutes each, and signoff starts them only after the rows of the specification's own file have been queued, so they run at the end. A converter transient was not made faster: the three attempts recorded in doc/failures.rst moved the light-load figures by more than a faster bench may move them. That run ended SIGNOFF FAIL on the converter, because buck_settled, met before, missed at ss_cold and 4.2 V (0.024 mV a cycle). It is on the pending list again, and the configuration loop stopped before signoff/erramp.toml, whose sources did not change since its SIGNOFF PASS in the CI run of commit a500d9f.
 
 ## Converter benches
 
