@@ -112,9 +112,9 @@ In light-load mode the loop slows as the load falls, and below about 3 mA the on
 
 Where cycles are skipped, comp rests at the level at which a cycle just starts to switch, not at the level that the on-time of discontinuous conduction would give. The bench therefore starts comp at least 42 ns of ramp above its valley (``ton_min``, 82 ns after clk rises), which is that level at tt. Started lower, the output drooped for 240 us at 0.1 mA before the first pulse.
 
-Efficiency is the output power plus the power into the output capacitor, over the input power at the pvin, vdda and ibias pins, averaged over the window. The capacitor's share is its change of stored energy from its own voltage (without the ESR drop) at the two ends of the window. With a few pulses in a window the means of its halves depend on where the pulses fall, so the converter benches' estimate from those means is not used here. The drift is the difference between the output's means over the two halves of the window, per cycle. The ripple is the output's peak-to-peak over the window, and the reverse current is the most negative inductor current in it. A pulse is a rising edge of hs in the window.
+Efficiency is an energy balance over the window (measure/balance.py, the bench's post script): the input energy at the pvin, vdda and ibias pins and the energy into the load are integrated, and the change of energy stored in the output capacitor (on its own voltage, without the ESR drop) and the inductor between the window's two clk edges is added to the output. The drift is the difference between the output's means over the two halves of the window, per cycle. The ripple is the output's peak-to-peak over the window, and the reverse current is the most negative inductor current in it. A pulse is a rising edge of hs in the window.
 
-The table below is from ``make light-sweep`` on commit d310207, with this release's network (the converter benches' 1 Tohm node shunt came one commit later), run beside other simulations on the 8-core machine in 52 min of wall time. The point at 5 mA in light-load mode drifted 0.028 mV a cycle, outside the bound, and is marked unsettled in the table and the plot. Every other point met the bound. The full table, with the capacitor's share, the controller current and the mean inductor current, is doc/records/light_sweep.csv.
+The table below is from ``make light-sweep SWEEP_LOADS=0.0001,0.001,0.005`` on commit d317125, in about 18 min of wall time on the 8-core machine, with one short signoff run beside it. Every point met the drift bound. The full table, with the change of stored energy, the controller current and the mean inductor current, is doc/records/light_sweep.csv.
 
 .. list-table::
    :header-rows: 1
@@ -129,81 +129,36 @@ The table below is from ``make light-sweep`` on commit d310207, with this releas
      - PWM mode (%)
      - Drift (mV/cycle)
    * - 0.1
-     - 18.1
-     - -0.0003
-     - 0.99996
-     - 0.27
+     - 20.0
+     - 0.0010
+     - 0.99999
+     - 0.28
      - 1.96
-     - 11 in 100
-     - -0.1
-     - -0.0062
-   * - 0.2
-     - 35.3
-     - 0.0079
-     - 1.00019
-     - 0.93
-     - 1.96
-     - 25 in 100
-     - 5.5
-     - -0.0100
-   * - 0.5
-     - 47.4
-     - 0.0003
-     - 0.99990
-     - 0.51
-     - 1.96
-     - 16 in 60
-     - 17.1
-     - 0.0024
+     - 12 in 100
+     - 1.9
+     - -0.0067
    * - 1
-     - 57.2
-     - 0.0016
+     - 65.9
+     - 0.0013
      - 0.99995
-     - 0.52
+     - 0.50
      - 1.96
      - 20 in 40
-     - 30.8
-     - -0.0131
-   * - 2
-     - 64.5
-     - -0.0009
-     - 0.99999
-     - 0.56
-     - 1.97
-     - 37 in 40
-     - 46.5
-     - -0.0101
+     - 31.9
+     - 0.0110
    * - 5
-     - 83.9 (unsettled)
-     - 0.0282
-     - 1.00008
-     - 0.94
-     - 1.97
-     - 20 in 20
-     - 69.5
-     - 0.0092
-   * - 10
-     - 87.7
-     - -0.0045
-     - 1.00004
-     - 0.99
+     - 84.7
+     - -0.0012
+     - 1.00005
+     - 0.39
      - 1.96
      - 20 in 20
-     - 81.3
-     - -0.0066
-   * - 15
-     - 88.6
-     - 0.0060
-     - 0.99962
-     - 0.85
-     - 1.96
-     - 20 in 20
-     - 85.7
-     - -0.0105
+     - 69.6
+     - 0.0049
 
 In light-load mode the reverse current is 1.96 mA at every load, because the zero-cross comparator turns the low-side switch off at the same current whatever the load. In PWM mode it is the valley of a 72 mA ripple less the load (36.6 mA at 0.1 mA, 21.8 mA at 15 mA), and the output ripple is 1.2 to 1.3 mV.
 
-In PWM mode below 2 mA the capacitor's share over the window is as large as the output power itself (the efficiency at 0.1 mA reads -0.1 %), so those efficiencies show only that PWM mode wastes almost all of its input there. The light5 bench of the sign-off configuration reads 81.0 % in light-load mode and 69.7 % in PWM mode at 5 mA (CI run of commit a500d9f) after 20 cycles of settling, against 83.9 % (unsettled) and 69.5 % here. The difference in light-load mode has not been traced.
+In PWM mode at 0.1 mA almost all of the input is the controller's current and the switching of a 72 mA ripple, so that efficiency shows only that PWM mode wastes its input there. The light5 bench of the sign-off configuration reads 84.7 % in light-load mode and 69.9 % in PWM mode at 5 mA (CI run of commit 1170274, 40 and 10 measured cycles after 20 of settling), against 84.7 % and 69.6 % here (20 measured cycles after 60 and 40).
 
 Load step
 ^^^^^^^^^

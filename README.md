@@ -188,7 +188,7 @@ The drawn cell, with wells, diffusion, poly, metal1 to metal4, resistor implant 
 
 signoff is the project's sign-off tool, installed on the machine, and the project needs it. The last line of its report is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints first.
 
-The CI run of commit 1170274 took 67 min 5 s of wall time on 8 cores (344 CPU-minutes of user time), from `time bash .ci/run` in a fresh clone with an empty HOME. Three to six simulations of the transistor sweep (make light-sweep) ran beside its last 25 minutes, so a run on a quiet machine will be shorter, but not within the 30 minutes that CI aims at. `make sim` takes about 4 minutes at its start. The two light_step runs take about 25 minutes each, and signoff starts them only after the rows of the specification's own file have been queued, so they run at the end. A converter transient was not made faster: the three attempts recorded in doc/failures.rst moved the light-load figures by more than a faster bench may move them. That run ended SIGNOFF FAIL on the converter, because buck_settled, met before, missed at ss_cold and 4.2 V (0.024 mV a cycle). It is on the pending list again, and the configuration loop stopped before signoff/erramp.toml, whose sources did not change since its SIGNOFF PASS in the CI run of commit a500d9f.
+The CI run of commit 1170274 took 67 min 5 s of wall time on 8 cores (344 CPU-minutes of user time), from `time bash .ci/run` in a fresh clone with an empty HOME. Three to six simulations of the transistor sweep (make light-sweep) ran beside its last 25 minutes, so a run on a quiet machine will be shorter, but not within the 30 minutes that CI aims at. `make sim` takes about 4 minutes at its start. The two light_step runs take about 25 minutes each, and signoff starts them only after the rows of the specification's own file have been queued, so they run at the end. A converter transient was not made faster: the three attempts recorded in doc/failures.rst moved the light-load figures by more than a faster bench may move them. That run ended SIGNOFF FAIL on the converter, because buck_settled, met before, missed at ss_cold and 4.2 V (0.024 mV a cycle). It is on the pending list again, and the configuration loop stopped before signoff/erramp.toml, whose sources did not change. Run alone on the same commit, `signoff run signoff/erramp.toml` ended SIGNOFF PASS.
 
 ## Converter benches
 
