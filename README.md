@@ -103,7 +103,7 @@ The loop gain is the simulated compensator times the averaged plant: continuous 
 | ripple_mv at 80 mA, worst supply | 1.47 | 1.47 | 1.47 |
 | noise_uv_rms (estimate) | 13.3 | 12.3 | 14.7 |
 
-These come from the model bench in the CI run of commit a500d9f. The least PWM margin is at 4.2 V and 10 mA at every corner, and the least light-load margin at the boundary (tt and ss_cold) or in the held band at 3.0 V (ff_hot). model_vout_tt (0.99998 V) agrees with regulation_tt on transistors (0.99990 V) within 0.084 mV, the goal model_agreement_mv. The planted fault c3_tenth, C3 drawn with 4 of its 42 units in the schematic and the layout alike, takes loop_pm_full to 12.7 degrees at ff_hot.
+These come from the model bench in the CI run of commit a500d9f. None of the blocks it simulates changed since, and the CI run of commit 1170274 gave the same margins (47.69 and 51.42 degrees at worst). The least PWM margin is at 4.2 V and 10 mA at every corner, and the least light-load margin at the boundary (tt and ss_cold) or in the held band at 3.0 V (ff_hot). model_vout_tt (0.99998 V) agrees with regulation_tt on transistors (0.99990 V) within 0.084 mV, the goal model_agreement_mv. The planted fault c3_tenth, C3 drawn with 4 of its 42 units in the schematic and the layout alike, takes loop_pm_full to 12.7 degrees at ff_hot.
 
 ## Block ports
 
@@ -196,6 +196,6 @@ Every converter bench starts from the steady state. A short first run of 2.2 us 
 
 Efficiency is an energy balance over whole cycles. The main run keeps only its measured window, and the deck writes the pin voltages and currents, the output capacitor's voltage and the inductor current into the run's folder. measure/balance.py, the bench's post script, integrates the input energy at the pvin, vdda and ibias pins and the energy into the load, and adds to the output the change of energy stored in the output capacitor and the inductor between the window's two ends. Both ends fall on a clk edge, and the script refuses a window that is not a whole number of cycles. Each bench prints that change as dstore_nj. buck measures 10 cycles, and light5 measures 10 in PWM mode and 40 in light-load mode, whose pulses do not repeat every cycle. vdda and ibias are measured by zero-volt sources at the pins, after the supply's RC filter. iq_ua is the mean vdda pin current over the window. The gate buffers run from pvin, so iq_ua excludes the switches' gate charge.
 
-light_step starts light-load mode settled at 5 mA and steps the load to 60 mA at 30 us and back at 132 us, with 1 us edges, from a PWL current source beside the load resistor, so each level is held for 102 cycles and the step crosses the boundary both ways. Against the output's mean over the 10 cycles before the step it prints the undershoot and the overshoot over the rest of the run, and the magnitude of the output's mean over the whole cycle that begins 100 us after each step. The rows light_step_under and light_step_over hold the excursions within 25 mV, about what a 55 mA step costs at the light-load crossover near 37 kHz, and light_step_settled_up and light_step_settled_down hold the two means within 1 mV, at tt and ss_cold. On the circuits of commit b89a0e0 with erramp extracted, the step reads 43.2 mV under and 25.4 mV over at tt (52.0 and 30.5 mV at ss_cold), and the output is 0.18 mV off after the step up and 5.1 mV high after the step down (0.10 and 8.0 mV), so three of the rows are listed in signoff/pending. The design failures hold the cause.
+light_step starts light-load mode settled at 5 mA and steps the load to 60 mA at 30 us and back at 132 us, with 1 us edges, from a PWL current source beside the load resistor, so each level is held for 102 cycles and the step crosses the boundary both ways. Against the output's mean over the 10 cycles before the step it prints the undershoot and the overshoot over the rest of the run, and the magnitude of the output's mean over the whole cycle that begins 100 us after each step. The rows light_step_under and light_step_over hold the excursions within 25 mV, about what a 55 mA step costs at the light-load crossover near 37 kHz, and light_step_settled_up and light_step_settled_down hold the two means within 1 mV, at tt and ss_cold. In the CI run of commit 1170274, with erramp extracted, the step reads 44.5 mV under and 25.1 mV over at tt (48.0 and 27.3 mV at ss_cold), and the output is 0.24 mV off after the step up and 4.8 mV off after the step down (0.66 and 7.3 mV), so three of the rows are listed in signoff/pending. The design failures hold the cause.
 
 The rows light_80ma_ring and light_boundary_ring start light-load mode 5 mV low at 80 mA (4.2 V) and at 38 mA (3.6 V), so that a poorly damped loop rings through the measured cycles. Their figure is the output's peak-to-peak over those cycles, against 4 mV, three times the switching ripple at 80 mA. The first release's loop, which oscillated at ±6 mV, would miss it by three times. Each run starts with dcm set, so the detector must clear it.
