@@ -5,6 +5,7 @@ import sys
 
 import numpy as np
 
+from measure.cycles import whole_cycles
 from model.board import CAPACITANCE, FSW, INDUCTANCE
 from records.common import read_wave
 
@@ -14,12 +15,6 @@ OUTPUT = ("v(out)", "i(vload)")
 CAPACITOR = "vcap"
 INDUCTOR = "i(vil)"
 COLUMNS = [name for pair in (*INPUTS, OUTPUT) for name in pair] + [CAPACITOR, INDUCTOR]
-
-# a clock edge is a breakpoint, so the window's ends fall on it to well within this
-PHASE_TOLERANCE = 1e-12
-# a deck may keep a few points before the first edge, because a start time computed in its control language can land
-# a rounding step past the edge
-LEAD = 10e-9
 
 
 def read_waveforms(path):
@@ -41,17 +36,9 @@ def stored_energy(vcap, current):
 
 def balance(columns, period=1 / FSW):
     """Energy in, energy out and the change of stored energy over the table's span, which must be whole cycles."""
+    first, cycles = whole_cycles(columns["time"], period)
+    columns = {name: values[first:] for name, values in columns.items()}
     time = columns["time"]
-    edge = np.ceil((time[0] - PHASE_TOLERANCE) / period) * period
-    first = np.flatnonzero(np.abs(time - edge) <= PHASE_TOLERANCE)
-    if edge - time[0] > LEAD or first.size == 0:
-        raise ValueError(f"the table starting at {time[0] * 1e6:.9g} us has no point on a clock edge at its start")
-    columns = {name: values[first[0]:] for name, values in columns.items()}
-    time = columns["time"]
-    span = time[-1] - time[0]
-    cycles = round(span / period)
-    if cycles < 1 or abs(span - cycles * period) > PHASE_TOLERANCE:
-        raise ValueError(f"the window of {span * 1e6:.6g} us is not a whole number of cycles")
     energy_in = sum(np.trapezoid(columns[volts] * columns[amps], time) for volts, amps in INPUTS)
     energy_out = np.trapezoid(columns[OUTPUT[0]] * columns[OUTPUT[1]], time)
     stored = stored_energy(columns[CAPACITOR], columns[INDUCTOR])
