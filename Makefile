@@ -5,14 +5,19 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: sim plots model model-plots records-model datasheet light-sweep step-transistor layout layout-plot crossings test deps pytest signoff clean
+.PHONY: sim sim-pwm sim-light plots model model-plots records-model datasheet light-sweep step-transistor layout layout-plot crossings test deps pytest signoff clean
 
 GDS := build/gds/erramp.gds
 
-# pwm mode at 80 mA, 3.6 V, 27 C, and light-load mode at each of its rows' loads and starts
+# one point in each mode, side by side: pwm mode at 80 mA, and light-load mode at 10 mA, both at 3.6 V and 27 C
 sim: deps $(GDS)
-	$(SIGNOFF) sim signoff/dawnbuck.toml buck --corner $(CORNER) --at vdd=3.6 --at temp=27
-	$(SIGNOFF) sim signoff/dawnbuck.toml light --corner $(CORNER) --samples 0
+	@$(MAKE) --no-print-directory -j 2 --output-sync=target sim-pwm sim-light
+
+sim-pwm:
+	$(SIGNOFF) sim signoff/dawnbuck.toml buck --corner $(CORNER) --at vdd=3.6 --at temp=27 -j 1
+
+sim-light:
+	$(SIGNOFF) sim signoff/dawnbuck.toml light --corner $(CORNER) --samples 0 -j 1
 
 # a missed row must not stop the plots, which need only the runs
 plots:

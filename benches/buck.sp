@@ -1,6 +1,10 @@
 dawnbuck at 80 mA in pwm mode
 .param iload=80m light=0 dvout=0
 .param comp0={ramp_valley+ramp_slope*((1.0+iload*1.3)/vdd*1u-40n)}
+* measured cycles after 20 of settling; the output's cycle means wander about 0.1 mV over some 8 cycles, so its drift
+* needs a window of 30
+.param measured=30
+.csparam stop_s={20u+measured*1u}
 .include circuits/dawnbuck.spice
 .include benches/converter.inc
 
@@ -28,22 +32,19 @@ let il0_ma = il0*1000
 set il0_ma = "$&il0_ma"
 reset
 
-* settle 20 cycles, measure 10, keeping only the window for the energy balance
-tran 2n 30u 20u 2n
-meas tran vfirst avg v(out) from=20u to=25u
-meas tran vlast avg v(out) from=25u to=30u
-meas tran vout_mean avg v(out) from=20u to=30u
-meas tran idda avg i(vdin) from=20u to=30u
+* settle 20 cycles, then the measured window, keeping only the window for the energy balance and the drift
+set t_stop = "$&stop_s"
+tran 2n $t_stop 20u 2n
+meas tran vout_mean avg v(out) from=20u to=$t_stop
+meas tran idda avg i(vdin) from=20u to=$t_stop
 let vcap = v(out)-v(oc)
 set wr_singlescale
 set wr_vecnames
 wrdata energy.dat v(pvin) i(vpin) v(vdda) i(vdin) v(ibias) i(vib) v(out) i(vload) vcap i(vil)
 
-let drift_mv = (vlast-vfirst)*1000/5
 let iq = idda*1e6
 echo "il0_ma = $il0_ma"
 echo "comp0_v = $comp_start"
-echo "drift_mv_per_cycle = $&drift_mv"
 echo "vout_mean_v = $&vout_mean"
 echo "iq_ua = $&iq"
 .endc

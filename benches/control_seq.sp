@@ -56,6 +56,7 @@ cmode light_mode 0 30f
 .ic v(xctl.arm)=0 v(xctl.armb)={vdd} v(hs)=0 v(xctl.hsb)={vdd}
 .ic v(ls_en)={vdd} v(xctl.lsen_n)=0 v(light_mode)=0 v(xctl.mode_n)={vdd} v(xctl.blank)={vdd}
 
+.options klu
 .control
 save clk pwm zc hs ls_en light_mode dcm vdda i(vctl)
 tran 0.1n 10.3u 0 0.5n

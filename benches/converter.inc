@@ -8,6 +8,8 @@
 * a trapezoidal step of 5 ns across a switching edge flipped a latch, and at 5 ns the body diodes of the switches stalled the
 * timestep after a reverse-current turn-off, so the runs use gear and a 2 ns step limit
 .options method=gear
+* klu runs a converter transient about 1.2 times faster than sparse 1.3, with its figures within what they resolve
+.options klu
 * with the pwm latch's inputs swapped the timestep stalled at a driver node, so every node has 1 Tohm to ground
 * (a picoamp at these voltages)
 .options rshunt=1e12

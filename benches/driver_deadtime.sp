@@ -29,6 +29,7 @@ cwnb gnb 0 1p
 l1 sw out 10u ic=80m
 vout out 0 1.0
 
+.options klu
 .control
 save gpa gpb gna gnb sw vdda i(vpd) i(vdd)
 tran 0.05n 2.2u 0 0.2n uic

@@ -1,5 +1,9 @@
-dawnbuck in light-load mode at 10 mA
+dawnbuck in light-load mode, regulation at 10 mA and at the loads and starts of the light-load rows
 .param iload=10m light=1 dvout=0
+* measured cycles after 20 of settling; the output wanders about 0.15 mV over some 20 cycles at 10 mA, so its drift
+* needs a window of 30
+.param measured=30
+.csparam stop_s={20u+measured*1u}
 .param ipeak={sqrt(2*iload*1u/(10u*(1/(vdd-1)+1)))}
 * on-time of discontinuous conduction, or of continuous conduction through segment a (about 3 ohm in all)
 .param ton={min(ipeak*10u/(vdd-1), (1.0+iload*3.0)/vdd*1u)}
@@ -27,17 +31,19 @@ alterparam comp_meas = $&comp_run
 set comp_start = "$&comp_run"
 reset
 
-* settle 20 cycles, measure 10
-tran 2n 30u 0 2n
+* settle 20 cycles, then the measured window, whose output goes to the drift's post script
+set t_stop = "$&stop_s"
+tran 2n $t_stop 0 2n
 meas tran il0 find i(vil) at=0
-meas tran vfirst avg v(out) from=20u to=25u
-meas tran vlast avg v(out) from=25u to=30u
-meas tran vout_mean avg v(out) from=20u to=30u
-meas tran il_mean avg i(vil) from=20u to=30u
+meas tran vout_mean avg v(out) from=20u to=$t_stop
+meas tran il_mean avg i(vil) from=20u to=$t_stop
 meas tran il_start avg i(vil) from=0 to=10u
-meas tran il_min min i(vil) from=20u to=30u
-meas tran vmax max v(out) from=20u to=30u
-meas tran vmin min v(out) from=20u to=30u
+meas tran il_min min i(vil) from=20u to=$t_stop
+meas tran vmax max v(out) from=20u to=$t_stop
+meas tran vmin min v(out) from=20u to=$t_stop
+set wr_singlescale
+set wr_vecnames
+wrdata out.dat v(out)
 
 * recovery: the last of the first 20 cycles whose mean lies more than 1 mV from the window's mean
 let cycle = 0
@@ -53,14 +59,12 @@ while cycle < 20
 end
 
 let il0_ma = il0*1000
-let drift_mv = (vlast-vfirst)*1000/5
 let il_mean_ma = il_mean*1000
 let il_start_ma = il_start*1000
 let irev_ma = -il_min*1000
 let vout_pp_mv = (vmax-vmin)*1000
 echo "il0_ma = $&il0_ma"
 echo "comp0_v = $comp_start"
-echo "drift_mv_per_cycle = $&drift_mv"
 echo "vout_mean_v = $&vout_mean"
 echo "il_mean_ma = $&il_mean_ma"
 echo "il_start_ma = $&il_start_ma"

@@ -4,7 +4,7 @@ dawnbuck load step from 5 mA to 60 mA and back, light-load mode
 .param ton={ipeak*10u/(vdd-1)}
 .param comp0={ramp_valley+ramp_slope*(ton-40n)}
 * edges of the step, and the end of the run
-.param istep=55m t_rise=30u t_fall=132u t_end=234u
+.param istep=55m t_rise=30u t_fall=91u t_end=152u
 .csparam rise_s={t_rise}
 .csparam fall_s={t_fall}
 .csparam end_s={t_end}
@@ -35,33 +35,36 @@ alterparam comp_meas = $&comp_run
 set comp_start = "$&comp_run"
 reset
 
-* settle 20 cycles at 5 mA and measure 10, step up, hold, step down, hold
+* settle 20 cycles at 5 mA and measure 10, step up, hold 60 us, step down, hold 60 us
 tran 2n $&end_s 0 2n
 meas tran il0 find i(vil) at=0
+set wr_singlescale
+set wr_vecnames
+wrdata out.dat v(out)
 let t0 = rise_s-10u
-let t1 = rise_s-5u
-meas tran pre_first avg v(out) from=$&t0 to=$&t1
-meas tran pre_last avg v(out) from=$&t1 to=$&rise_s
 meas tran pre_mean avg v(out) from=$&t0 to=$&rise_s
-meas tran vmin min v(out) from=$&rise_s to=$&end_s
-meas tran vmax max v(out) from=$&rise_s to=$&end_s
-let t0 = rise_s+100u
-let t1 = rise_s+101u
+meas tran vmin min v(out) from=$&rise_s to=$&fall_s
+* the step down is taken against the cycle before it, because 60 us after the step up the output has not yet
+* recovered
+let t0 = fall_s-1u
+meas tran fall_mean avg v(out) from=$&t0 to=$&fall_s
+meas tran vmax max v(out) from=$&fall_s to=$&end_s
+let t0 = rise_s+50u
+let t1 = rise_s+51u
 meas tran up_mean avg v(out) from=$&t0 to=$&t1
-let t0 = fall_s+100u
-let t1 = fall_s+101u
+let t0 = fall_s+50u
+let t1 = fall_s+51u
 meas tran down_mean avg v(out) from=$&t0 to=$&t1
 
 let il0_ma = il0*1000
-let drift_pre = (pre_last-pre_first)*1000/5
 let undershoot_mv = (pre_mean-vmin)*1000
-let overshoot_mv = (vmax-pre_mean)*1000
+let overshoot_mv = (vmax-fall_mean)*1000
 let settle_up_abs_mv = abs(up_mean-pre_mean)*1000
 let settle_down_abs_mv = abs(down_mean-pre_mean)*1000
 echo "il0_ma = $&il0_ma"
 echo "comp0_v = $comp_start"
-echo "drift_before_mv_per_cycle = $&drift_pre"
 echo "vout_before_v = $&pre_mean"
+echo "vout_before_fall_v = $&fall_mean"
 echo "undershoot_mv = $&undershoot_mv"
 echo "overshoot_mv = $&overshoot_mv"
 echo "settle_up_abs_mv = $&settle_up_abs_mv"

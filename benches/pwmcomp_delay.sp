@@ -31,6 +31,7 @@ xcmp vdda_cmp 0 comp ramp ib_cmp pwm pwmcomp
 cpwm pwm 0 20f $ load estimate, control gate input
 vhalf half 0 {vdd/2}
 
+.options klu
 .control
 save comp ramp pwm half vsense#branch
 

@@ -24,6 +24,7 @@ rcomp comp_src comp 1k
 xcmp vdda 0 comp ramp ib_cmp pwm pwmcomp
 cpwm pwm 0 20f $ load estimate, control gate input
 
+.options klu
 .control
 save ramp vsense#branch
 tran 1n 5u

@@ -25,6 +25,7 @@ xzcd vdda_zcd 0 0 sw light_mode ib_zcd zc zcd
 czc zc 0 20f $ load estimate, control gate input
 vhalf half 0 {vdd/2}
 
+.options klu
 .control
 save sw zc half vsense#branch
 

@@ -51,12 +51,14 @@ def main():
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    cases = [("buck", "tt_vdd_3.6", "PWM mode, 80 mA, 3.6 V"), ("light", "tt", "light-load mode, 10 mA, 3.6 V")]
+    # three cycles at the end of each run's main transient
+    cases = [("buck", "tt_temp_27.0_vdd_3.6", 47e-6, "PWM mode, 80 mA, 3.6 V"),
+             ("light", "tt", 7e-6, "light-load mode, 10 mA, 3.6 V")]
     figure, axes = plt.subplots(3, 2, figsize=(9, 6), sharex=True)
-    for column, (bench, run, title) in enumerate(cases):
+    for column, (bench, run, start, title) in enumerate(cases):
         wave = waveforms(bench, run)
-        window = (wave["time"] >= 26e-6) & (wave["time"] <= 29e-6)
-        time_us = wave["time"][window] * 1e6 - 26
+        window = (wave["time"] >= start) & (wave["time"] <= start + 3e-6)
+        time_us = (wave["time"][window] - start) * 1e6
         axes[0, column].plot(time_us, wave["v(sw)"][window], lw=0.8)
         axes[0, column].set_title(title, fontsize=10)
         axes[1, column].plot(time_us, wave["i(vil)"][window] * 1e3, lw=0.8)
