@@ -9,7 +9,7 @@ dawnbuck in light-load mode at 10 mA, peak reverse current
 .include benches/converter.inc
 
 .control
-save i(vil) v(xtop.ramp) v(xtop.xea.out1)
+save v(out) i(vil) v(xtop.ramp) v(xtop.xea.out1)
 * short first run: ramp valley and slope, and the amplifier's balance point, at this corner and sample
 tran 2n 2.2u 0 2n
 meas tran ramp_lo find v(xtop.ramp) at=1.045u
@@ -27,6 +27,9 @@ tran 2n 10u 0 2n
 meas tran il0 find i(vil) at=0
 meas tran il_mean avg i(vil) from=4u to=10u
 meas tran il_min min i(vil) from=4u to=10u
+set wr_singlescale
+set wr_vecnames
+wrdata out.dat v(out)
 
 let il0_ma = il0*1000
 let il_mean_ma = il_mean*1000

@@ -3,8 +3,8 @@ dawnbuck load step from 5 mA to 60 mA and back, light-load mode
 .param ipeak={sqrt(2*iload*1u/(10u*(1/(vdd-1)+1)))}
 .param ton={ipeak*10u/(vdd-1)}
 .param comp0={ramp_valley+ramp_slope*(ton-40n)}
-* edges of the step, and the end of the run
-.param istep=55m t_rise=30u t_fall=91u t_end=152u
+* edges of the step, and the end of the run, once the cycle 50 us after the step down is over
+.param istep=55m t_rise=20u t_fall=81u t_end=132u
 .csparam rise_s={t_rise}
 .csparam fall_s={t_fall}
 .csparam end_s={t_end}
@@ -35,7 +35,7 @@ alterparam comp_meas = $&comp_run
 set comp_start = "$&comp_run"
 reset
 
-* settle 20 cycles at 5 mA and measure 10, step up, hold 60 us, step down, hold 60 us
+* settle 10 cycles at 5 mA and measure 10, step up, hold 60 us, step down
 tran 2n $&end_s 0 2n
 meas tran il0 find i(vil) at=0
 set wr_singlescale
