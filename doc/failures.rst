@@ -136,3 +136,18 @@ Each failure met while the circuits were designed, with its cause and the fix th
    * - 100 cycles after the step down the output was still 5.1 mV high at tt and 8.0 mV at ss_cold (light_step, erramp extracted, circuits of commit b89a0e0), against 1 mV.
      - dcm set once, 7 us after the step, but C3 kept the 17.9 mV that it took in continuous conduction behind 1 Mohm, and the R2 segment took comp from 0.59 to 0.45 V within 4 us while the output was still rising. The discontinuous loop at 5 mA then brings a 22 mV overshoot back with a tail of about 60 us (schematic erramp, tt).
      - Open, listed in signoff/pending, with the undershoot above.
+   * - buck_settled read 0.024 mV a cycle at ss_cold and 4.2 V in the CI run of commit 1170274 and 0.006 in a signoff sim of the same point, and light_settled read 0.018 and 0.006 at tt for Sparse and KLU, against 0.02.
+     - The drift was the difference of two half-window means over 10 cycles, and over 10 cycles it follows the output's wander rather than its settling. In PWM mode at 80 mA the on-time moves in steps of about 3 ns from cycle to cycle at the 2 ns step limit, and the cycle mean drifts by up to 0.3 mV over 8 to 20 cycles. In light-load mode at 10 mA the cycle means swing about 0.15 mV with a period near 20 cycles. Two integrations of the same run (ngspice on copies of the tt decks of commit 0df1b73, 80 cycles) gave 10-cycle slopes up to 0.061 mV a cycle apart at 80 mA and 0.049 at 10 mA.
+     - The drift is the least-squares slope of the output's cycle means (measure/drift.py) over 30 measured cycles at 80 and 10 mA, where the two integrations agree within 0.0076 and 0.0048 mV a cycle over every window position, and within 0.0009 and 0.0023 in the benches' own window (doc/resolution.rst). Both rows are met at every corner.
+   * - PWM mode at 5 mA read 69.9 % over 10 cycles after 20 (CI run of commit 1170274), against 69.3 to 69.4 % over 100 cycles, so light_gain_stretch read 14.8 points.
+     - The output was still rising 0.012 mV a cycle, and the loss in PWM mode at 5 mA is nearly fixed (circulating current), so a window in which the output still charges reads a higher efficiency. Beyond that, the wander moves the capacitor's stored energy at a window's ends by about 1 nJ against 50 nJ delivered in 10 cycles. 10-cycle windows of one settled run read 68.4 to 70.2 %.
+     - PWM mode is measured over 50 cycles, where a window twice as long moves the efficiency by 0.019 points. Light-load mode at 5 mA hardly wanders, so 20 cycles suffice (0.022 points to a 40-cycle window). The stretch row reads 15.4 points and is met.
+   * - At 1 mA in light-load mode the output read 0.9977 V with a drift of -0.076 mV a cycle after the nominal start (tt, make sim on commit 0df1b73).
+     - The second run's comp, a mean over cycles 10 to 20 while most cycles are skipped, starts the main run below the level of the settled skipping pattern, so the first 40 cycles deliver almost nothing and the output falls about 3 mV. The discontinuous plant's pole at 1 mA is near 40 Hz and C3 sits behind 1 Mohm, so the output takes 250 to 400 cycles to return.
+     - Not made settled in CI, which would take runs of about 400 cycles. From each of the three starts at tt the output reaches the same level, 1.0000 V within 0.3 mV, over cycles 300 to 420, and at ff_hot it lies 0.26 mV low there (doc/resolution.rst). The row's limit has 18 mV to spare either way, and the bench prints the drift at 1 mA.
+   * - light_step with each level held 60 us read 14.1 mV 50 cycles after the step up at tt (0.24 mV 100 cycles after it with 100 us holds, CI run of commit 1170274), and its overshoot against the level before the step up read 24.7 mV against 25.1 mV before (signoff sim on commit d9ba0d6).
+     - After the step up the output falls to 44 mV low 25 us later and recovers with a time constant near 20 us, so 60 us after the step up it is still 7 mV low. The step down then starts from there, and its peak measured against the level before the step up is lower by that much.
+     - The overshoot is taken against the output's mean over the cycle before the step down (31.2 mV at tt), so a step down that starts early is not read as a smaller excursion. light_step_settled_up, met before with 100 us holds, is now missed and listed in signoff/pending with the other three rows.
+   * - The first short reverse-current bench started comp at the ideal on-time's level, and its measured cycles carried 8.4 mA against a 10 mA load at tt (signoff sim, 4 cycles of settling).
+     - comp's level in light-load mode at 10 mA sits 16 ns of ramp above that, because of the delays from clk to hs and from pwm to hs's fall, so the output sagged through the measured cycles.
+     - comp starts 16 ns of ramp higher, where the regulation bench's second run finds it at tt (10.3 mA at tt).

@@ -1,0 +1,183 @@
+Measurement resolution
+======================
+
+Every converter figure is read over whole cycles after a settled start (README, converter benches). A figure can be trusted only to the level by which it moves when nothing but the integration changes, or when the window moves. This page gives that level for the drift, the 5 mA efficiencies, the reverse current and the 1 mA point, with the runs that show it. All runs are schematic with erramp extracted.
+
+Drift
+-----
+
+The drift is the least-squares slope of the output's cycle means over the measured window, in mV a cycle (measure/drift.py), printed with the standard error of that slope. The cycle means wander even in a settled run. In PWM mode the on-time moves in steps of about 3 ns from one cycle to the next at the benches' 2 ns step limit, and the loop turns each step into an excursion of the cycle mean of up to 0.3 mV that lasts 8 to 20 cycles. In light-load mode at 10 mA the cycle means swing about 0.15 mV with a period near 20 cycles. The standard error treats the residuals as independent, so it understates the spread that such a wander gives. The spread is shown instead by integrating the same run two ways.
+
+The buck and light_reg benches measure 30 cycles after 20 of settling. The KLU runs below are ``signoff sim`` on commit d9ba0d6, and each Sparse run is the same deck with ``.options klu`` removed, run by ngspice in a copy of the run's folder. The 1 ns run changes every step limit of the deck from 2 ns to 1 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Integration
+     - Drift (mV a cycle)
+     - Standard error
+     - Mean output (V)
+   * - buck, tt, 3.6 V, 80 mA
+     - KLU
+     - 0.0012
+     - 0.0008
+     - 0.99991
+   * -
+     - Sparse
+     - 0.0003
+     - 0.0007
+     - 0.99999
+   * - light_reg, tt, 3.6 V, 10 mA
+     - KLU
+     - -0.0026
+     - 0.0010
+     - 1.0002
+   * -
+     - Sparse
+     - -0.0003
+     - 0.0014
+     - 1.0002
+   * - buck, ss_cold, 3.0 V, 80 mA
+     - KLU
+     - 0.0139
+     - 0.0009
+     - 0.99995
+   * -
+     - Sparse
+     - 0.0008
+     - 0.0015
+     - 0.99993
+   * -
+     - KLU, 1 ns
+     - 0.0029
+     - 0.0002
+     - 0.99997
+
+At tt the two integrations agree within 0.0009 mV a cycle at 80 mA and 0.0023 at 10 mA, against the rows' 0.02. The efficiency at 80 mA is 87.634 % both ways. At ss_cold and 3.0 V, where buck_settled comes nearest its limit, the integrations give 0.0008 to 0.0139 mV a cycle. The slow corner's loop lets each step of the on-time last longer, so the figure resolves only about 0.013 mV a cycle there, and the row holds under all three integrations. Halving the step limit cuts the standard error fivefold, because the on-time's steps shrink with it, at about 1.4 times the run time.
+
+The window was chosen from two runs of 80 cycles at tt (ngspice on copies of the buck and light decks of commit 0df1b73 with the main run lengthened and KLU added or not). The table gives the largest difference between the two integrations' slopes over every window of the length shown that starts after cycle 20, in steps of 5 cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window (cycles)
+     - 80 mA, PWM mode
+     - 10 mA, light-load mode
+   * - 10
+     - 0.061
+     - 0.049
+   * - 20
+     - 0.021
+     - 0.014
+   * - 30
+     - 0.0076
+     - 0.0048
+   * - 40
+     - 0.0055
+     - 0.0032
+
+Efficiency at 5 mA
+------------------
+
+light5 measures PWM mode over 50 cycles and light-load mode over 20, each after 20 cycles of settling. Its run at tt with both windows doubled (``signoff sim signoff/dawnbuck.toml light5 --corner tt --at pwm_cycles=100 --at light_cycles=40`` on commit d9ba0d6) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Window
+     - Doubled
+     - Change
+   * - efficiency_pwm_pct
+     - 69.367 %
+     - 69.386 %
+     - +0.019
+   * - efficiency_light_pct
+     - 84.758 %
+     - 84.736 %
+     - -0.022
+   * - efficiency_gain_pts
+     - 15.391
+     - 15.351
+     - -0.040
+
+PWM mode needs the longer window. Its loss at 5 mA is nearly fixed by the circulating current (2.2 mW against 5 mW delivered), so any energy that a window's ends leave in the output capacitor shows up in the efficiency, and the wander moves that energy by about 1 nJ. In one settled run of 200 cycles (ngspice on a copy of the light5 deck of commit 0df1b73, one mode, KLU), windows of 10 cycles starting at cycles 20, 30, 40, 50 and 60 read 68.4 to 70.2 %, and windows of 50 cycles read 69.37 to 69.42 %. Doubling a 50-cycle window moved the efficiency by -0.078 to +0.083 points at those starts. Light-load mode at 5 mA hardly wanders, and every window of 10 cycles or more in the same kind of run read 84.71 to 84.75 %.
+
+Reverse current
+---------------
+
+irev_light is the peak reverse inductor current at 10 mA in light-load mode, the worst of ten mismatch samples at each corner. The zero-cross comparator's offset and delay decide it within each cycle, so the light bench runs only 10 cycles from a settled start and takes the peak over the last 6. The regulation bench, which measured it before, ran 52 cycles. The table compares the two on the same samples at tt (old bench: ``signoff sim`` on commit 0df1b73, Sparse; short bench: ``signoff sim`` on commit d9ba0d6).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Before (mA)
+     - Short bench (mA)
+   * - 1
+     - 1.965
+     - 1.968
+   * - 2
+     - 1.963
+     - 1.963
+   * - 3
+     - 1.959
+     - 1.963
+   * - 4
+     - 1.767
+     - 1.842
+   * - 5
+     - 1.962
+     - 1.961
+   * - 6
+     - 1.905
+     - 1.888
+   * - 7
+     - 1.964
+     - 1.965
+   * - 8
+     - 1.632
+     - 1.722
+   * - 9
+     - 1.520
+     - 1.573
+   * - 10
+     - 1.946
+     - 1.964
+   * - worst
+     - 1.965
+     - 1.968
+
+The worst sample agrees within 0.003 mA. At ss_cold the worst sample of the CI run of commit 1170274, sample 7 at 2.115 mA, reads 2.113 mA on the short bench, and that corner's worst is 2.115 mA (sample 3). Single samples whose reverse current lies well below the worst differ by up to 0.09 mA. In such a sample the peak changes from cycle to cycle by about 0.14 mA (sample 4 at tt reads 1.75 to 1.86 mA over cycles 20 to 30 of the regulation bench's deck of commit 0df1b73 run with KLU), so the largest of 6 cycles and the largest of 10 other cycles can differ by that much. The run without mismatch at tt reads 1.889 mA against 1.940 mA, for the same reason. A run of the short bench takes about 44 s of one thread on the loaded 8-core machine, against about 205 s for a run of the regulation bench.
+
+Light-load mode at 1 mA
+-----------------------
+
+At 1 mA the discontinuous plant's pole is near 40 Hz and C3 sits behind 1 Mohm, so the output takes 250 to 400 cycles to settle after a start. The rows at 1 mA read cycles 20 to 30, where the output still moves. The settled level was found from runs of 420 cycles (``signoff sim signoff/dawnbuck.toml light_reg --corner CORNER --at iload=0.001 --at dvout=START --at measured=400`` on commit d9ba0d6, with the corner's supply).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and start
+     - Cycles 20 to 30 (mV from 1 V)
+     - Cycles 300 to 420 (mV from 1 V)
+     - Drift over 300 to 420 (mV a cycle)
+   * - tt, nominal
+     - -2.35
+     - -0.04
+     - +0.0003
+   * - tt, 5 mV low
+     - +1.25
+     - +0.00
+     - -0.0002
+   * - tt, 5 mV high
+     - +2.48
+     - -0.29
+     - +0.0037
+   * - ff_hot, nominal
+     - -2.46
+     - -0.26
+     - -0.0069
+
+Every start at tt reaches the same level, 1.0000 V within 0.3 mV. At ff_hot the mean over cycles 300 to 420 is 0.26 mV low, and 20-cycle means after cycle 250 still swing between +1.3 and -0.5 mV. Started 5 mV high, the converter skips about 130 cycles while comp winds up, so the output first falls to 8 mV low, and from the nominal start it dips 3 mV over the first 40 cycles. The CI window reads the output on its way to that level, at most 2.5 mV from it in these runs, and the light_1ma row's limit leaves 18 mV either way. light_reg prints the drift at 1 mA with the other figures.
