@@ -78,11 +78,16 @@ deps:
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, so that the short ones use the cores that the long converter runs leave idle;
+# each log is printed once all have ended
 signoff: layout
-	@set -e; for config in $(CONFIGS); do \
-		echo "== $$config"; \
-		$(SIGNOFF) run $$config; \
-	done
+	@mkdir -p build/logs
+	@pids=""; for config in $(CONFIGS); do \
+		$(SIGNOFF) run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do echo "== $$config"; cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 test: pytest signoff
 

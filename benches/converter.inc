@@ -11,8 +11,9 @@
 * klu runs a converter transient about 1.2 times faster than sparse 1.3, with its figures within what they resolve
 .options klu
 * with the pwm latch's inputs swapped the timestep stalled at a driver node, so every node has 1 Tohm to ground
-* (a picoamp at these voltages)
-.options rshunt=1e12
+* (a picoamp at these voltages); with KLU it stalled again at a driver's body node until the current tolerance was
+* 10 pA, where 10 Gohm to ground instead moved the output by 1 mV
+.options rshunt=1e12 abstol=1e-11
 
 * cell with 50 mohm and its ceramic, vdda through an rc filter
 vbat bat 0 {vdd}

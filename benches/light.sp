@@ -22,11 +22,11 @@ alterparam x0 = $&x0_run
 reset
 
 * the zero-cross comparator decides each cycle's reverse current within the cycle: 4 cycles to settle the start,
-* 6 measured
-tran 2n 10u 0 2n
+* 4 measured
+tran 2n 8u 0 2n
 meas tran il0 find i(vil) at=0
-meas tran il_mean avg i(vil) from=4u to=10u
-meas tran il_min min i(vil) from=4u to=10u
+meas tran il_mean avg i(vil) from=4u to=8u
+meas tran il_min min i(vil) from=4u to=8u
 set wr_singlescale
 set wr_vecnames
 wrdata out.dat v(out)

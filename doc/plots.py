@@ -53,7 +53,7 @@ def main():
 
     # three cycles at the end of each run's main transient
     cases = [("buck", "tt_temp_27.0_vdd_3.6", 47e-6, "PWM mode, 80 mA, 3.6 V"),
-             ("light", "tt", 7e-6, "light-load mode, 10 mA, 3.6 V")]
+             ("light", "tt", 5e-6, "light-load mode, 10 mA, 3.6 V")]
     figure, axes = plt.subplots(3, 2, figsize=(9, 6), sharex=True)
     for column, (bench, run, start, title) in enumerate(cases):
         wave = waveforms(bench, run)

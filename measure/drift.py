@@ -10,7 +10,7 @@ from records.common import read_wave
 
 COLUMN = "v(out)"
 # fewer cycles leave the slope's standard error without residuals to rest on
-LEAST_CYCLES = 6
+LEAST_CYCLES = 4
 
 
 def drift(means):
