@@ -78,12 +78,15 @@ deps:
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-# the configurations run side by side, so that the short ones use the cores that the long converter runs leave idle;
-# each log is printed once all have ended
+# the configurations run side by side, every one but the converter's at a lower priority, so that the short ones use
+# the cores that the converter's long runs leave idle without delaying them; each log is printed once all have ended
+CONVERTER_CONFIG := signoff/dawnbuck.toml
+
 signoff: layout
 	@mkdir -p build/logs
 	@pids=""; for config in $(CONFIGS); do \
-		$(SIGNOFF) run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+		priority=10; [ $$config = $(CONVERTER_CONFIG) ] && priority=0; \
+		nice -n $$priority $(SIGNOFF) run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do echo "== $$config"; cat build/logs/$$(basename $$config .toml).log; done; \

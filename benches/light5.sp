@@ -3,11 +3,14 @@ dawnbuck at 5 mA in pwm and light-load modes
 .param ipeak={sqrt(2*iload*1u/(10u*(1/(vdd-1)+1)))}
 .param ton={light > 0.5 ? ipeak*10u/(vdd-1) : (1.0+iload*1.3)/vdd*1u}
 .param comp0={ramp_valley+ramp_slope*(ton-40n)}
-* measured cycles of each mode after 20 of settling, each long enough that a window twice as long moves its efficiency
-* by under 0.1 points; pwm mode's cycle means wander by about 0.1 mV, which moves a short window's stored energy
-.param pwm_cycles=50 light_cycles=20
+* measured cycles of each mode, each long enough that a window twice as long moves its efficiency by under 0.1 points;
+* pwm mode's cycle means wander by about 0.1 mV, which moves a short window's stored energy, and light-load mode at
+* 5 mA hardly wanders and settles in 10 cycles
+.param pwm_cycles=100 light_cycles=10
 .csparam pwm_window={pwm_cycles}
 .csparam light_window={light_cycles}
+.csparam pwm_settle=20
+.csparam light_settle=10
 .include circuits/dawnbuck.spice
 .include benches/converter.inc
 
@@ -36,11 +39,15 @@ while mode < 2
   alterparam comp_meas = $&comp_run
   reset
 
-  * settle 20 cycles, then the mode's window
-  * the window's end is kept as a variable, because a vector belongs to the plot of the run before
-  let t_stop = 20e-6 + (pwm_window*(1-mode) + light_window*mode)*1e-6
+  * settle, then the mode's window, kept from just before its first edge, because the computed start can land a
+  * rounding step past it
+  * the window's ends are kept as variables, because a vector belongs to the plot of the run before
+  let t_start = (pwm_settle*(1-mode) + light_settle*mode)*1e-6
+  let t_stop = t_start + (pwm_window*(1-mode) + light_window*mode)*1e-6
+  let t_keep = t_start - 1n
+  set t_keep = "$&t_keep"
   set t_stop = "$&t_stop"
-  tran 2n $t_stop 20u 2n
+  tran 2n $t_stop $t_keep 2n
   let vcap = v(out)-v(oc)
   if mode = 0
     wrdata energy_pwm.dat v(pvin) i(vpin) v(vdda) i(vdin) v(ibias) i(vib) v(out) i(vload) vcap i(vil)
