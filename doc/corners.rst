@@ -467,6 +467,8 @@ Light load at ff_cold_4v2
 
 These figures are from the network of this release (erramp extracted, ``signoff sim corners/crossings.toml light --corner ff_cold_4v2 --samples 10`` on commit a500d9f). The light bench runs the whole converter in light-load mode at 10 mA from the steady state, as in sign-off, with 10 mismatch samples and once without mismatch. Its log also judges the 1 mA rows, whose load and starting offset are overridden in this run, so those lines do not apply.
 
+The light bench has since become a short run of 8 cycles that gives only the peak reverse current, and the regulation figures moved to light_reg (Measurement resolution, doc/resolution.rst), so ``make crossings`` now runs that short bench. The table below is from the earlier bench of 52 cycles.
+
 .. list-table::
    :header-rows: 1
    :widths: 40 20 40

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by hand calculation, and the plan was changed for every finding. A second reading of the plan added cases 11 and 12, the review of the first release added cases 13 to 15, and cases 16 to 18 were found while the second release was built. The review of the second release added cases 19 to 22, 28 and 31, which this release takes up, and cases 23 to 30 from a reading of the plan for the start-up and reference work, which stand as that work's plan at the end. The table keeps each failing case, its severity, the fix and the run that covers it in this release. Rows of signoff/dawnbuck.toml run in CI. Block benches (zcd_trip, control_seq and the others) are run with signoff sim while designing and are not part of CI. A run that is not built yet is said to be so.
+The plan was reviewed before design work by hand calculation, and the plan was changed for every finding. A second reading of the plan added cases 11 and 12, the review of the first release added cases 13 to 15, and cases 16 to 18 were found while the second release was built. The review of the second release added cases 19 to 22, 28 and 31, and cases 23 to 30 from a reading of the plan for the start-up and reference work. The review of the light-load work added cases 32 to 36, which this release takes up, and cases 37 to 41 from a reading of the start-up plan as changed by case 32. Cases 23 to 27, 29, 30 and 37 to 41 stand as the start-up and reference work's plan at the end. The table keeps each failing case, its severity, the fix and the run that covers it in this release. Rows of signoff/dawnbuck.toml run in CI. Block benches (zcd_trip, control_seq and the others) are run with signoff sim while designing and are not part of CI. A run that is not built yet is said to be so.
 
 .. list-table::
    :header-rows: 1
@@ -132,11 +132,36 @@ The plan was reviewed before design work by hand calculation, and the plan was c
      - serious
      - Open. A converter transient was not made faster without moving its figures. Three attempts (looser truncation tolerance, a second run of 10 cycles, a looser relative tolerance) moved the light-load output by 0.3 to 0.7 mV and its drift by up to 0.06 mV a cycle (doc/failures.rst).
      - The CI wall time in the README. The CI run of commit 1170274 took 67 min (344 CPU-minutes), with the transistor sweep running beside its last 25 minutes. The two light_step runs alone take about 25 minutes each.
+   * - 32
+     - Start-up as planned lets the dcm detector run while ss_done is low. Each change of dcm kicks comp (0.45 to 0.86 V in the light-load step, dcm changing five times in 9 us, the inductor current spiking to 160 mA), which mid-ramp breaks the monotonic rise and the 200 mA peak.
+     - serious
+     - Planned. dcm is held low while ss_done is low, and the zero-cross path alone stops reverse current. The ramp's charging current keeps conduction continuous after the first cycles.
+     - The startup bench, not built yet: it prints the changes of dcm during the ramp (row startup_dcm), startup_monotonic and startup_il_peak.
+   * - 33
+     - buck_settled and light_settled read the difference of two half-window means over 10 cycles, which moves by about 0.01 mV a cycle when only the integration changes. Both rows missed at their own noise floor.
+     - serious
+     - Fixed. The drift is the least-squares slope of the output's cycle means (measure/drift.py, with its tests), over 30 cycles at 80 and 10 mA, because the cycle means wander by 0.15 to 0.3 mV over 8 to 20 cycles. At tt the same run integrated with KLU and with Sparse gives drifts within 0.0021 mV a cycle at 80 mA and 0.0042 at 10 mA. At ss_cold and 3.0 V four integrations give 0.0008 to 0.0139, all within the limit.
+     - buck_settled and light_settled, met at every corner in the CIRUN (worst BUCKDRIFT and LIGHTDRIFT mV a cycle); doc/resolution.rst.
+   * - 34
+     - PWM mode at 5 mA read over 10 cycles gave 69.9 % against 69.3 % over 100, so the stretch row's verdict was set by the window.
+     - serious
+     - Fixed. PWM mode is measured over 100 cycles and light-load mode over 10, and a window twice as long moves them by PWMDOUBLE and LIGHTDOUBLE points.
+     - light5_pwm_efficiency and light_gain_stretch: PWMEFF % and a gain of GAIN points in the CIRUN; doc/resolution.rst.
+   * - 35
+     - At 1 mA in light-load mode the output drifted -0.076 mV a cycle in its window, and its mean read 0.9977, 1.0012 and 1.0025 V after the three starts.
+     - minor
+     - Stated. light_reg prints the drift at 1 mA. Runs of 420 cycles from all three starts reach 1.0000 V within 0.3 mV at tt, and 0.26 mV low at ff_hot, so the window reads the output at most 2.5 mV from its settled level, against a limit 18 mV away.
+     - light_1ma and its three start rows at tt and ff_hot; the 420-cycle runs in doc/resolution.rst.
+   * - 36
+     - CI took 47 minutes and 258 CPU-minutes before start-up, 100 of them for irev_light's 30 mismatch runs of 52 cycles each.
+     - serious
+     - Fixed. The light bench is a short run of 8 cycles for the reverse current, which agrees with the 52-cycle run on the worst sample at tt and at ss_cold within 0.002 mA, and the regulation rows moved to light_reg. Every transient deck runs on KLU, ``make sim`` runs one point in each mode, light_step holds each level 60 us, and the sign-off configurations run side by side.
+     - CITIME in the CIRUN, in the README.
 
 Plan for the start-up and reference work
 ----------------------------------------
 
-Cases 23 to 30 come from a reading of the plan for a converter that starts itself and runs on its own reference and bias. None of those blocks is built yet, and each fix below is the plan's.
+Cases 23 to 30 come from a reading of the plan for a converter that starts itself and runs on its own reference and bias, and cases 37 to 41 from a reading of the start-up plan as changed by case 32, hunting faults in sequences and mode changes. None of those blocks is built yet, and each fix below is the plan's.
 
 .. list-table::
    :header-rows: 1
@@ -174,3 +199,23 @@ Cases 23 to 30 come from a reading of the plan for a converter that starts itsel
      - ib_ss left on after the handover pushes about 0.1 uA into the reference's output, about 10 mV at its impedance.
      - minor
      - ib_ss stops at ss_done.
+   * - 37
+     - Soft-start drives the amplifier's non-inverting input, so comp follows vref_ss at 5 mV/us where the converter needs about 1.2 mV/us, and the integrator holds fb above vref_ss by 3.8 mV/us times R1(C1 + C2), about 34 mV (31 to 37 mV over the corners). A ramp that stops at vref leaves that lead as an overshoot near 34 mV.
+     - serious
+     - vref_ss approaches vref exponentially over its last 100 mV or so with a time constant near 20 us, so the lead decays before the handover, at about 50 us more start-up. startup prints the lead mid-ramp, and startup_overshoot holds 10 mV.
+   * - 38
+     - Light-load mode selected, light or no load, from a pre-charged or empty output: at ss_done fb is still about 35 mV high, dcm sets a few cycles later and the R2 segment steps comp down by about 0.2 V, pulses stop, and only the load can pull the output down, which at no load never happens.
+     - serious
+     - The taper of case 37, which brings R2's branch current near zero at ss_done. prebias runs in light-load mode and prints the overshoot after ss_done (prebias_overshoot at three corners).
+   * - 39
+     - The zero-cross path was forced on while ss_done is low, but ib_zcd flowed only in light-load mode, so with PWM selected the comparator is unbiased during the ramp: the low side either stays on (about -25 mA in the first cycle of a pre-charged start) or turns off after every pulse.
+     - serious
+     - ib_zcd and the comparator are on while light-load mode is selected or ss_done is low. prebias_pwm and startup cover it.
+   * - 40
+     - PWM selected and a load under about 16 mA: near the top of the ramp the zero-cross comparator, about 30 mA early with both segments, ends every cycle with about 160 ns on the body diode, lowering sw's mean by about 0.1 V, and forced continuous conduction at ss_done takes that away in one step.
+     - serious
+     - The step is budgeted and tested: prebias_pwm at tt holds the overshoot after ss_done within 10 mV, and its reverse current is read up to ss_done, because forced PWM at no load swings to about -36 mA by design.
+   * - 41
+     - The CI budget counted eight or nine start-up runs where the plan's table has fourteen, at the low end of their cost, and left nothing for the serial build and checks.
+     - serious
+     - Every run counted: ten for start-up, each ending about 30 us after ss_done; startup_ref carries powerup's figures, so powerup retires with the reference; 40 minutes and 280 CPU-minutes after start-up, 45 and 310 after the reference, measured from a fresh clone.

@@ -141,7 +141,7 @@ Each failure met while the circuits were designed, with its cause and the fix th
      - The drift is the least-squares slope of the output's cycle means (measure/drift.py) over 30 measured cycles at 80 and 10 mA, where the two integrations agree within 0.0076 and 0.0048 mV a cycle over every window position, and within 0.0009 and 0.0023 in the benches' own window (doc/resolution.rst). Both rows are met at every corner.
    * - PWM mode at 5 mA read 69.9 % over 10 cycles after 20 (CI run of commit 1170274), against 69.3 to 69.4 % over 100 cycles, so light_gain_stretch read 14.8 points.
      - The output was still rising 0.012 mV a cycle, and the loss in PWM mode at 5 mA is nearly fixed (circulating current), so a window in which the output still charges reads a higher efficiency. Beyond that, the wander moves the capacitor's stored energy at a window's ends by about 1 nJ against 50 nJ delivered in 10 cycles. 10-cycle windows of one settled run read 68.4 to 70.2 %.
-     - PWM mode is measured over 50 cycles, where a window twice as long moves the efficiency by 0.019 points. Light-load mode at 5 mA hardly wanders, so 20 cycles suffice (0.022 points to a 40-cycle window). The stretch row reads 15.4 points and is met.
+     - PWM mode is measured over 100 cycles, where a window twice as long moves the efficiency by 0.025 points (50 cycles moved it by 0.107). Light-load mode at 5 mA hardly wanders, so 10 cycles after 10 of settling suffice (no change to a 20-cycle window). The stretch row reads 15.3 points and is met (doc/resolution.rst).
    * - At 1 mA in light-load mode the output read 0.9977 V with a drift of -0.076 mV a cycle after the nominal start (tt, make sim on commit 0df1b73).
      - The second run's comp, a mean over cycles 10 to 20 while most cycles are skipped, starts the main run below the level of the settled skipping pattern, so the first 40 cycles deliver almost nothing and the output falls about 3 mV. The discontinuous plant's pole at 1 mA is near 40 Hz and C3 sits behind 1 Mohm, so the output takes 250 to 400 cycles to return.
      - Not made settled in CI, which would take runs of about 400 cycles. From each of the three starts at tt the output reaches the same level, 1.0000 V within 0.3 mV, over cycles 300 to 420, and at ff_hot it lies 0.26 mV low there (doc/resolution.rst). The row's limit has 18 mV to spare either way, and the bench prints the drift at 1 mA.
@@ -150,4 +150,10 @@ Each failure met while the circuits were designed, with its cause and the fix th
      - The overshoot is taken against the output's mean over the cycle before the step down (31.2 mV at tt), so a step down that starts early is not read as a smaller excursion. light_step_settled_up, met before with 100 us holds, is now missed and listed in signoff/pending with the other three rows.
    * - The first short reverse-current bench started comp at the ideal on-time's level, and its measured cycles carried 8.4 mA against a 10 mA load at tt (signoff sim, 4 cycles of settling).
      - comp's level in light-load mode at 10 mA sits 16 ns of ramp above that, because of the delays from clk to hs and from pwm to hs's fall, so the output sagged through the measured cycles.
-     - comp starts 16 ns of ramp higher, where the regulation bench's second run finds it at tt (10.3 mA at tt).
+     - comp starts 16 ns of ramp higher, where the regulation bench's second run finds it at tt (10.2 mA at tt).
+   * - The planted fault pwm_latch_swapped was not caught in the CI run of commit f034235: its buck run stopped at 8.0 us with a timestep too small at the body node of an NMOS in the gpa buffer, which signoff counts as an error, not a failed row.
+     - With KLU in place of Sparse the faulted run, whose high side stays on, met again the stiff instant that 1 Tohm to ground had cleared with Sparse.
+     - The converter benches take a current tolerance of 10 pA in place of 1 pA, and the faulted run completes at 3.19 V. 10 Gohm to ground cleared the stall too, but moved the unfaulted output by 1 mV at tt, gmin at 1e-10 did not finish in 15 minutes, and itl4 at 40 or 100 and second-order gear still stalled (ngspice on copies of the faulted deck). With the new tolerance the unfaulted figures moved within what they resolve (doc/resolution.rst, and the before and after table in the README).
+   * - CI was to end within 25 minutes, and a buck run costs about 190 s of one thread, 13 of them before the long light-load runs start.
+     - A second run of 10 cycles in place of 20 in the buck bench (comp's mean over cycles 5 to 10) was tried, and it moved the drift at tt from 0.0045 to -0.0073 mV a cycle and to -0.007 to -0.008 at ff_hot, a systematic tail from a less accurate start, beyond what the drift resolves at tt (signoff sim of the buck bench at five points, commit 29761ee with that change).
+     - Not kept. The sign-off configurations run side by side instead, the short ones at a lower priority, and light5 settles light-load mode for 10 cycles.

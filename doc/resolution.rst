@@ -8,7 +8,7 @@ Drift
 
 The drift is the least-squares slope of the output's cycle means over the measured window, in mV a cycle (measure/drift.py), printed with the standard error of that slope. The cycle means wander even in a settled run. In PWM mode the on-time moves in steps of about 3 ns from one cycle to the next at the benches' 2 ns step limit, and the loop turns each step into an excursion of the cycle mean of up to 0.3 mV that lasts 8 to 20 cycles. In light-load mode at 10 mA the cycle means swing about 0.15 mV with a period near 20 cycles. The standard error treats the residuals as independent, so it understates the spread that such a wander gives. The spread is shown instead by integrating the same run two ways.
 
-The buck and light_reg benches measure 30 cycles after 20 of settling. The KLU runs below are ``signoff sim`` on commit d9ba0d6, and each Sparse run is the same deck with ``.options klu`` removed, run by ngspice in a copy of the run's folder. The 1 ns run changes every step limit of the deck from 2 ns to 1 ns.
+The buck and light_reg benches measure 30 cycles after 20 of settling. They integrate with KLU and a current tolerance of 10 pA. The KLU runs below are ``signoff sim`` on commit 29761ee, and each Sparse run is the same deck with ``.options klu`` removed, run by ngspice in a copy of the run's folder. The rows at 1 pA are the benches of commit d9ba0d6, before the tolerance was raised so that the run with the planted PWM-latch fault completes on KLU, and the 1 ns run changes every step limit of that deck from 2 ns to 1 ns.
 
 .. list-table::
    :header-rows: 1
@@ -20,41 +20,46 @@ The buck and light_reg benches measure 30 cycles after 20 of settling. The KLU r
      - Mean output (V)
    * - buck, tt, 3.6 V, 80 mA
      - KLU
-     - 0.0012
-     - 0.0008
-     - 0.99991
+     - 0.0045
+     - 0.0009
+     - 0.99993
    * -
      - Sparse
-     - 0.0003
-     - 0.0007
-     - 0.99999
+     - 0.0024
+     - 0.0009
+     - 0.99997
    * - light_reg, tt, 3.6 V, 10 mA
      - KLU
-     - -0.0026
-     - 0.0010
+     - -0.0057
+     - 0.0012
      - 1.0002
    * -
      - Sparse
-     - -0.0003
-     - 0.0014
+     - -0.0015
+     - 0.0015
      - 1.0002
    * - buck, ss_cold, 3.0 V, 80 mA
      - KLU
+     - 0.0041
+     - 0.0007
+     - 1.0000
+   * -
+     - KLU, 1 pA
      - 0.0139
      - 0.0009
      - 0.99995
    * -
-     - Sparse
+     - Sparse, 1 pA
      - 0.0008
      - 0.0015
      - 0.99993
    * -
-     - KLU, 1 ns
+     - KLU, 1 pA, 1 ns
      - 0.0029
      - 0.0002
      - 0.99997
 
-At tt the two integrations agree within 0.0009 mV a cycle at 80 mA and 0.0023 at 10 mA, against the rows' 0.02. The efficiency at 80 mA is 87.634 % both ways. At ss_cold and 3.0 V, where buck_settled comes nearest its limit, the integrations give 0.0008 to 0.0139 mV a cycle. The slow corner's loop lets each step of the on-time last longer, so the figure resolves only about 0.013 mV a cycle there, and the row holds under all three integrations. Halving the step limit cuts the standard error fivefold, because the on-time's steps shrink with it, at about 1.4 times the run time.
+At tt the two integrations agree within 0.0021 mV a cycle at 80 mA and 0.0042 at 10 mA, against the rows' 0.02, and at 1 pA they agreed within 0.0009 and 0.0023 (buck 0.0012 and 0.0003, light_reg -0.0026 and -0.0003). The efficiency at 80 mA is 87.633 and 87.635 %. At ss_cold and 3.0 V, where buck_settled came nearest its limit, four integrations give 0.0008 to 0.0139 mV a cycle. The slow corner's loop lets each step of the on-time last longer, so the figure resolves only about 0.013 mV a cycle there, and the row holds under every integration. Halving the step limit cuts the standard error about five times, because the on-time's steps shrink with it, at about 1.4 times the run time.
 
 The window was chosen from two runs of 80 cycles at tt (ngspice on copies of the buck and light decks of commit 0df1b73 with the main run lengthened and KLU added or not). The table gives the largest difference between the two integrations' slopes over every window of the length shown that starts after cycle 20, in steps of 5 cycles.
 
@@ -80,7 +85,7 @@ The window was chosen from two runs of 80 cycles at tt (ngspice on copies of the
 Efficiency at 5 mA
 ------------------
 
-light5 measures PWM mode over 50 cycles and light-load mode over 20, each after 20 cycles of settling. Its run at tt with both windows doubled (``signoff sim signoff/dawnbuck.toml light5 --corner tt --at pwm_cycles=100 --at light_cycles=40`` on commit d9ba0d6) gives:
+light5 measures PWM mode over 100 cycles after 20 of settling, and light-load mode over 10 cycles after 10. Its run at tt with both windows doubled (``signoff sim signoff/dawnbuck.toml light5 --corner tt --at pwm_cycles=200 --at light_cycles=20`` on commit bd43ac2) gives:
 
 .. list-table::
    :header-rows: 1
@@ -90,24 +95,24 @@ light5 measures PWM mode over 50 cycles and light-load mode over 20, each after 
      - Doubled
      - Change
    * - efficiency_pwm_pct
-     - 69.367 %
-     - 69.386 %
-     - +0.019
+     - 69.441 %
+     - 69.416 %
+     - -0.025
    * - efficiency_light_pct
-     - 84.758 %
-     - 84.736 %
-     - -0.022
+     - 84.743 %
+     - 84.743 %
+     - 0.000
    * - efficiency_gain_pts
-     - 15.391
-     - 15.351
-     - -0.040
+     - 15.302
+     - 15.327
+     - +0.025
 
-PWM mode needs the longer window. Its loss at 5 mA is nearly fixed by the circulating current (2.2 mW against 5 mW delivered), so any energy that a window's ends leave in the output capacitor shows up in the efficiency, and the wander moves that energy by about 1 nJ. In one settled run of 200 cycles (ngspice on a copy of the light5 deck of commit 0df1b73, one mode, KLU), windows of 10 cycles starting at cycles 20, 30, 40, 50 and 60 read 68.4 to 70.2 %, and windows of 50 cycles read 69.37 to 69.42 %. Doubling a 50-cycle window moved the efficiency by -0.078 to +0.083 points at those starts. Light-load mode at 5 mA hardly wanders, and every window of 10 cycles or more in the same kind of run read 84.71 to 84.75 %.
+PWM mode needs the longer window. Its loss at 5 mA is nearly fixed by the circulating current (2.2 mW against 5 mW delivered), so any energy that a window's ends leave in the output capacitor shows up in the efficiency, and the wander moves that energy by about 1 nJ. In one settled run of 200 cycles (ngspice on a copy of the light5 deck of commit 0df1b73, one mode, KLU), windows of 10 cycles starting at cycles 20, 30, 40, 50 and 60 read 68.4 to 70.2 %, and windows of 50 cycles read 69.37 to 69.42 %. Doubling a 50-cycle window moved the efficiency by -0.078 to +0.083 points at those starts, and on the benches of commit 29761ee from 69.334 to 69.441 %, a change of 0.107 points, so the window was doubled to 100 cycles. Light-load mode at 5 mA hardly wanders, and every window of 10 cycles or more in the same kind of run read 84.71 to 84.75 %.
 
 Reverse current
 ---------------
 
-irev_light is the peak reverse inductor current at 10 mA in light-load mode, the worst of ten mismatch samples at each corner. The zero-cross comparator's offset and delay decide it within each cycle, so the light bench runs only 10 cycles from a settled start and takes the peak over the last 6. The regulation bench, which measured it before, ran 52 cycles. The table compares the two on the same samples at tt (old bench: ``signoff sim`` on commit 0df1b73, Sparse; short bench: ``signoff sim`` on commit d9ba0d6).
+irev_light is the peak reverse inductor current at 10 mA in light-load mode, the worst of ten mismatch samples at each corner. The zero-cross comparator's offset and delay decide it within each cycle, so the light bench runs only 8 cycles from a settled start and takes the peak over the last 4. The regulation bench, which measured it before, ran 52 cycles and took the peak over the last 10. The table compares the two on the same samples at tt (before: ``signoff sim`` on commit 0df1b73, Sparse; short bench: ``signoff sim`` on commit 29761ee).
 
 .. list-table::
    :header-rows: 1
@@ -117,39 +122,39 @@ irev_light is the peak reverse inductor current at 10 mA in light-load mode, the
      - Short bench (mA)
    * - 1
      - 1.965
-     - 1.968
+     - 1.966
    * - 2
      - 1.963
-     - 1.963
+     - 1.962
    * - 3
      - 1.959
-     - 1.963
+     - 1.961
    * - 4
      - 1.767
-     - 1.842
+     - 1.844
    * - 5
      - 1.962
      - 1.961
    * - 6
      - 1.905
-     - 1.888
+     - 1.881
    * - 7
      - 1.964
      - 1.965
    * - 8
      - 1.632
-     - 1.722
+     - 1.698
    * - 9
      - 1.520
-     - 1.573
+     - 1.505
    * - 10
      - 1.946
-     - 1.964
+     - 1.955
    * - worst
      - 1.965
-     - 1.968
+     - 1.966
 
-The worst sample agrees within 0.003 mA. At ss_cold the worst sample of the CI run of commit 1170274, sample 7 at 2.115 mA, reads 2.113 mA on the short bench, and that corner's worst is 2.115 mA (sample 3). Single samples whose reverse current lies well below the worst differ by up to 0.09 mA. In such a sample the peak changes from cycle to cycle by about 0.14 mA (sample 4 at tt reads 1.75 to 1.86 mA over cycles 20 to 30 of the regulation bench's deck of commit 0df1b73 run with KLU), so the largest of 6 cycles and the largest of 10 other cycles can differ by that much. The run without mismatch at tt reads 1.889 mA against 1.940 mA, for the same reason. A run of the short bench takes about 44 s of one thread on the loaded 8-core machine, against about 205 s for a run of the regulation bench.
+The worst sample agrees within 0.001 mA. At ss_cold the worst sample of the CI run of commit 1170274, sample 7 at 2.115 mA, reads 2.113 mA on the short bench, and that corner's worst is 2.115 mA (sample 3). Single samples whose reverse current lies well below the worst differ by up to 0.08 mA. In such a sample the peak changes from cycle to cycle by about 0.1 mA (sample 4 at tt reads 1.75 to 1.86 mA over cycles 20 to 30 of the regulation bench's deck of commit 0df1b73 run with KLU), so the largest of 4 cycles and the largest of 10 other cycles can differ by that much. The run without mismatch at tt reads 1.884 mA against 1.940 mA, for the same reason. A run of the short bench takes about 38 s of one thread on the loaded 8-core machine, against about 205 s for a run of the regulation bench.
 
 Light-load mode at 1 mA
 -----------------------

@@ -192,21 +192,21 @@ The CI run of commit 1170274 took 67 min 5 s of wall time on 8 cores (344 CPU-mi
 
 ## Converter benches
 
-Every converter bench starts from the steady state. A short first run of 2.2 us measures the ramp's starting level and slope and the error amplifier's first-stage balance point at the corner and mismatch sample. A second run of 20 cycles, with comp started from the expected on-time, measures comp's mean over its last 10 cycles. The main run then sets, by .ic, the output, comp (from the second run), the ramp, the amplifier's first stage and Miller node, every latch node, and sw at the output plus 1.05 ohm times the current that the inductor carries as clk rises. That current is the load current less half the ripple, or none in discontinuous conduction, so the operating point starts the inductor where the steady state has it. clk rises at t = 0, and the main run settles before its measured window, as the table below gives. The benches integrate with gear, KLU and a 2 ns step limit. At a 5 ns step a trapezoidal step across a switching edge was seen to flip a latch, and a reverse-current turn-off stalled the timestep. KLU runs a transient about 1.2 times faster than Sparse with the figures within what they resolve (doc/resolution.rst). Every node has 1 Tohm to ground (rshunt), without which the run with the planted PWM-latch fault stalled at a driver node.
+Every converter bench starts from the steady state. A short first run of 2.2 us measures the ramp's starting level and slope and the error amplifier's first-stage balance point at the corner and mismatch sample. A second run of 20 cycles, with comp started from the expected on-time, measures comp's mean over its last 10 cycles. The main run then sets, by .ic, the output, comp (from the second run), the ramp, the amplifier's first stage and Miller node, every latch node, and sw at the output plus 1.05 ohm times the current that the inductor carries as clk rises. That current is the load current less half the ripple, or none in discontinuous conduction, so the operating point starts the inductor where the steady state has it. clk rises at t = 0, and the main run settles before its measured window, as the table below gives. The benches integrate with gear, KLU, a 2 ns step limit and a current tolerance of 10 pA. At a 5 ns step a trapezoidal step across a switching edge was seen to flip a latch, and a reverse-current turn-off stalled the timestep. KLU runs a transient about 1.2 times faster than Sparse with the figures within what they resolve (doc/resolution.rst). Every node has 1 Tohm to ground (rshunt), without which the run with the planted PWM-latch fault stalled at a driver node with Sparse, and with KLU that run also needs the 10 pA tolerance.
 
 | Bench | Runs | Settling, then measured | Figures |
 |---|---|---|---|
 | buck | PWM mode at 80 mA | 20, then 30 cycles | mean output, efficiency, iq_ua, drift |
-| light | light-load mode at 10 mA, with no second run | 4, then 6 cycles | peak reverse current |
+| light | light-load mode at 10 mA, with no second run | 4, then 4 cycles | peak reverse current, drift |
 | light_reg | light-load mode at 10 mA, and at the loads and starts of the light rows | 20, then 30 cycles at 10 mA and 10 elsewhere (`measured`) | mean output, mean inductor current, peak-to-peak, recovery, drift |
-| light5 | 5 mA in PWM and light-load modes, one after the other | 20, then 50 cycles in PWM mode and 20 in light-load mode | both efficiencies, their gain, both drifts |
+| light5 | 5 mA in PWM and light-load modes, one after the other | 20, then 100 cycles in PWM mode, and 10, then 10 in light-load mode | both efficiencies, their gain, both drifts |
 | light_step | light-load mode, 5 to 60 to 5 mA | 10, then 10 cycles before the step up, then each level for 60 us | undershoot, overshoot, output 50 cycles after each step |
 
 Each bench prints il0_ma (inductor current at t = 0), comp0_v (comp's start, measured by the second run) where it has one, and the output's drift in mV a cycle. The drift is the least-squares slope of the output's cycle means over the measured window, computed by measure/drift.py from the output that the deck writes into the run's folder, with its standard error (drift_error_mv_per_cycle). The rows buck_settled, light_settled, light5_pwm_settled and light5_light_settled hold it within 0.02 mV a cycle. Even a settled output wanders from cycle to cycle, by up to 0.3 mV over 8 to 20 cycles in PWM mode and about 0.15 mV over some 20 cycles in light-load mode at 10 mA, so the drift needs 30 cycles to resolve its limit: two integrations of the same run at tt then agree within 0.0023 mV a cycle. The window lengths come from doc/resolution.rst.
 
-Efficiency is an energy balance over whole cycles. The deck writes the pin voltages and currents, the output capacitor's voltage and the inductor current over the measured window into the run's folder. measure/balance.py, the bench's post script, integrates the input energy at the pvin, vdda and ibias pins and the energy into the load, and adds to the output the change of energy stored in the output capacitor and the inductor between the window's two ends. Both ends fall on a clk edge, and the script refuses a window that is not a whole number of cycles. Each bench prints that change as dstore_nj. In PWM mode at 5 mA the loss is nearly fixed and the stored energy at the window's ends moves by about 1 nJ with the wander, so light5 measures that mode over 50 cycles, where a window twice as long moves the efficiency by 0.02 points. vdda and ibias are measured by zero-volt sources at the pins, after the supply's RC filter. iq_ua is the mean vdda pin current over the window. The gate buffers run from pvin, so iq_ua excludes the switches' gate charge.
+Efficiency is an energy balance over whole cycles. The deck writes the pin voltages and currents, the output capacitor's voltage and the inductor current over the measured window into the run's folder. measure/balance.py, the bench's post script, integrates the input energy at the pvin, vdda and ibias pins and the energy into the load, and adds to the output the change of energy stored in the output capacitor and the inductor between the window's two ends. Both ends fall on a clk edge, and the script refuses a window that is not a whole number of cycles. Each bench prints that change as dstore_nj. In PWM mode at 5 mA the loss is nearly fixed and the stored energy at the window's ends moves by about 1 nJ with the wander, so light5 measures that mode over 100 cycles, where a window twice as long moves the efficiency by 0.025 points. vdda and ibias are measured by zero-volt sources at the pins, after the supply's RC filter. iq_ua is the mean vdda pin current over the window. The gate buffers run from pvin, so iq_ua excludes the switches' gate charge.
 
-The zero-cross comparator decides each cycle's reverse current within the cycle, so the light bench, which holds irev_light with 10 mismatch samples at each corner, runs only 10 cycles from the settled start, with comp started 16 ns of ramp above the ideal on-time's level, where the regulation bench finds it. On the same samples it agrees with the regulation bench's 52-cycle run within 0.003 mA on the worst sample at tt and 0.002 mA on the worst sample of ss_cold in the CI run of commit 1170274 (doc/resolution.rst). light_reg holds the regulation rows. At 1 mA it reads cycles 20 to 30, where the output is still on its way from the start to its settled level, 1.0000 V within 0.3 mV at tt after 300 to 420 cycles. That level was found from runs of 420 cycles from all three starts and is given in doc/resolution.rst.
+The zero-cross comparator decides each cycle's reverse current within the cycle, so the light bench, which holds irev_light with 10 mismatch samples at each corner, runs only 10 cycles from the settled start, with comp started 16 ns of ramp above the ideal on-time's level, where the regulation bench finds it. On the same samples it agrees with the regulation bench's 52-cycle run within 0.001 mA on the worst sample at tt and 0.002 mA on the worst sample of ss_cold in the CI run of commit 1170274 (doc/resolution.rst). Its output still rises through those cycles (0.025 mV a cycle at tt), which the reverse current, decided at each turn-off, does not need. light_reg holds the regulation rows. At 1 mA it reads cycles 20 to 30, where the output is still on its way from the start to its settled level, 1.0000 V within 0.3 mV at tt after 300 to 420 cycles. That level was found from runs of 420 cycles from all three starts and is given in doc/resolution.rst.
 
 light_step starts light-load mode settled at 5 mA and steps the load to 60 mA at 20 us and back at 81 us, with 1 us edges, from a PWL current source beside the load resistor, so each level is held for 60 us and the step crosses the boundary both ways. It prints the undershoot against the output's mean over the 10 cycles before the step up, the overshoot after the step down against the output's mean over the cycle before the step down, and the magnitude of the output's mean over the whole cycle that begins 50 us after each step, against the level before the step up. The rows light_step_under and light_step_over hold the excursions within 25 mV, about what a 55 mA step costs at the light-load crossover near 37 kHz, and light_step_settled_up and light_step_settled_down hold the two means within 1 mV, at tt and ss_cold. The light-load loop is slow: after the step up the output falls for 25 us and recovers with a time constant near 20 us, so 60 us after it the output is still about 7 mV low. All four rows are listed in signoff/pending, with the cause traced in the design failures.
 
