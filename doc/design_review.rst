@@ -16,7 +16,7 @@ The plan was reviewed before design work by hand calculation, and the plan was c
      - Light-load mode at 0 to 3 mA. A latch set by every clk pulse, with comp's floor at the ramp valley, gives a minimum pulse of 45 to 90 ns each cycle, which delivers 1 to 5 mA and drives the output to 1.6 to 3.2 V.
      - serious
      - Reset-dominant PWM latch, ramp valley at 0.4 V, 0.2 V above comp's floor, so the loop skips cycles.
-     - light bench at 1 mA (row light_1ma at tt and ff_hot).
+     - light_reg bench at 1 mA (row light_1ma at tt and ff_hot).
    * - 2
      - Reverse current at ff, -20 C, 4.2 V. Near the crossing sw rises only 0.04 to 0.06 mV/ns, so a comparator judged on a step fires 60 to 70 ns late and the worst sample reaches 17.6 mA.
      - serious
@@ -76,7 +76,7 @@ The plan was reviewed before design work by hand calculation, and the plan was c
      - The 5 mA efficiencies were read while the output still rose 0.039 mV a cycle in light-load mode, so 0.39 mW went into the 10 uF and the bench printed 78.8 % where the energy balance gives 85.0 % (PWM mode 69.3 % against 70.2 %).
      - serious
      - Every efficiency counts the output capacitor's change of stored energy over the window. A second run of 20 cycles measures comp's mean and the main run starts from it, with the inductor at the current it has as clk rises (the valley, or none in discontinuous conduction). At tt the drift is within 0.01 mV a cycle in every converter bench. At ss_cold two cases still drift (light-load mode at 10 mA, PWM mode at 3.0 V), through the network's slow tail at that corner.
-     - Rows buck_settled, light_settled, light5_pwm_settled and light5_light_settled hold the drift within 0.02 mV a cycle. buck_settled and light_settled are open in signoff/pending for ss_cold.
+     - Rows buck_settled, light_settled, light5_pwm_settled and light5_light_settled hold the drift within 0.02 mV a cycle, all met at every corner in the CI run of commit efec53d (case 33).
    * - 14
      - ea_loop and ea_dc loaded comp with 50 fF standing in for pwmcomp.
      - minor
@@ -106,17 +106,17 @@ The plan was reviewed before design work by hand calculation, and the plan was c
      - Light-load mode, load step 5 to 60 to 5 mA with 1 us edges, tt, 3.6 V: -43.8 and +22.3 mV, three times the PWM step. dcm clears, sets and clears again within 10 us, comp is kicked from 0.65 to 0.85 to 0.45 V, and 140 us after the step down the output is still 2.8 mV high.
      - serious
      - Open. The cause was traced in waveforms (doc/failures.rst). The light-load loop lets the output fall about 30 mV before dcm clears, so the undershoot stays near 30 mV even with a bumpless change. At the clear, C3 has followed fb only partly behind its 1 Mohm, so closing R3's switch pulls sum and the amplifier lifts comp, and the R2 segment's voltage vanishes with its switch. Three attempts did not meet the rows (ib_ea held at full bias, C3 moved to vref while dcm is set, both networks' settings held throughout). Meeting them needs a faster loop while dcm is set and network states that carry over a change of dcm, which changes erramp and its layout.
-     - light_step (rows light_step_under, light_step_over, light_step_settled_up and light_step_settled_down at tt and ss_cold). In the CI run of commit 1170274 the step reads 44.5 mV under and 25.1 mV over at tt (48.0 and 27.3 mV at ss_cold), and the output is 0.24 and 4.8 mV off 100 cycles after the step up and down (0.66 and 7.3 mV). Three rows are open in signoff/pending.
+     - light_step (rows light_step_under, light_step_over, light_step_settled_up and light_step_settled_down at tt and ss_cold), which now holds each level 60 us and reads the output 50 cycles after each step. In the CI run of commit efec53d the step reads 44.5 mV under and 31.1 mV over the cycle before the step down at tt (48.1 and 38.6 mV at ss_cold), and the output is 14.1 and 12.6 mV off 50 cycles after the step up and down (26.2 and 17.2 mV). All four rows are open in signoff/pending.
    * - 20
      - The 5 mA efficiencies were corrected from two half-window means and moved with the window (81.0 % over 10 cycles and 84.1 % over 30 in light-load mode). An exact balance gave 81.0 and 69.4 % at tt, and at ff_hot light-load mode lost 2.4 mW, twice the loss at tt.
      - serious
      - Fixed. Every efficiency is an energy balance over whole cycles at the pins, with the change of energy stored in C and L between the window's ends (measure/balance.py, with its tests). The loss breakdown (doc/light_loss.rst) showed that zcd turned the low side off about 30 ns into each discharge, because the falling sw edge drew its input units' channel charge from the common-gate node. The rest of each discharge ran through the body diodes, 0.35 mW at tt and 1.30 mW at ff_hot. zcd now returns that charge at each edge.
-     - buck and light5 print dstore_nj; rows light_gain_stretch and light5_pwm_efficiency. In the CI run of commit 1170274 light5 gives 69.9 % in PWM mode and 84.7 % in light-load mode at tt (gain 14.8 points against the stretch row's 15).
+     - buck and light5 print dstore_nj; rows light_gain_stretch and light5_pwm_efficiency. In the CI run of commit efec53d light5 gives 69.44 % in PWM mode over 100 cycles and 84.74 % in light-load mode over 10 at tt, a gain of 15.30 points against the stretch row's 15 (case 34).
    * - 21
      - light_1ma_low_start read cycles 20 to 30, which the faster light-load loop had already recovered by cycle 11, so it measured a converter at rest and missed (0.78 mA).
      - minor
      - Fixed. The row reads the mean inductor current over the first 10 cycles, and light_1ma_low_recovery wants the output's cycle mean back within 1 mV of its mean over the measured cycles within 20 cycles.
-     - light_1ma_low_start and light_1ma_low_recovery at tt and ff_hot. 5.34 and 5.62 mA, 12 and 10 cycles (CI run of commit 1170274).
+     - light_1ma_low_start and light_1ma_low_recovery at tt and ff_hot. 5.35 and 5.05 mA, 12 and 12 cycles (CI run of commit efec53d).
    * - 22
      - layout/erramp.py.orig, a 381-line copy of an earlier layout script, was committed.
      - minor
@@ -126,12 +126,12 @@ The plan was reviewed before design work by hand calculation, and the plan was c
      - A fresh clone's ``make sim`` failed, because the sim target did not build the drawn cell that the configuration names.
      - serious
      - Fixed. Every target that reads the GDS has it as a file prerequisite, and ``make sim`` installs the Python packages that the energy balance needs.
-     - .ci/run runs ``make sim`` on its clean checkout before ``make test``. It passed in the clean clone of the CI run of commit 1170274.
+     - .ci/run runs ``make sim`` on its clean checkout before ``make test``. It passed in the clean clone of the CI run of commit efec53d.
    * - 28
      - CI time. The start-up and reference work adds about 60 CPU-minutes of long runs, which would take CI near 38 minutes.
      - serious
-     - Open. A converter transient was not made faster without moving its figures. Three attempts (looser truncation tolerance, a second run of 10 cycles, a looser relative tolerance) moved the light-load output by 0.3 to 0.7 mV and its drift by up to 0.06 mV a cycle (doc/failures.rst).
-     - The CI wall time in the README. The CI run of commit 1170274 took 67 min (344 CPU-minutes), with the transistor sweep running beside its last 25 minutes. The two light_step runs alone take about 25 minutes each.
+     - Partly fixed. A converter transient runs about 1.2 times faster on KLU, with its figures within what they resolve. Three earlier attempts (looser truncation tolerance, a second run of 10 cycles, a looser relative tolerance) moved the light-load output by 0.3 to 0.7 mV and its drift by up to 0.06 mV a cycle, and a second run of 10 cycles in the buck bench moved its drift beyond what it resolves (doc/failures.rst). CI fits its budget by running fewer and shorter runs (case 36).
+     - The CI wall time in the README: 23 min 35 s and 141 CPU-minutes in the CI run of commit efec53d.
    * - 32
      - Start-up as planned lets the dcm detector run while ss_done is low. Each change of dcm kicks comp (0.45 to 0.86 V in the light-load step, dcm changing five times in 9 us, the inductor current spiking to 160 mA), which mid-ramp breaks the monotonic rise and the 200 mA peak.
      - serious
@@ -141,12 +141,12 @@ The plan was reviewed before design work by hand calculation, and the plan was c
      - buck_settled and light_settled read the difference of two half-window means over 10 cycles, which moves by about 0.01 mV a cycle when only the integration changes. Both rows missed at their own noise floor.
      - serious
      - Fixed. The drift is the least-squares slope of the output's cycle means (measure/drift.py, with its tests), over 30 cycles at 80 and 10 mA, because the cycle means wander by 0.15 to 0.3 mV over 8 to 20 cycles. At tt the same run integrated with KLU and with Sparse gives drifts within 0.0021 mV a cycle at 80 mA and 0.0042 at 10 mA. At ss_cold and 3.0 V four integrations give 0.0008 to 0.0139, all within the limit.
-     - buck_settled and light_settled, met at every corner in the CIRUN (worst BUCKDRIFT and LIGHTDRIFT mV a cycle); doc/resolution.rst.
+     - buck_settled and light_settled, met at every corner in the CI run of commit efec53d (worst -0.0081 and -0.0057 mV a cycle); doc/resolution.rst.
    * - 34
      - PWM mode at 5 mA read over 10 cycles gave 69.9 % against 69.3 % over 100, so the stretch row's verdict was set by the window.
      - serious
-     - Fixed. PWM mode is measured over 100 cycles and light-load mode over 10, and a window twice as long moves them by PWMDOUBLE and LIGHTDOUBLE points.
-     - light5_pwm_efficiency and light_gain_stretch: PWMEFF % and a gain of GAIN points in the CIRUN; doc/resolution.rst.
+     - Fixed. PWM mode is measured over 100 cycles and light-load mode over 10, and a window twice as long moves them by 0.025 and 0.000 points.
+     - light5_pwm_efficiency and light_gain_stretch: 69.44 % and a gain of 15.30 points in the CI run of commit efec53d; doc/resolution.rst.
    * - 35
      - At 1 mA in light-load mode the output drifted -0.076 mV a cycle in its window, and its mean read 0.9977, 1.0012 and 1.0025 V after the three starts.
      - minor
@@ -156,7 +156,7 @@ The plan was reviewed before design work by hand calculation, and the plan was c
      - CI took 47 minutes and 258 CPU-minutes before start-up, 100 of them for irev_light's 30 mismatch runs of 52 cycles each.
      - serious
      - Fixed. The light bench is a short run of 8 cycles for the reverse current, which agrees with the 52-cycle run on the worst sample at tt and at ss_cold within 0.002 mA, and the regulation rows moved to light_reg. Every transient deck runs on KLU, ``make sim`` runs one point in each mode, light_step holds each level 60 us, and the sign-off configurations run side by side.
-     - CITIME in the CIRUN, in the README.
+     - 23 min 35 s and 141 CPU-minutes on 8 cores in the CI run of commit efec53d, in the README.
 
 Plan for the start-up and reference work
 ----------------------------------------

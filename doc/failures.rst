@@ -138,7 +138,7 @@ Each failure met while the circuits were designed, with its cause and the fix th
      - Open, listed in signoff/pending, with the undershoot above.
    * - buck_settled read 0.024 mV a cycle at ss_cold and 4.2 V in the CI run of commit 1170274 and 0.006 in a signoff sim of the same point, and light_settled read 0.018 and 0.006 at tt for Sparse and KLU, against 0.02.
      - The drift was the difference of two half-window means over 10 cycles, and over 10 cycles it follows the output's wander rather than its settling. In PWM mode at 80 mA the on-time moves in steps of about 3 ns from cycle to cycle at the 2 ns step limit, and the cycle mean drifts by up to 0.3 mV over 8 to 20 cycles. In light-load mode at 10 mA the cycle means swing about 0.15 mV with a period near 20 cycles. Two integrations of the same run (ngspice on copies of the tt decks of commit 0df1b73, 80 cycles) gave 10-cycle slopes up to 0.061 mV a cycle apart at 80 mA and 0.049 at 10 mA.
-     - The drift is the least-squares slope of the output's cycle means (measure/drift.py) over 30 measured cycles at 80 and 10 mA, where the two integrations agree within 0.0076 and 0.0048 mV a cycle over every window position, and within 0.0009 and 0.0023 in the benches' own window (doc/resolution.rst). Both rows are met at every corner.
+     - The drift is the least-squares slope of the output's cycle means (measure/drift.py) over 30 measured cycles at 80 and 10 mA, where the two integrations agree within 0.0076 and 0.0048 mV a cycle over every window position, and in the benches' own window within 0.0021 and 0.0042 (doc/resolution.rst). Both rows are met at every corner in the CI run of commit efec53d.
    * - PWM mode at 5 mA read 69.9 % over 10 cycles after 20 (CI run of commit 1170274), against 69.3 to 69.4 % over 100 cycles, so light_gain_stretch read 14.8 points.
      - The output was still rising 0.012 mV a cycle, and the loss in PWM mode at 5 mA is nearly fixed (circulating current), so a window in which the output still charges reads a higher efficiency. Beyond that, the wander moves the capacitor's stored energy at a window's ends by about 1 nJ against 50 nJ delivered in 10 cycles. 10-cycle windows of one settled run read 68.4 to 70.2 %.
      - PWM mode is measured over 100 cycles, where a window twice as long moves the efficiency by 0.025 points (50 cycles moved it by 0.107). Light-load mode at 5 mA hardly wanders, so 10 cycles after 10 of settling suffice (no change to a 20-cycle window). The stretch row reads 15.3 points and is met (doc/resolution.rst).

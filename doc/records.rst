@@ -158,7 +158,7 @@ The table below is from ``make light-sweep SWEEP_LOADS=0.0001,0.001,0.005`` on c
 
 In light-load mode the reverse current is 1.96 mA at every load, because the zero-cross comparator turns the low-side switch off at the same current whatever the load. In PWM mode it is the valley of a 72 mA ripple less the load (36.6 mA at 0.1 mA, 21.8 mA at 15 mA), and the output ripple is 1.2 to 1.3 mV.
 
-In PWM mode at 0.1 mA almost all of the input is the controller's current and the switching of a 72 mA ripple, so that efficiency shows only that PWM mode wastes its input there. The light5 bench of the sign-off configuration reads 84.7 % in light-load mode and 69.9 % in PWM mode at 5 mA (CI run of commit 1170274, 40 and 10 measured cycles after 20 of settling), against 84.7 % and 69.6 % here (20 measured cycles after 60 and 40).
+In PWM mode at 0.1 mA almost all of the input is the controller's current and the switching of a 72 mA ripple, so that efficiency shows only that PWM mode wastes its input there. The light5 bench of the sign-off configuration reads 84.74 % in light-load mode and 69.44 % in PWM mode at 5 mA (CI run of commit efec53d, 10 measured cycles after 10 and 100 after 20), against 84.7 % and 69.6 % here (20 measured cycles after 60 and 40).
 
 Load step
 ^^^^^^^^^

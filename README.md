@@ -15,7 +15,7 @@ ibias ─► bias ─► ib_ea, ib_cmp, ib_ramp, ib_zcd
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/dawnbuck.toml`, the CI run of commit 1170274 (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores). The commits after it changed documents, the pending list, the order of the rows in signoff/dawnbuck.toml, the records' sweep deck and the energy balance's handling of points before the window's first edge, which the converter benches do not write. erramp is simulated as its extracted layout in every bench, and the other blocks as schematics, all as transistors. The model's rows come from the model bench, which simulates bias, erramp (extracted), ramp, pwmcomp, control, driver and powerstage at each corner. Worst is the worst value over the corners tt (3.6 V, 27 C), ss_cold (3.0 V, -20 C, resistors and capacitors high) and ff_hot (4.2 V, 85 C, low), the supplies and temperatures that each row names, and its mismatch samples.
+Every figure below comes from one `signoff run signoff/dawnbuck.toml`, the CI run of commit efec53d (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores). The commits after it changed documents and the waveform plot only. erramp is simulated as its extracted layout in every bench, and the other blocks as schematics, all as transistors. The model's rows come from the model bench, which simulates bias, erramp (extracted), ramp, pwmcomp, control, driver and powerstage at each corner. Worst is the worst value over the corners tt (3.6 V, 27 C), ss_cold (3.0 V, -20 C, resistors and capacitors high) and ff_hot (4.2 V, 85 C, low), the supplies and temperatures that each row names, and its mismatch samples.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -25,39 +25,39 @@ Every figure below comes from one `signoff run signoff/dawnbuck.toml`, the CI ru
 | ea_ugf_full, amplifier unity-gain frequency (extracted) | at least 4 MHz | 7.81 MHz | ff_hot |
 | loop_pm_full, converter-loop margin, full bias (model) | at least 45 deg | 47.7 deg | ss_cold |
 | loop_pm_low, converter-loop margin, low bias (model) | at least 45 deg | 51.4 deg | ff_hot |
-| vout_80ma, mean output at 80 mA, 3.0 and 4.2 V | 0.98 to 1.02 V | 0.9997 V | ff_hot, 4.2 V |
+| vout_80ma, mean output at 80 mA, 3.0 and 4.2 V | 0.98 to 1.02 V | 0.99984 V | ss_cold, 4.2 V |
 | efficiency_80ma, at 3.6 V, -20 and 85 C | at least 78 % | 87.0 % | ss_cold, 85 C |
-| irev_light, reverse current at 10 mA, light-load mode | at most 15 mA | 2.12 mA | ss_cold, sample 7 of 10 |
+| irev_light, reverse current at 10 mA, light-load mode | at most 15 mA | 2.11 mA | ss_cold, sample 3 of 10 |
 | iq_full, controller current at full bias | at most 500 uA | 187 uA | tt, 3.6 V |
-| regulation_tt, mean output at 80 mA | 0.98 to 1.02 V | 1.0000 V | tt, 3.6 V |
+| regulation_tt, mean output at 80 mA | 0.98 to 1.02 V | 0.99993 V | tt, 3.6 V |
 | model_vout_tt, mean output at 80 mA (model) | 0.98 to 1.02 V | 0.99998 V | tt, 3.6 V |
-| model_agreement_mv, model against regulation_tt (goal) | at most 5 mV | 0.017 mV | tt, 3.6 V |
+| model_agreement_mv, model against regulation_tt (goal) | at most 5 mV | 0.052 mV | tt, 3.6 V |
 | efficiency_80ma_stretch (stretch) | at least 85 % | 87.6 % | tt, 3.6 V |
-| light_gain_stretch, light-load gain at 5 mA (stretch) | at least 15 points | 14.8 points, missed | tt, 3.6 V |
-| light_step_under, undershoot, light-load mode, 5 to 60 mA and back | at most 25 mV | 48.0 mV, missed | ss_cold (tt 44.5 mV) |
-| light_step_over, overshoot, the same run | at most 25 mV | 27.3 mV, missed | ss_cold (tt 25.1 mV) |
-| light_step_settled_up, output 100 cycles after the step up | at most 1 mV | 0.66 mV | ss_cold |
-| light_step_settled_down, output 100 cycles after the step down | at most 1 mV | 7.3 mV, missed | ss_cold (tt 4.8 mV) |
+| light_gain_stretch, light-load gain at 5 mA (stretch) | at least 15 points | 15.3 points | tt, 3.6 V |
+| light_step_under, undershoot, light-load mode, 5 to 60 mA and back, each level held 60 us | at most 25 mV | 48.1 mV, missed | ss_cold (tt 44.5 mV) |
+| light_step_over, overshoot after the step down, against the cycle before it | at most 25 mV | 38.6 mV, missed | ss_cold (tt 31.1 mV) |
+| light_step_settled_up, output 50 cycles after the step up | at most 1 mV | 26.2 mV, missed | ss_cold (tt 14.1 mV) |
+| light_step_settled_down, output 50 cycles after the step down | at most 1 mV | 17.2 mV, missed | ss_cold (tt 12.6 mV) |
 | light_vout_10ma, mean output at 10 mA, light-load mode | 0.98 to 1.02 V | 1.0002 V | tt |
-| light_1ma, mean output at 1 mA, light-load mode | 0.98 to 1.02 V | 0.9975 V | ff_hot |
+| light_1ma, mean output at 1 mA, light-load mode | 0.98 to 1.02 V | 0.9975 V | ff_hot (tt 0.9976 V) |
 | light_1ma_high_start, mean inductor current, output started 5 mV high | at most 1 mA | 0.000 mA (every cycle skipped) | tt and ff_hot |
-| light_1ma_low_start, mean inductor current over the first 10 cycles, output started 5 mV low | at least 1 mA | 5.34 mA | tt (ff_hot 5.62 mA) |
-| light_1ma_low_recovery, cycles until the output is back within 1 mV, the same run | at most 20 cycles | 12 cycles | tt (ff_hot 10) |
-| light_80ma_ring, output peak-to-peak, light-load mode at 80 mA, 4.2 V, started 5 mV low | at most 4 mV | 1.29 mV | ss_cold |
-| light_80ma_vout, mean output, the same run | 0.98 to 1.02 V | 1.0009 V | tt |
-| light_boundary_ring, output peak-to-peak, light-load mode at 38 mA, 3.6 V, started 5 mV low | at most 4 mV | 1.31 mV | ss_cold |
+| light_1ma_low_start, mean inductor current over the first 10 cycles, output started 5 mV low | at least 1 mA | 5.05 mA | ff_hot (tt 5.35 mA) |
+| light_1ma_low_recovery, cycles until the output is back within 1 mV, the same run | at most 20 cycles | 12 cycles | tt and ff_hot |
+| light_80ma_ring, output peak-to-peak, light-load mode at 80 mA, 4.2 V, started 5 mV low | at most 4 mV | 1.42 mV | ss_cold |
+| light_80ma_vout, mean output, the same run | 0.98 to 1.02 V | 1.0010 V | ss_cold |
+| light_boundary_ring, output peak-to-peak, light-load mode at 38 mA, 3.6 V, started 5 mV low | at most 4 mV | 1.49 mV | ss_cold |
 | blanking_fast_cold, early zc pulse blanked, ff, -20 C, 4.2 V | pass | pass | ff_hot, -20 C, 4.2 V |
-| buck_settled, drift of the output at 80 mA, 3.0 and 4.2 V | within 0.02 mV a cycle | 0.024 mV a cycle, missed | ss_cold, 4.2 V |
-| light_settled, drift of the output at 10 mA, light-load mode | within 0.02 mV a cycle | -0.022 mV a cycle, missed | ff_hot |
-| light5_pwm_settled, drift at 5 mA, PWM mode | within 0.02 mV a cycle | 0.012 mV a cycle | tt, 3.6 V |
-| light5_pwm_efficiency, PWM mode at 5 mA | at least 69 % | 69.9 % | tt, 3.6 V |
-| light5_light_settled, drift at 5 mA, light-load mode | within 0.02 mV a cycle | -0.001 mV a cycle | tt, 3.6 V |
+| buck_settled, drift of the output at 80 mA, 3.0 and 4.2 V | within 0.02 mV a cycle | -0.0081 mV a cycle | tt, 4.2 V |
+| light_settled, drift of the output at 10 mA, light-load mode | within 0.02 mV a cycle | -0.0057 mV a cycle | tt |
+| light5_pwm_settled, drift at 5 mA, PWM mode | within 0.02 mV a cycle | -0.0017 mV a cycle | tt, 3.6 V |
+| light5_pwm_efficiency, PWM mode at 5 mA | at least 69 % | 69.44 % | tt, 3.6 V |
+| light5_light_settled, drift at 5 mA, light-load mode | within 0.02 mV a cycle | -0.0019 mV a cycle | tt, 3.6 V |
 
-The rows from light_step_under on are the project's own. Every row of the specification and its agreement goal are met. Five of the project's rows miss and are on the pending list (signoff/pending) with their reasons, so the converter ends SIGNOFF OPEN. Three of them are the light-load load step, whose cause is traced in doc/failures.rst and not fixed. buck_settled and light_settled miss by a few thousandths of a millivolt a cycle, at the level by which runs move when only their integration changes. At 5 mA the same run gives 69.9 % in PWM mode and 84.7 % in light-load mode, each an energy balance over 10 and 40 cycles, so light_gain_stretch reads 14.8 points. zcd now returns its input units' channel charge at each sw edge, which stopped the low side turning off 30 ns into each discharge and took the light-load loss at 5 mA from 1.20 to 0.90 mW at tt and from 2.33 to 1.14 mW at ff_hot in scratch runs of the light5 bench over 50 cycles (doc/light_loss.rst). The three planted faults of the converter fail their rows, as they must: the amplifier's inputs swapped in the schematic and the drawn cell alike, and the PWM latch's set and reset exchanged, fail regulation_tt, and C3 drawn with a tenth of its units fails loop_pm_full. The datasheet (doc/datasheet.rst) holds the same run's figures as minimum, typical and maximum.
+The rows from light_step_under on are the project's own. Every row of the specification and its agreement goal are met, and so is every project row but the four of the light-load load step, which are on the pending list (signoff/pending) with their reasons, so the converter ends SIGNOFF OPEN. The load step's cause is traced in doc/failures.rst and not fixed. The drift rows read the least-squares slope of the output's cycle means over the measured window (30 cycles at 80 and 10 mA), whose resolution is shown in doc/resolution.rst. At 5 mA the same run gives 69.44 % in PWM mode over 100 cycles and 84.74 % in light-load mode over 10, so light_gain_stretch reads 15.3 points and is met. Windows twice as long move either efficiency by at most 0.025 points. The three planted faults of the converter fail their rows, as they must: the amplifier's inputs swapped in the schematic and the drawn cell alike, and the PWM latch's set and reset exchanged, fail regulation_tt, and C3 drawn with a tenth of its units fails loop_pm_full. `signoff run signoff/erramp.toml` in the same run ends SIGNOFF PASS. The datasheet (doc/datasheet.rst) holds the same run's figures as minimum, typical and maximum.
 
 ![Switch node, inductor current and output at the typical corner](doc/waveforms.png)
 
-Switch node, inductor current and output over three cycles, typical corner, 3.6 V, with erramp extracted and the other blocks schematic: the last three of the buck bench's 30 measured cycles, and cycles 7 to 10 of the light bench's short run (made by doc/plots.py from the runs of `make sim` on commit d9ba0d6). In light-load mode the low-side switch turns off near zero current, and sw rings freely until the next cycle.
+Switch node, inductor current and output over three cycles, typical corner, 3.6 V, with erramp extracted and the other blocks schematic: the last three of the buck bench's 30 measured cycles, and cycles 5 to 8 of the light bench's short run (made by doc/plots.py from the runs of `make sim` in the clean clone of the CI run of commit efec53d). In light-load mode the low-side switch turns off near zero current, and sw rings freely until the next cycle.
 
 ## Light-load mode
 
@@ -103,7 +103,7 @@ The loop gain is the simulated compensator times the averaged plant: continuous 
 | ripple_mv at 80 mA, worst supply | 1.47 | 1.47 | 1.47 |
 | noise_uv_rms (estimate) | 13.3 | 12.3 | 14.7 |
 
-These come from the model bench in the CI run of commit a500d9f. None of the blocks it simulates changed since, and the CI run of commit 1170274 gave the same margins (47.69 and 51.42 degrees at worst). The least PWM margin is at 4.2 V and 10 mA at every corner, and the least light-load margin at the boundary (tt and ss_cold) or in the held band at 3.0 V (ff_hot). model_vout_tt (0.99998 V) agrees with regulation_tt on transistors (0.99990 V) within 0.084 mV, the goal model_agreement_mv. The planted fault c3_tenth, C3 drawn with 4 of its 42 units in the schematic and the layout alike, takes loop_pm_full to 12.7 degrees at ff_hot.
+These come from the model bench in the CI run of commit a500d9f. None of the blocks it simulates changed since, and the CI run of commit efec53d, whose transient block decks run on KLU, gave the same margins at every corner (47.69 and 51.42 degrees at worst). The least PWM margin is at 4.2 V and 10 mA at every corner, and the least light-load margin at the boundary (tt and ss_cold) or in the held band at 3.0 V (ff_hot). model_vout_tt (0.99998 V) agrees with regulation_tt on transistors (0.99993 V in the CI run of commit efec53d) within 0.052 mV, the goal model_agreement_mv. The planted fault c3_tenth, C3 drawn with 4 of its 42 units in the schematic and the layout alike, takes loop_pm_full to 12.7 degrees at ff_hot.
 
 ## Block ports
 
@@ -154,15 +154,15 @@ Each block is one subcircuit in circuits/ with its own bench in benches/. The fi
 | Path | Contents |
 |---|---|
 | circuits/ | One SPICE subcircuit a block, and dawnbuck.spice, which joins them with estimated wire loads and 30 mohm on each of pvin, pgnd and sw |
-| benches/ | ngspice decks for the converter (buck, light, light5, light_step), for each block, and for the records (benches/records/) |
-| measure/ | The energy balance that every efficiency comes from (balance.py), the post script of the buck, light5 and sweep benches |
+| benches/ | ngspice decks for the converter (buck, light, light_reg, light5, light_step), for each block, and for the records (benches/records/) |
+| measure/ | The post scripts of the converter benches: the energy balance that every efficiency comes from (balance.py), the drift (drift.py) and the whole-cycle windows they share (cycles.py) |
 | records/ | The records' configuration and the scripts that turn their runs into tables and plots |
 | signoff/ | The sign-off configuration, the locked rows it includes, and the pending list |
 | model/ | The model: its command bench (bench.py and decks/), the loop equations (loop.py), the network read from the netlist, the averaged model in time (transient.py), its records (records.py) and the loop plot (plots.py) |
 | layout/ | klayout.db scripts that draw erramp (erramp.py) and plot it (plot.py) |
 | corners/ | The corner crossings, a configuration that adds five corners to the sign-off one |
 | tests/ | pytest tests of the model, the measurement scripts and the datasheet tables, hand-made inputs in tests/cases/, and planted faults under tests/faults/ |
-| doc/ | Datasheet, design review, design failures, corner crossings, the light-load loss at 5 mA (light_loss.rst), the records (doc/records/), and the scripts of the plots and tables |
+| doc/ | Datasheet, design review, design failures, corner crossings, measurement resolution (resolution.rst), the light-load loss at 5 mA (light_loss.rst), the records (doc/records/), and the scripts of the plots and tables |
 
 ## Layout
 
@@ -184,11 +184,11 @@ The drawn cell, with wells, diffusion, poly, metal1 to metal4, resistor implant 
 
 ## Use
 
-`make sim` installs the Python packages, draws erramp if build/gds/erramp.gds is missing or older than its script, and runs the converter at the typical corner in PWM mode at 80 mA (3.6 V, 27 C) and in light-load mode at the loads and starts of the light rows, printing the figures of each run. `make model` runs the model bench at tt, ss_cold and ff_hot and keeps its parameter files, case tables and loop curves in build/model/. `make records-model` makes the model's load-step and efficiency records in doc/records/ from those files, and `make model-plots` draws doc/loop_gain.png. `make datasheet VALUES=... RUN=...` writes the datasheet's characteristics and open items from the values of a full CI run. `make light-sweep` and `make step-transistor` run the transistor records, the light-load sweep in both modes (0.1 to 15 mA, or the loads in amperes given as `SWEEP_LOADS=0.0001,0.001,0.005`) and the 10 to 80 mA load step, and write their tables and plots to doc/records/ (doc/records.rst). These targets are not part of CI. `make layout` draws erramp into build/gds/erramp.gds, and `make layout-plot` redraws doc/erramp_layout.png from it. `make crossings` runs each block's bench once at the five corner crossings, and the light bench at the fast, cold one with 10 mismatch samples, keeping the printed logs under build/crossings/ (doc/corners.rst holds the figures). It is not part of CI. `make test` installs the Python packages, runs the pytest tests, draws the layout and then runs `signoff run` on every configuration in signoff/. CI runs `.ci/run`, which runs `make sim` on its clean checkout and then `make test`.
+`make sim` installs the Python packages, draws erramp if build/gds/erramp.gds is missing or older than its script, and runs the converter at the typical corner, 3.6 V and 27 C, once in each mode side by side: the buck bench in PWM mode at 80 mA and the light bench in light-load mode at 10 mA, printing the figures of each run. `make model` runs the model bench at tt, ss_cold and ff_hot and keeps its parameter files, case tables and loop curves in build/model/. `make records-model` makes the model's load-step and efficiency records in doc/records/ from those files, and `make model-plots` draws doc/loop_gain.png. `make datasheet VALUES=... RUN=...` writes the datasheet's characteristics and open items from the values of a full CI run. `make light-sweep` and `make step-transistor` run the transistor records, the light-load sweep in both modes (0.1 to 15 mA, or the loads in amperes given as `SWEEP_LOADS=0.0001,0.001,0.005`) and the 10 to 80 mA load step, and write their tables and plots to doc/records/ (doc/records.rst). These targets are not part of CI. `make layout` draws erramp into build/gds/erramp.gds, and `make layout-plot` redraws doc/erramp_layout.png from it. `make crossings` runs each block's bench once at the five corner crossings, and the light bench at the fast, cold one with 10 mismatch samples, keeping the printed logs under build/crossings/ (doc/corners.rst holds the figures). It is not part of CI. `make test` installs the Python packages, runs the pytest tests, draws the layout and then runs `signoff run` on every configuration in signoff/, side by side, with every configuration but the converter's at a lower priority, and prints each log when all have ended. CI runs `.ci/run`, which runs `make sim` on its clean checkout and then `make test`.
 
 signoff is the project's sign-off tool, installed on the machine, and the project needs it. The last line of its report is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints first.
 
-The CI run of commit 1170274 took 67 min 5 s of wall time on 8 cores (344 CPU-minutes of user time), from `time bash .ci/run` in a fresh clone with an empty HOME. Three to six simulations of the transistor sweep (make light-sweep) ran beside its last 25 minutes, so a run on a quiet machine will be shorter, but not within the 30 minutes that CI aims at. `make sim` takes about 4 minutes at its start. The two light_step runs take about 25 minutes each, and signoff starts them only after the rows of the specification's own file have been queued, so they run at the end. A converter transient was not made faster: the three attempts recorded in doc/failures.rst moved the light-load figures by more than a faster bench may move them. That run ended SIGNOFF FAIL on the converter, because buck_settled, met before, missed at ss_cold and 4.2 V (0.024 mV a cycle). It is on the pending list again, and the configuration loop stopped before signoff/erramp.toml, whose sources did not change. Run alone on the same commit, `signoff run signoff/erramp.toml` ended SIGNOFF PASS.
+The CI run of commit efec53d took 23 min 35 s of wall time on 8 cores and 141 CPU-minutes (8390 s of user and 80 s of system time), from `/usr/bin/time -v bash .ci/run` in a fresh clone with an empty HOME, against 25 minutes and 150 CPU-minutes. `make sim` takes about 3 minutes at its start, the converter's specification rows 17.5 minutes and its planted faults 3.4 minutes, and erramp's configuration runs beside them. The longest runs, light5 and the two of light_step (about 8 minutes each), set the end, because signoff queues them after the rows of the specification's own file.
 
 ## Converter benches
 
@@ -206,8 +206,37 @@ Each bench prints il0_ma (inductor current at t = 0), comp0_v (comp's start, mea
 
 Efficiency is an energy balance over whole cycles. The deck writes the pin voltages and currents, the output capacitor's voltage and the inductor current over the measured window into the run's folder. measure/balance.py, the bench's post script, integrates the input energy at the pvin, vdda and ibias pins and the energy into the load, and adds to the output the change of energy stored in the output capacitor and the inductor between the window's two ends. Both ends fall on a clk edge, and the script refuses a window that is not a whole number of cycles. Each bench prints that change as dstore_nj. In PWM mode at 5 mA the loss is nearly fixed and the stored energy at the window's ends moves by about 1 nJ with the wander, so light5 measures that mode over 100 cycles, where a window twice as long moves the efficiency by 0.025 points. vdda and ibias are measured by zero-volt sources at the pins, after the supply's RC filter. iq_ua is the mean vdda pin current over the window. The gate buffers run from pvin, so iq_ua excludes the switches' gate charge.
 
-The zero-cross comparator decides each cycle's reverse current within the cycle, so the light bench, which holds irev_light with 10 mismatch samples at each corner, runs only 10 cycles from the settled start, with comp started 16 ns of ramp above the ideal on-time's level, where the regulation bench finds it. On the same samples it agrees with the regulation bench's 52-cycle run within 0.001 mA on the worst sample at tt and 0.002 mA on the worst sample of ss_cold in the CI run of commit 1170274 (doc/resolution.rst). Its output still rises through those cycles (0.025 mV a cycle at tt), which the reverse current, decided at each turn-off, does not need. light_reg holds the regulation rows. At 1 mA it reads cycles 20 to 30, where the output is still on its way from the start to its settled level, 1.0000 V within 0.3 mV at tt after 300 to 420 cycles. That level was found from runs of 420 cycles from all three starts and is given in doc/resolution.rst.
+The zero-cross comparator decides each cycle's reverse current within the cycle, so the light bench, which holds irev_light with 10 mismatch samples at each corner, runs only 8 cycles from the settled start, with comp started 16 ns of ramp above the ideal on-time's level, where the regulation bench finds it, and takes the peak over the last 4. On the same samples it agrees with the regulation bench's 52-cycle run within 0.001 mA on the worst sample at tt and 0.002 mA on the worst sample of ss_cold in the CI run of commit 1170274 (doc/resolution.rst). The output still moves through those cycles, because the start takes no account of each sample's offset: the bench prints drifts of -0.26 to 0.40 mV a cycle and mean inductor currents of 7.4 to 14.0 mA over the 30 mismatch runs of the CI run of commit efec53d. The reverse current, decided by the zero-cross comparator at each turn-off, does not follow them within what it resolves on the worst sample. light_reg holds the regulation rows. At 1 mA it reads cycles 20 to 30, where the output is still on its way from the start to its settled level, 1.0000 V within 0.3 mV at tt after 300 to 420 cycles. That level was found from runs of 420 cycles from all three starts and is given in doc/resolution.rst.
 
 light_step starts light-load mode settled at 5 mA and steps the load to 60 mA at 20 us and back at 81 us, with 1 us edges, from a PWL current source beside the load resistor, so each level is held for 60 us and the step crosses the boundary both ways. It prints the undershoot against the output's mean over the 10 cycles before the step up, the overshoot after the step down against the output's mean over the cycle before the step down, and the magnitude of the output's mean over the whole cycle that begins 50 us after each step, against the level before the step up. The rows light_step_under and light_step_over hold the excursions within 25 mV, about what a 55 mA step costs at the light-load crossover near 37 kHz, and light_step_settled_up and light_step_settled_down hold the two means within 1 mV, at tt and ss_cold. The light-load loop is slow: after the step up the output falls for 25 us and recovers with a time constant near 20 us, so 60 us after it the output is still about 7 mV low. All four rows are listed in signoff/pending, with the cause traced in the design failures.
 
 The rows light_80ma_ring and light_boundary_ring start light-load mode 5 mV low at 80 mA (4.2 V) and at 38 mA (3.6 V), so that a poorly damped loop rings through the measured cycles. Their figure is the output's peak-to-peak over those cycles, against 4 mV, three times the switching ripple at 80 mA. The first release's loop, which oscillated at ±6 mV, would miss it by three times. Each run starts with dcm set, so the detector must clear it.
+
+This release changed the converter benches (KLU with a 10 pA tolerance, the drift's method and windows, the short light bench, the 5 mA windows, light_step's holds). The table gives every converter figure at tt before, from `signoff sim signoff/dawnbuck.toml BENCH --corner tt` on commit 0df1b73 (Sparse, 1 pA), and after, from the CI run of commit efec53d, with what each kind of figure resolves. Resolutions come from doc/resolution.rst: the spread between integrations of the same run and between windows.
+
+| Figure at tt | Before | After | Resolves |
+|---|---|---|---|
+| buck: mean output, 3.0, 3.6 and 4.2 V (V) | 1.0000, 1.0000, 1.0000 | 0.99997, 0.99993, 1.00004 | 0.1 mV |
+| buck: efficiency at 3.6 V, 27, -20 and 85 C (%) | 87.635, 87.899, 87.300 | 87.633, 87.902, 87.298 | 0.01 points |
+| buck: iq_ua at 3.6 V (uA) | 187.37 | 187.36 | 0.01 uA |
+| buck: drift at 3.0, 3.6 and 4.2 V (mV a cycle) | -0.0058, -0.0033, -0.0057 | 0.0023, 0.0045, -0.0081 | before 0.06 (10 cycles), after 0.005 |
+| buck: drift at 3.6 V, -20 and 85 C (mV a cycle) | 0.0126, 0.0008 | -0.0036, 0.0012 | the same |
+| irev_light, worst of 10 samples (mA) | 1.965 (sample 1) | 1.966 (sample 1) | 0.01 mA on the worst sample, 0.1 mA on others |
+| light_reg at 10 mA: mean output (V) | 1.00018 | 1.00017 | 0.1 mV |
+| light_reg at 10 mA: drift (mV a cycle) | 0.0176 | -0.0057 | before 0.05 (10 cycles), after 0.005 |
+| light_reg at 1 mA: mean output, nominal start (V) | 0.99765 | 0.99760 | 0.1 mV between runs; the window reads 2.5 mV from the settled level |
+| light_reg at 1 mA: drift, nominal start (mV a cycle) | -0.076 | -0.086 | the output still settles in the window |
+| light_reg at 1 mA: inductor current, started high (mA) | 0.000007 | 0.000007 | cycles skipped in both |
+| light_reg at 1 mA: inductor current over the first 10 cycles, started low (mA) | 5.339 | 5.349 | 0.05 mA |
+| light_reg at 1 mA: recovery, started low (cycles) | 12 | 12 | 1 cycle |
+| light_reg at 80 mA, 4.2 V: peak-to-peak (mV) and mean output (V) | 1.255, 1.00094 | 1.222, 1.00095 | 0.2 mV, 0.1 mV |
+| light_reg at 38 mA: peak-to-peak (mV) | 1.236 | 1.136 | 0.2 mV |
+| light5: PWM efficiency (%) | 69.922 (10 cycles) | 69.441 (100 cycles) | before 0.6 points, after 0.1 |
+| light5: light-load efficiency (%) | 84.722 (40 cycles) | 84.743 (10 cycles) | 0.03 points |
+| light5: gain (points) | 14.80 | 15.30 | 0.1 points |
+| light5: drift, PWM and light-load mode (mV a cycle) | 0.0124, -0.0014 | -0.0017, -0.0019 | 0.005 |
+| light_step: undershoot (mV) | 44.46 | 44.55 | 0.1 mV, the same step up |
+| light_step: overshoot (mV) | 25.13 | 31.12 | now against the cycle before the step down, 60 us after the step up |
+| light_step: output after the step up and down (mV) | 0.24, 4.81 (100 cycles) | 14.11, 12.59 (50 cycles) | now 50 cycles after each step |
+
+Every figure of a bench whose measurement did not change moved by less than it resolves. The PWM efficiency at 5 mA and the drifts moved by what their old windows could not resolve, and the light_step figures after the step up changed with the bench.
