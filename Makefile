@@ -103,7 +103,7 @@ AT_ff_hot_3v0 := --at vdd=3.0 --at temp=85
 AT_ff_cold_4v2 := --at vdd=4.2 --at temp=-20
 AT_ss_cold_rc_low := --at vdd=3.0 --at temp=-20
 AT_ff_hot_rc_high := --at vdd=4.2 --at temp=85
-BLOCK_BENCHES := bias_dc ramp_tr pwmcomp_delay zcd_trip control_seq driver_deadtime powerstage_ron ea_loop
+BLOCK_BENCHES := bias_dc ramp_tr pwmcomp_delay zcd_trip control_seq driver_deadtime powerstage_ron ea_loop supervisor_dc softstart_tr
 LIGHT_JOBS ?= 3
 
 crossings: $(GDS)

@@ -17,7 +17,7 @@ vrp vdda rp 0
 xrp ib_ramp ib_ramp rp rp sky130_fd_pr__pfet_g5v0d10v5 l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vzc vdda zc 0
 xzc ib_zcd ib_zcd zc zc sky130_fd_pr__pfet_g5v0d10v5 l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xb vdda 0 ibias light_mode dcm ib_ea ib_cmp ib_ramp ib_zcd bias
+xb vdda 0 ibias vdda vdda light_mode light_mode dcm ib_ea ib_cmp ib_ramp ib_zcd vdda bias
 .control
 op
 let ea_full = i(vea)*1e6

@@ -20,7 +20,18 @@ vpwm pwm_s 0 pwl(0 0 50n 0 52n {vdd} 400n {vdd} 402n 0 600n 0 602n {vdd} 700n {v
 + 6120n 0 6122n {vdd} 6400n {vdd} 6402n 0
 + 7120n 0 7122n {vdd} 7400n {vdd} 7402n 0
 + 8120n 0 8122n {vdd} 8400n {vdd} 8402n 0
-+ 9120n 0 9122n {vdd} 9400n {vdd} 9402n 0)
++ 9120n 0 9122n {vdd} 9400n {vdd} 9402n 0
++ 10120n 0 10122n {vdd} 10400n {vdd} 10402n 0
++ 11120n 0 11122n {vdd} 11400n {vdd} 11402n 0
++ 12120n 0 12122n {vdd} 12400n {vdd} 12402n 0
++ 13120n 0 13122n {vdd} 13400n {vdd} 13402n 0
++ 17120n 0 17122n {vdd} 17400n {vdd} 17402n 0
++ 19120n 0 19122n {vdd} 19300n {vdd} 19302n 0
++ 20120n 0 20122n {vdd} 20300n {vdd} 20302n 0
++ 21120n 0 21122n {vdd} 21300n {vdd} 21302n 0
++ 22120n 0 22122n {vdd} 22300n {vdd} 22302n 0
++ 23120n 0 23122n {vdd} 23300n {vdd} 23302n 0
++ 24120n 0 24122n {vdd} 24400n {vdd} 24402n 0)
 rpwm pwm_s pwm 200
 
 * zc: 10 ns after hs falls (blanked), 200 ns after, and held high from 5 ns after
@@ -29,14 +40,29 @@ vzc zc_s 0 pwl(0 0 3410n 0 3412n {vdd} 3420n {vdd} 3422n 0 3600n 0 3602n {vdd} 3
 + 4405n 0 4407n {vdd} 4950n {vdd} 4952n 0
 + 7030n 0 7032n {vdd} 7060n {vdd} 7062n 0
 + 7600n 0 7602n {vdd} 7900n {vdd} 7902n 0
-+ 9030n 0 9032n {vdd} 9060n {vdd} 9062n 0)
++ 9030n 0 9032n {vdd} 9060n {vdd} 9062n 0
++ 13600n 0 13602n {vdd} 13640n {vdd} 13642n 0
++ 19450n 0 19452n {vdd} 19500n {vdd} 19502n 0
++ 20450n 0 20452n {vdd} 20500n {vdd} 20502n 0
++ 21450n 0 21452n {vdd} 21500n {vdd} 21502n 0
++ 22450n 0 22452n {vdd} 22500n {vdd} 22502n 0
++ 23450n 0 23452n {vdd} 23500n {vdd} 23502n 0)
 rzc zc_s zc 200
 
 * light_load changes in mid-cycle
-vload load_s 0 pwl(0 0 2500n 0 2502n {vdd} 9500n {vdd} 9502n 0)
+vload load_s 0 pwl(0 0 2500n 0 2502n {vdd} 9500n {vdd} 9502n 0 13700n 0 13702n {vdd})
 rload load_s light_load 200
 
-xctl vdda 0 clk pwm zc light_load hs ls_en light_mode dcm control
+* start-up: en_int falls in an on-time, rises in the next on-time, light_load set during soft-start, ss_done,
+* en_int falls in an off-time, a soft-start in light-load mode with idles, ss_done, en_int falls while clk is high
+ven en_s 0 pwl(0 {vdd} 10250n {vdd} 10252n 0 12300n 0 12302n {vdd} 17500n {vdd} 17502n 0 18300n 0 18302n {vdd}
++ 24115n {vdd} 24117n 0)
+ren en_s en_int 200
+vss ss_s 0 pwl(0 {vdd} 10600n {vdd} 10602n 0 16300n 0 16302n {vdd} 17600n {vdd} 17602n 0 22300n 0 22302n {vdd}
++ 24300n {vdd} 24302n 0)
+rss ss_s ss_done 200
+
+xctl vdda 0 clk pwm zc light_load en_int ss_done hs ls_en light_mode zc_on dcm control
 cwdcm dcm 0 40f
 * erramp's dcm inverter, load estimate
 cdcm dcm 0 5f
@@ -53,13 +79,19 @@ cwmode light_mode 0 60f
 * remaining light_mode loads (bias, erramp, zcd), load estimate
 cmode light_mode 0 30f
 
+* zc_on to bias and zcd, wire and gate estimate
+cwzcon zc_on 0 60f
+czcon zc_on 0 10f
+
 .ic v(xctl.arm)=0 v(xctl.armb)={vdd} v(hs)=0 v(xctl.hsb)={vdd}
 .ic v(ls_en)={vdd} v(xctl.lsen_n)=0 v(light_mode)=0 v(xctl.mode_n)={vdd} v(xctl.blank)={vdd}
+.ic v(en_int)={vdd} v(ss_done)={vdd}
 
 .options klu
 .control
 save clk pwm zc hs ls_en light_mode dcm vdda i(vctl)
-tran 0.1n 10.3u 0 0.5n
+save en_int ss_done zc_on
+tran 0.1n 24.8u 0 0.5n
 let vh = v(vdda)[0]/2
 set vh = "$&vh"
 
@@ -125,5 +157,29 @@ echo "dcm_ok = $&dcm_ok"
 echo "dcm_delay_ns = $&dcm_delay"
 echo "mode_delay_ns = $&mode_delay"
 echo "control_iq_ua = $&control_iq"
+
+* en_int low at any phase: hs falls at once, no pulse while low, none in the cycle where it rises
+meas tran en_hs trig v(en_int) val=$vh fall=1 targ v(hs) val=$vh fall=1 td=10.2u
+meas tran off_hs max v(hs) from=10.3u to=12.3u
+meas tran off_ls max v(ls_en) from=10.3u to=12.3u
+meas tran rise_hs max v(hs) from=12.3u to=13.05u
+meas tran first_hs max v(hs) from=13.1u to=13.45u
+meas tran late_hs max v(hs) from=17.51u to=18.3u
+meas tran clk_hs max v(hs) from=24.13u to=24.8u
+let en_off_ok = (off_hs lt vh) and (off_ls lt vh) and (rise_hs lt vh) and (first_hs gt vh) and (late_hs lt vh) and (clk_hs lt vh)
+let en_hs_delay = en_hs*1e9
+
+* soft-start: zero-cross path on in pwm mode, light_load held until ss_done, then taken at the next clk
+meas tran ss_zcon find v(zc_on) at=13.5u
+meas tran ss_lsen min v(ls_en) from=13.45u to=14.05u
+meas tran ss_mode max v(light_mode) from=13.7u to=17.05u
+meas tran ss_zcoff find v(zc_on) at=16.8u
+meas tran ss_modeup when v(light_mode)=$vh rise=2
+meas tran ss_dcm max v(dcm) from=18.3u to=22.9u
+meas tran ss_dcmup find v(dcm) at=23.6u
+let ss_ok = (ss_zcon gt vh) and (ss_lsen lt vh) and (ss_mode lt vh) and (ss_zcoff lt vh) and (ss_modeup gt 17.1u) and (ss_modeup lt 17.15u) and (ss_dcm lt vh) and (ss_dcmup gt vh)
+echo "en_hs_delay_ns = $&en_hs_delay"
+echo "en_off_ok = $&en_off_ok"
+echo "ss_ok = $&ss_ok"
 .endc
 .end

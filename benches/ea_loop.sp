@@ -10,7 +10,7 @@ iref 0 ib 10u
 rsrc ib ibias 1k
 vmode mode 0 {vdd*lm}
 rmode mode light_mode 200
-xbias vdda 0 ibias light_mode light_mode ib_ea ib_cmp ib_ramp ib_zcd bias
+xbias vdda 0 ibias vdda vdda light_mode light_mode light_mode ib_ea ib_cmp ib_ramp ib_zcd vdda bias
 
 * unused bias outputs
 xrp ib_ramp ib_ramp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,5 +1,5 @@
 * ramp
-.subckt ramp vdda agnd clk ib_ramp ramp
+.subckt ramp vdda agnd clk ib_ramp ramp valley
 
 * current reference
 xpd ib_ramp ib_ramp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 l=2 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long, so the copy tracks at 2.4 V drop

@@ -12,6 +12,8 @@ Features:
 - Light-load mode: an eighth of each switch array, zero-cross turn-off of the low-side switch, lower bias and pulse skipping down to no load
 - A compensation setting for discontinuous conduction that follows the conduction state, with hysteresis in load
 - Separate controller supply (vdda), so the controller current can be measured
+- Enable for 1.8 V logic, undervoltage lockout and a reference check, with a shut-down current under 1 uA at 3.6 V
+- Soft-start of about 320 us that tapers into the reference and never pulls a pre-charged output down
 - Error amplifier and its network laid out, with no DRC violation and an LVS match (``signoff run signoff/erramp.toml`` on commit a500d9f), and every other block a schematic in this release
 
 Block diagram
@@ -24,7 +26,9 @@ Block diagram
                             ▲        ▲  ▲  ├─► light_mode ─► bias, zcd, driver           │
    clk ───────────► ramp ───┘  clk ──┘  │  └─► dcm ─► bias, erramp                       │
                                         └──────────── zc ◄──── zcd ◄─────────────────────┘
-   ibias ─► bias ─► ib_ea, ib_cmp, ib_ramp, ib_zcd
+   ibias ─► bias ─► ib_ea, ib_cmp, ib_ramp, ib_zcd, ib_ss
+   en ─► supervisor ─► en_int ─► bias, control, softstart
+   vref ─► softstart ─► vref_ss ─► erramp          ss_done ─► bias, control
 
 erramp compares fb with vref and sets comp. pwmcomp compares comp with a 1 MHz ramp, and control turns the high-side switch on at each clk pulse and off when the ramp crosses comp. driver inserts the dead time and drives the segmented switch arrays of powerstage. zcd and the dcm logic of control act only in light-load mode.
 
@@ -79,8 +83,12 @@ Ports
      - input
      - vdda, agnd (logic)
      - Mode, sampled at clk. 0 selects PWM mode at full bias, 1 selects light-load mode.
+   * - en
+     - input
+     - vdda, agnd (logic)
+     - Enable from 1.8 V logic. 1 runs the converter, 0 shuts it down.
 
-Logic inputs swing from agnd to vdda. The IP holds no pads and no ESD protection, which the chip's pad ring must provide.
+Logic inputs other than en swing from agnd to vdda, and en takes 1.8 V logic levels. The IP holds no pads and no ESD protection, which the chip's pad ring must provide.
 
 Ratings and operating conditions
 --------------------------------

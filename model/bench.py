@@ -167,10 +167,12 @@ def measure_blocks(folder, header, netlist, supply):
         "meas tran idle_trip when v(xctl.early_n)=$vh fall=1 td=7.5u\n"
         "let idle_threshold = (idle_trip - lsen_fall)*1e9\n"
         'echo "idle_threshold_ns = $&idle_threshold"\n')
+    # the cycles up to 10.3 us hold every figure used here, so the start-up sequence after them is left out
     control = simulate(folder, f"control_{tag}",
                        compose(bench_body("control_seq"), header, netlist, supply,
                                replace=[(r"^save clk pwm zc hs ls_en light_mode dcm vdda i\(vctl\)$",
-                                         "save clk pwm zc hs ls_en light_mode dcm vdda i(vctl) xctl.early_n")],
+                                         "save clk pwm zc hs ls_en light_mode dcm vdda i(vctl) xctl.early_n"),
+                                        (r"^tran 0\.1n 24\.8u 0 0\.5n$", "tran 0.1n 10.3u 0 0.5n")],
                                extra=threshold),
                        ["hs_off_delay_ns", "idle_threshold_ns", "control_iq_ua"])
 

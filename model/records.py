@@ -1,16 +1,16 @@
-"""Load-step and efficiency records of the averaged model at one corner."""
+"""Load-step, efficiency and start-up records of the averaged model at one corner."""
 
 import argparse
 import csv
 import shlex
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
-from model import transient
+from model import startup, transient
 
 # load steps: from, to (A), cycles before the rising edge, cycles held at each level
 PWM_STEP = (10e-3, 80e-3)
@@ -23,6 +23,17 @@ BAND = 2e-3
 
 EFFICIENCY_SUPPLY = 3.6
 EFFICIENCY_LOADS = np.logspace(np.log10(0.1e-3), np.log10(80e-3), 20)
+
+# start-up: label, selected mode, supply, load resistor, output at en, with the taper
+STARTS = (
+    ("80 mA from 0 V", startup.Start("pwm", 3.6, 12.5), True),
+    ("pre-charged", startup.Start("light", 3.6, None, 0.5), True),
+    ("pre-charged", startup.Start("pwm", 3.6, None, 0.5), True),
+    ("80 mA from 0 V", startup.Start("pwm", 3.6, 12.5), False),
+)
+# the circuit's soft-start fitted at tt (softstart_tr, schematic): linear to 0.7 V, then aiming 10 mV above vref
+# with 52 us, joined to vref 0.3 mV under it
+SOFT_START = startup.SoftStart(taper=0.3, tau=52e-6, handover=0.3e-3, beyond=0.01)
 
 
 # load steps
@@ -136,6 +147,56 @@ def efficiency_sweep(parameters, supply=EFFICIENCY_SUPPLY, loads=EFFICIENCY_LOAD
     return rows
 
 
+# start-up
+
+@dataclass(frozen=True)
+class Launch:
+    label: str
+    start: startup.Start
+    soft: startup.SoftStart
+    figures: startup.Figures
+
+
+def run_starts(parameters, starts=STARTS, design=None):
+    design = SOFT_START if design is None else design
+    soft = startup.soft_start(parameters, design)
+    launches, traces = [], {}
+    for label, start, tapered in starts:
+        chosen = soft if tapered else replace(soft, taper=0.0)
+        model = startup.StartUp(parameters, start, chosen)
+        trace = model.run()
+        launches.append(Launch(label, start, chosen, startup.figures(model, trace)))
+        traces[label, start.mode, tapered] = trace
+    return launches, traces
+
+
+def startup_note(parameters, soft):
+    factor = ("no MIM factor in the parameter file" if parameters.mim_factor is None
+              else f"MIM factor {parameters.mim_factor:g} from the parameter file")
+    return (f"soft-start {soft.slope * 1e-3:.2f} mV/us ({factor}), taper over the last "
+            f"{soft.taper * 1e3:g} mV with {soft.tau * 1e6:.1f} us, handover within {soft.handover * 1e3:g} mV, "
+            f"comp's floor {soft.clamp * 1e3:g} mV under the ramp valley, held by "
+            f"{startup.CLAMP_GM * 1e3:g} mA/V drawn out of sum. Start-up time runs from en to the output "
+            f"within {startup.BAND[0]:g} to {startup.BAND[1]:g} V for good, the peak is the mean inductor current "
+            "plus half the ripple, the lead is fb less vref_ss when vref_ss is halfway from the output at en to "
+            "vref, and the fall is the output's drop below its level at en before ss_done.")
+
+
+def startup_rows(launches):
+    return [(launch.label, launch.start.mode, f"{launch.start.supply:.1f}",
+             "open" if launch.start.resistance is None else f"{launch.start.resistance:g}",
+             f"{launch.start.precharge:.1f}", f"{launch.soft.taper * 1e3:g}",
+             f"{launch.figures.done * 1e6:.1f}", number(launch.figures.startup * 1e6, 1),
+             f"{launch.figures.peak * 1e3:.1f}", f"{launch.figures.mean_peak * 1e3:.1f}",
+             f"{launch.figures.overshoot * 1e3:.2f}", f"{launch.figures.lead * 1e3:.2f}",
+             f"{launch.figures.fall * 1e3:.2f}" if launch.start.precharge > 0 else "")
+            for launch in launches]
+
+
+STARTUP_COLUMNS = ("start", "mode", "supply_v", "load_ohm", "output_at_en_v", "taper_mv", "ss_done_us",
+                   "startup_us", "il_peak_ma", "il_mean_peak_ma", "overshoot_mv", "lead_mv", "fall_mv")
+
+
 # output
 
 def header(parameters, path, command):
@@ -233,9 +294,34 @@ def plot_efficiency(path, rows, title, description):
     plt.close(figure)
 
 
+def plot_startup(path, tapered, abrupt, title, description):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True, height_ratios=(3, 2))
+    top.plot(tapered.time * 1e6, tapered.level, lw=1, color="0.5", label="vref_ss")
+    top.plot(tapered.time * 1e6, tapered.output, lw=1, label="output")
+    top.plot(abrupt.time * 1e6, abrupt.output, lw=1, ls="--", label="output, ramp without taper")
+    top.axvline(tapered.done * 1e6, color="0.7", lw=0.8, ls=":", label="ss_done")
+    bottom.plot(tapered.time * 1e6, tapered.current * 1e3, lw=1, label="mean")
+    bottom.plot(tapered.time * 1e6, tapered.peak * 1e3, lw=1, label="peak")
+    top.set_ylabel("voltage (V)")
+    top.set_title(title, fontsize=9)
+    top.legend(fontsize=8)
+    bottom.set_ylabel("inductor (mA)")
+    bottom.set_xlabel("time from en (us)")
+    bottom.legend(fontsize=8)
+    for axis in (top, bottom):
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100, metadata={"Description": description})
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.records",
-                                     description="Load steps and efficiency of the averaged model.")
+                                     description="Load steps, efficiency and start-up of the averaged model.")
     parser.add_argument("parameters", help="the model parameter file of one corner (JSON)")
     parser.add_argument("--out", default="doc/records", help="folder for the tables and plots")
     arguments = parser.parse_args(argv)
@@ -296,8 +382,20 @@ def main(argv=None):
     plot_efficiency(out / f"efficiency_{corner}.png", sweep,
                     f"efficiency at {EFFICIENCY_SUPPLY} V, averaged model, corner {corner}", description)
 
+    # start-up
+    launches, traces = run_starts(parameters)
+    note = startup_note(parameters, launches[0].soft)
+    rows = startup_rows(launches)
     print()
-    print(f"wrote {out}/load_steps_{corner}.csv, efficiency_{corner}.csv and three plots "
+    print(f"start-up from en at t = 0, {note}")
+    print_table(STARTUP_COLUMNS, rows)
+    write_csv(out / f"startup_{corner}.csv", lines + [f"# {note}"], STARTUP_COLUMNS, rows)
+    plot_startup(out / f"startup_{corner}.png", traces["80 mA from 0 V", "pwm", True],
+                 traces["80 mA from 0 V", "pwm", False],
+                 f"start-up, PWM mode, 3.6 V, 12.5 ohm, averaged model, corner {corner}", description)
+
+    print()
+    print(f"wrote {out}/load_steps_{corner}.csv, efficiency_{corner}.csv, startup_{corner}.csv and four plots "
           f"in {time.monotonic() - began:.1f} s")
     return 0
 

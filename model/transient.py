@@ -3,7 +3,7 @@
 import json
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 from scipy import integrate, optimize
@@ -61,6 +61,7 @@ class Parameters:
     iq: dict
     idle_threshold: float
     shortest_pulse: float
+    mim_factor: float | None = None
 
 
 def _reject_constant(name):
@@ -116,6 +117,7 @@ def parse_parameters(text):
         iq={bias: _value(tree, ("iq_ua", bias)) * 1e-6 for bias in ("full", "low")},
         idle_threshold=_value(tree, ("idle_threshold_ns",)) * 1e-9,
         shortest_pulse=_value(tree, ("shortest_pulse_ns",)) * 1e-9,
+        mim_factor=_value(tree, ("mim_factor",)) if "mim_factor" in tree else None,
     )
 
 
@@ -215,10 +217,11 @@ def power_rates(stage, d1, current, vcap, load):
 
 # compensation
 
-def compensation_rates(network, amplifier, target, fb, vc3, vc2, vc1, first, comp):
+def compensation_rates(network, amplifier, target, fb, vc3, vc2, vc1, first, comp, drawn=0.0):
     """Type III network around the two-pole amplifier, whose inverting input is sum.
 
     vc3 is across C3 (node c3 to sum), vc2 across C2 (sum to comp) and vc1 across C1 (node c1 to comp).
+    drawn is a current taken out of sum, as comp's floor clamp does.
     """
     vsum = comp + vc2
     i1 = (fb - vsum) / network.r1
@@ -226,7 +229,7 @@ def compensation_rates(network, amplifier, target, fb, vc3, vc2, vc1, first, com
     i2 = (vsum - comp - vc1) / network.r2
 
     dvc3 = i3 / network.c3
-    dvc2 = (i1 + i3 - i2) / network.c2
+    dvc2 = (i1 + i3 - i2 - drawn) / network.c2
     dvc1 = i2 / network.c1
 
     error = target - vsum
@@ -253,10 +256,14 @@ class Setting:
 
 
 class Converter:
-    def __init__(self, parameters, supply, mode):
+    """zero_cross, when given, overrides the mode's, as soft-start does with PWM selected."""
+
+    def __init__(self, parameters, supply, mode, zero_cross=None):
         self.parameters = parameters
         self.mode = mode
         self.stage = power_stage(parameters, supply, mode)
+        if zero_cross is not None:
+            self.stage = replace(self.stage, zero_cross=zero_cross)
         self.target = parameters.vref + parameters.offset
 
         # the comparator's bias follows the mode, the network's and amplifier's follow dcm
@@ -274,13 +281,24 @@ class Converter:
         current = max(state[0], 0.0) if self.stage.zero_cross else state[0]
         return state[1] + self.stage.esr * (current - load)
 
-    def rates(self, state, load, dcm):
+    def rates(self, state, load, dcm, target=None, drawn=0.0):
         current, vcap, vc3, vc2, vc1, first, comp = state
         setting = self.settings[dcm]
+        target = self.target if target is None else target
         di, dv = power_rates(self.stage, self.duty(comp, dcm), current, vcap, load)
         fb = self.output(state, load)
-        return np.array([di, dv, *compensation_rates(setting.network, setting.amplifier, self.target, fb,
-                                                     vc3, vc2, vc1, first, comp)])
+        return np.array([di, dv, *compensation_rates(setting.network, setting.amplifier, target, fb,
+                                                     vc3, vc2, vc1, first, comp, drawn)])
+
+    def peak_current(self, state, load, dcm):
+        """Mean inductor current plus half the ripple, or the peak of a discontinuous cycle."""
+        fb = self.output(state, load)
+        d1 = self.duty(state[6], dcm)
+        span = intervals(self.stage, d1, state[0], fb)
+        if not span.continuous:
+            return max(span.peak, state[0])
+        v_on = self.stage.vin - fb - state[0] * (self.stage.on_r + self.stage.series_r)
+        return state[0] + v_on * d1 / (2 * self.stage.inductance * self.stage.fsw)
 
     def conduction(self, state, load, dcm):
         fb = self.output(state, load)

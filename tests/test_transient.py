@@ -1,12 +1,14 @@
 import copy
 import json
+import math
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy import integrate
 
-from model import loop, transient
+from model import loop, startup, transient
 
 CASE = Path(__file__).resolve().parent / "cases" / "model_parameters.json"
 TREE = json.loads(CASE.read_text())
@@ -317,6 +319,21 @@ def test_light_loss_segment_a_and_bursts():
     assert 0 < light.pulse_share < 1
 
 
+def test_peak_current_of_both_conduction_modes():
+    pwm = transient.Converter(parameters(), 3.6, "pwm")
+    state, dcm = pwm.settled(80e-3)
+    d, vout = 0.307057, 0.9999937835
+    ripple = (3.6 - vout - 0.08 * (0.30 + 1.08)) * d / 10.0
+    assert pwm.peak_current(state, 80e-3, dcm) == pytest.approx(0.08 + ripple / 2, rel=1e-5)
+
+    light = transient.Converter(parameters(), 3.6, "light")
+    state, dcm = light.settled(10e-3)
+    stage = light.stage
+    point = loop.dcm_point(3.6, light.output(state, 10e-3), 10e-3, stage.inductance, stage.fsw,
+                           stage.series_r, stage.on_r, stage.off_r)
+    assert light.peak_current(state, 10e-3, dcm) == pytest.approx(point.peak, rel=1e-5)
+
+
 def test_lone_pulse_triangle():
     # ideal: peak = 0.09 us x 2.6 V / 10 uH = 23.4 mA, fall 23.4 mA x 10 uH / 1 V = 234 ns, mean 3.861 mA
     ideal = stage(on_r=0.0, off_r=0.0, series_r=0.0, zero_cross=True)
@@ -324,3 +341,161 @@ def test_lone_pulse_triangle():
     assert peak == pytest.approx(23.4e-3)
     assert d2 == pytest.approx(0.234)
     assert mean == pytest.approx(23.4e-3 * 0.324 / 2)
+
+
+LOADED = startup.Start("pwm", 3.6, 12.5)
+
+
+@pytest.fixture(scope="module")
+def loaded():
+    model = startup.StartUp(parameters(), LOADED)
+    return model, model.run()
+
+
+# soft-start
+
+def test_linear_rise_taper_and_handover():
+    # 5 mV/us to 0.9 V at 180 us, then 1 - 0.1 exp(-t / 20 us) until within 3 mV: 180 + 20 ln(100 / 3) us
+    soft = startup.SoftStart()
+    assert soft.level(-1e-6, 1.0) == 0.0
+    assert soft.level(100e-6, 1.0) == pytest.approx(0.5)
+    assert soft.level(180e-6, 1.0) == pytest.approx(0.9)
+    assert soft.level(200e-6, 1.0) == pytest.approx(1 - 0.1 * math.exp(-1))
+    assert soft.done(1.0) == pytest.approx(250.1312e-6, abs=1e-10)
+    assert soft.level(soft.done(1.0) - 1e-12, 1.0) == pytest.approx(0.997, abs=1e-9)
+    assert soft.level(soft.done(1.0), 1.0) == 1.0
+
+    # slope and time constant read back from the waveform
+    rise = np.linspace(20e-6, 160e-6, 50)
+    assert np.polyfit(rise, [soft.level(t, 1.0) for t in rise], 1)[0] == pytest.approx(5e3, rel=1e-9)
+    taper = np.linspace(185e-6, 245e-6, 50)
+    gap = [math.log(1.0 - soft.level(t, 1.0)) for t in taper]
+    assert -1 / np.polyfit(taper, gap, 1)[0] == pytest.approx(20e-6, rel=1e-9)
+
+
+def test_ramp_without_taper_runs_into_the_handover():
+    soft = startup.SoftStart(taper=0.0)
+    assert soft.done(1.0) == pytest.approx(199.4e-6)
+    assert soft.level(199e-6, 1.0) == pytest.approx(0.995)
+    assert soft.level(199.4e-6, 1.0) == 1.0
+
+
+def test_mim_factor_scales_slope_and_time_constant():
+    # 25 % more capacitance: 4 mV/us to 0.9 V at 225 us, 25 us from there
+    soft = startup.soft_start(parameters(mim_factor=1.25))
+    assert (soft.slope, soft.tau, soft.taper) == (pytest.approx(4e3), pytest.approx(25e-6), 0.1)
+    assert soft.done(1.0) == pytest.approx(225e-6 + 25e-6 * math.log(100 / 3))
+    assert startup.soft_start(parameters()) == startup.SoftStart()
+
+
+def test_mid_ramp_is_halfway_from_the_start():
+    soft = startup.SoftStart()
+    assert startup.mid_ramp(soft, 1.0, 0.0) == pytest.approx(100e-6)
+    assert startup.mid_ramp(soft, 1.0, 0.5) == pytest.approx(150e-6)
+    assert startup.mid_ramp(soft, 1.0, 0.85) == pytest.approx(180e-6 + 20e-6 * math.log(100 / 75))
+
+
+@pytest.mark.parametrize("value", ["1.1", 0, -1.1, None, True, float("nan")])
+def test_garbled_mim_factor_fails(value):
+    text = json.dumps(dict(TREE, mim_factor=value))
+    with pytest.raises(transient.ParameterError):
+        transient.parse_parameters(text)
+
+
+def test_missing_valley_fails():
+    tree = copy.deepcopy(TREE)
+    del tree["ramp"]["valley_v"]
+    with pytest.raises(transient.ParameterError, match="ramp.valley_v"):
+        transient.parse_parameters(json.dumps(tree))
+
+
+@pytest.mark.parametrize("change", [
+    {"slope": 0.0}, {"slope": -5e3}, {"tau": 0.0}, {"handover": 0.0}, {"taper": -0.1}, {"clamp": -0.02},
+    {"taper": 2e-3}, {"slope": float("nan")}, {"tau": "20e-6"}, {"handover": None}, {"clamp": True},
+])
+def test_garbled_soft_start_fails(change):
+    with pytest.raises(ValueError):
+        replace(startup.SoftStart(), **change)
+
+
+def test_taper_wider_than_the_ramp_fails():
+    with pytest.raises(ValueError):
+        startup.soft_start(parameters(), startup.SoftStart(taper=1.0))
+
+
+# figures
+
+def test_entry_time_into_the_band():
+    time = np.arange(0, 100e-6, 1e-6)
+    output = np.minimum(time / 50e-6 + 0.005, 1.0)
+    assert startup.entry_time(time, output) == pytest.approx(49e-6)
+    output[70] = 1.03
+    assert startup.entry_time(time, output) == pytest.approx(71e-6)
+    output[-1] = 0.97
+    assert math.isnan(startup.entry_time(time, output))
+
+
+# start-up
+
+def test_lead_is_the_integrator_current_through_r1(loaded):
+    # C1 and C2 charge at vref_ss's slope less comp's, and R1 carries their current
+    model, trace = loaded
+    network = model.parameters.network["ccm"]
+    middle = startup.mid_ramp(model.soft, 1.0, 0.0)
+    lead = startup.figures(model, trace).lead
+    expected = network.r1 * (network.c1 + network.c2) * (model.soft.slope - startup.comp_slope(trace, middle))
+    assert lead == pytest.approx(expected, rel=0.02)
+
+    # comp rises at the duty's rate, amplitude (vout + i R) / vin, with 1.39 ohm of drops at 80 mA and 12.5 ohm
+    duty_rate = model.soft.slope * (1 + 1.39 / 12.5) / 3.6
+    assert lead == pytest.approx(network.r1 * (network.c1 + network.c2) * model.soft.slope * (1 - 0.8 * duty_rate
+                                                                                              / model.soft.slope),
+                                 rel=0.03)
+    assert 0.030 < lead < 0.037
+
+
+def test_taper_takes_the_lead_out_of_the_overshoot(loaded):
+    model, trace = loaded
+    tapered = startup.figures(model, trace)
+    abrupt_model = startup.StartUp(model.parameters, LOADED, replace(model.soft, taper=0.0))
+    abrupt = startup.figures(abrupt_model, abrupt_model.run())
+    assert abrupt.lead == pytest.approx(tapered.lead, rel=1e-3)
+    assert 0.8 * abrupt.lead < abrupt.overshoot < 1.5 * abrupt.lead
+    assert tapered.overshoot < 0.25 * tapered.lead
+    assert tapered.startup < tapered.done < 260e-6
+
+
+def test_loaded_start_stays_continuous_with_the_floor_held(loaded):
+    model, trace = loaded
+    ramp = trace.time < trace.done
+    assert not trace.dcm.any()
+    assert trace.comp[ramp].min() >= model.floor - 1e-6
+    rise = (trace.time > 10e-6) & (trace.time < model.soft.linear_end(1.0))
+    assert np.all(np.diff(trace.output[rise]) > 0)
+    assert 0.15 < trace.peak.max() < 0.2
+
+
+def test_pre_charged_start_never_pulls_the_output_down():
+    # nothing switches until vref_ss nears 0.5 V, and the zero cross ends every cycle until ss_done; the delay
+    # is 10 ns, so that the floor, 20 mV under the valley, is under the ramp's crossing less the delay (8 mV)
+    model = startup.StartUp(parameters(pwm_delay_ns={"full": 10.0, "low": 20.0}),
+                            startup.Start("pwm", 3.6, None, 0.5))
+    trace = model.run(after=20e-6)
+    ramp = trace.time < trace.done
+    assert startup.figures(model, trace).fall == 0.0
+    assert trace.current[ramp].min() > -1e-6
+    assert np.abs(trace.current[trace.time < 80e-6]).max() < 1e-6
+
+    # the clamp carries at most 0.5 V over R1, 4 uA
+    assert trace.comp[ramp].min() > model.floor - 4.1e-6 / startup.CLAMP_GM
+    assert not trace.dcm.any()
+
+    # forced continuous conduction after ss_done
+    assert trace.current[~ramp].min() < -10e-3
+
+
+def test_dcm_held_low_until_ss_done_in_light_load_mode():
+    model = startup.StartUp(parameters(), startup.Start("light", 3.6, None, 0.5))
+    trace = model.run(after=20e-6)
+    assert not trace.dcm[trace.time < trace.done].any()
+    assert trace.dcm[trace.time > trace.done + 10e-6].all()

@@ -9,12 +9,12 @@ vdcm dcms 0 {vdd*dm}
 rdcm dcms dcm 200
 iref 0 ib 10u
 rsrc ib ibias 1k
-xbias vdda 0 ibias light_mode dcm ib_ea ib_cmp ib_ramp ib_zcd bias
+xbias vdda 0 ibias vdda vdda light_mode light_mode dcm ib_ea ib_cmp ib_ramp ib_zcd vdda bias
 xrp ib_ramp ib_ramp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xzc ib_zcd ib_zcd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 iref2 0 ib2 10u
 rsrc2 ib2 ibias2 1k
-xbias2 vdda 0 ibias2 light_mode dcm ib_ea2 ib_cmp2 ib_ramp2 ib_zcd2 bias
+xbias2 vdda 0 ibias2 vdda vdda light_mode light_mode dcm ib_ea2 ib_cmp2 ib_ramp2 ib_zcd2 vdda bias
 xrp2 ib_ramp2 ib_ramp2 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xzc2 ib_zcd2 ib_zcd2 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
