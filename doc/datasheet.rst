@@ -275,6 +275,39 @@ The curves are plots kept beside this document. The table gives the source of ea
      - The drawn error amplifier and its network
      - Layout, ``make layout-plot`` on commit a500d9f
 
+Start-up and shut-down
+----------------------
+
+en takes 1.8 V logic. Its input stage is a wide NMOS against a weak, long PMOS load with a feedback device that adds hysteresis, so it needs no bias current and draws nothing while en is low. supervisor asserts en_int only while en is high, vdda is above its lockout threshold and vref and the bias current are present (ref_ok). The lockout compares a tap of a 32-unit res_high_po divider with vref, so its thresholds scale with vref and hold over the corners. ref_ok compares vref with a level of about 0.86 V taken from a bias copy. Each comparator's output can be pulled high only by a bias copy, so neither reads high without the bias.
+
+.. list-table:: Start-up sequence
+   :header-rows: 1
+   :widths: 30 70
+
+   * - State
+     - What the converter does
+   * - en_int low
+     - Every bias copy off, hs and ls_en low (both switches off, sw free), every latch reset, vref_ss and comp held at agnd, ss_done low. light_mode follows light_load.
+   * - en_int rises
+     - The bias turns on. light_mode and the switch segments hold the value of light_load at this moment until ss_done. About 4 us later vref_ss and comp are released, and comp is held from below at the ramp valley less 20 mV.
+   * - Soft-start
+     - vref_ss rises at 5 mV/us and then approaches vref with a time constant near 54 us (tt). Every cycle ends at zero inductor current, whatever mode is selected, and dcm is held low, so the network and the amplifier keep their continuous-conduction settings. Pulses start once vref_ss passes the output.
+   * - ss_done
+     - vref_ss is joined to vref through a transmission gate, the soft-start current stops, and light_load decides the mode from the next clk pulse.
+   * - en_int falls
+     - Back to the first state at once, at any phase of the cycle.
+
+The figures of the sequence at tt are in the block table of the README (supervisor_dc, softstart_tr and control_seq), and the converter's start-up rows are in the characteristics above. With en low the converter draws leakage and the clock's switching of a few gates in control, well under 1 uA at tt and 3.6 V.
+
+.. figure:: startup.png
+
+   Start-up from 0 V at 80 mA in PWM mode, tt, 3.6 V (run named on the plot).
+
+Pre-charged output
+^^^^^^^^^^^^^^^^^^
+
+A start onto an output that is already charged, for example after a short en pulse, never pulls it down. No pulse is formed until vref_ss passes the output, because comp stays below the ramp valley, and every cycle up to ss_done ends at zero current, so the output falls only by leakage (microvolts) and reverse current stays at a few mA. The taper decides what happens at the end of the ramp. With light-load mode selected and no load, nothing can pull the output down after ss_done, so the lead that the output keeps over vref_ss as comp falls to its discontinuous level remains as an overshoot, and the long taper keeps it within the prebias_overshoot row. With PWM mode selected and no load, forced continuous conduction after ss_done swings the inductor current negative by design and pulls the output down while comp rises from the skip level to its continuous level, about 23 mV under 1.0 V at tt 30 us after ss_done (prebias_pwm, printed as undershoot_mv, not a row). A system that starts onto a pre-charged output at no load should select light-load mode for the start and change to PWM mode once a load is present.
+
 Light-load mode
 ---------------
 

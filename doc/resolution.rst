@@ -186,3 +186,35 @@ At 1 mA the discontinuous plant's pole is near 40 Hz and C3 sits behind 1 Mohm, 
      - -0.0069
 
 Every start at tt reaches the same level, 1.0000 V within 0.3 mV. At ff_hot the mean over cycles 300 to 420 is 0.26 mV low, and 20-cycle means after cycle 250 still swing between +1.3 and -0.5 mV. Started 5 mV high, the converter skips about 130 cycles while comp winds up, so the output first falls to 8 mV low, and from the nominal start it dips 3 mV over the first 40 cycles. The CI window reads the output on its way to that level, at most 2.5 mV from it in these runs, and the light_1ma row's limit leaves 18 mV either way. light_reg prints the drift at 1 mA with the other figures.
+
+Start-up runs
+-------------
+
+The start-up benches run from en (or from the supply's rise) to 30 us after ss_done, about 330 us at tt, with gear, KLU and the converter benches' 2 ns step limit. A 5 ns limit would run them about 1.5 times faster, so the start from 0 V at tt was run both ways on the same circuits (``signoff sim signoff/dawnbuck.toml startup --corner tt`` with 5 ns on the circuits that commit 826c6d0 holds, before that commit's board file, and ngspice on a copy of the same deck with 2 ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 2 ns
+     - 5 ns
+   * - ss_done (us)
+     - 324.24
+     - 324.24
+   * - start-up time (us)
+     - 255.28
+     - 252.22
+   * - peak inductor current (mA)
+     - 145.0
+     - 152.0
+   * - overshoot (mV)
+     - 2.65
+     - 3.02
+   * - largest fall of the cycle mean (mV)
+     - 0.00
+     - 3.98
+   * - lead at mid-ramp (mV)
+     - 34.29
+     - 33.59
+
+At 5 ns the zero-cross latch tripped falsely in five cycles of the ramp while 50 to 120 mA flowed, and each trip left the rest of the off-time on the low side's body diode, so the output's cycle mean fell by up to 4 mV against startup_monotonic's 1 mV. No such trip is seen at 2 ns, which the benches keep. The start-up time, peak current, overshoot and lead moved by 3 us, 7 mA, 0.4 mV and 0.7 mV between the two, well inside their limits, and those differences are taken as what the figures resolve. The settled output is the mean of the run's last 10 cycles, and its drift there is printed (-0.06 mV a cycle at tt), so the overshoot against it can read up to about 0.5 mV low against the fully settled level.

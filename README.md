@@ -10,8 +10,12 @@ vref, fb ─► erramp ─► pwmcomp ─► control ─────────
                          ▲        ▲  ▲  ├─► light_mode ─► bias, zcd, driver           │
 clk ───────────► ramp ───┘  clk ──┘  │  └─► dcm ─► bias, erramp                       │
                                      └──────────── zc ◄──── zcd ◄─────────────────────┘
-ibias ─► bias ─► ib_ea, ib_cmp, ib_ramp, ib_zcd
+ibias ─► bias ─► ib_ea, ib_cmp, ib_ramp, ib_zcd, ib_ss
+en ─► supervisor ─► en_int ─► bias, control, softstart
+vref ─► softstart ─► vref_ss ─► erramp          ss_done ─► bias, control
 ```
+
+The converter starts itself. en, from 1.8 V logic, passes through supervisor, which also holds en_int low while vdda is under its lockout threshold or vref and the bias current are not there. While en_int is low every bias copy is off, both switches are off and every latch is reset. When en_int rises, softstart raises vref_ss, the amplifier's reference, linearly at 5 mV/us and then tapers it into vref, and comp is held from below at the ramp valley less 20 mV. Until ss_done every cycle ends at zero inductor current whatever mode is selected, dcm is held low and the selected mode's segments are held, so a pre-charged output is never pulled down and nothing in the power path changes at the handover.
 
 ## Results
 
@@ -109,29 +113,33 @@ These come from the model bench in the CI run of commit a500d9f. None of the blo
 
 | Cell | Ports |
 |---|---|
-| bias | vdda agnd ibias light_mode dcm ib_ea ib_cmp ib_ramp ib_zcd |
+| supervisor | vdda agnd en vref ibias en_int |
+| softstart | vdda agnd en_int ib_ss vref valley comp sum vref_ss ss_done |
+| bias | vdda agnd ibias en_int ss_done light_mode zc_on dcm ib_ea ib_cmp ib_ramp ib_zcd ib_ss |
 | erramp | vdda agnd vref inn sum fb comp ib_ea dcm |
-| ramp | vdda agnd clk ib_ramp ramp |
+| ramp | vdda agnd clk ib_ramp ramp valley |
 | pwmcomp | vdda agnd inp inn ib_cmp out |
 | zcd | vdda agnd pgnd sw light_mode ib_zcd zc |
-| control | vdda agnd clk pwm zc light_load hs ls_en light_mode dcm |
+| control | vdda agnd clk pwm zc light_load en_int ss_done hs ls_en light_mode zc_on dcm |
 | driver | vdda pvin pgnd hs ls_en light_mode gpa gpb gna gnb |
 | powerstage | pvin pgnd sw gpa gpb gna gnb |
 
-ib_ea is at full bias unless dcm is set, ib_cmp is at a quarter in light-load mode, ib_ramp never changes, and ib_zcd flows only in light-load mode. In erramp, inn is the amplifier's inverting gate, joined to sum at the top, so a bench can break the loop there.
+Every copy of the bias is off while en_int is low. ib_ea is at full bias unless dcm is set, ib_cmp is at a quarter in light-load mode, ib_ramp never changes, ib_zcd flows while zc_on is high (light-load mode, or soft-start not done), and ib_ss flows only until ss_done. supervisor takes its own copies from the ibias diode, so it works before en_int. In dawnbuck the amplifier's vref port takes vref_ss. In erramp, inn is the amplifier's inverting gate, joined to sum at the top, so a bench can break the loop there, and softstart draws its floor current out of sum.
 
 ## Blocks
 
-Each block is one subcircuit in circuits/ with its own bench in benches/. The figures below are from `signoff sim signoff/dawnbuck.toml BENCH --corner tt` (typical corner, 3.6 V, 27 C). Those of erramp are from the CI run of commit a500d9f (extracted), those of bias and control from the circuits of commit 2c9d2a0, and those of zcd from its circuit of commit e5f331c. The others are from the circuits of commit 95476a5, schematic, which those blocks still have. These benches are run while designing and are not part of CI.
+Each block is one subcircuit in circuits/ with its own bench in benches/. The figures below are from `signoff sim signoff/dawnbuck.toml BENCH --corner tt` (typical corner, 3.6 V, 27 C). Those of erramp are from the CI run of commit a500d9f (extracted), those of supervisor, softstart, bias and control from the circuits of commit 826c6d0, and those of zcd from its circuit of commit e5f331c. The others are from the circuits of commit 95476a5, schematic, which those blocks still have. These benches are run while designing and are not part of CI.
 
 | Block | Bench | Figures at tt |
 |---|---|---|
+| supervisor | supervisor_dc | en_int rises at en = 0.81 V and falls at 0.73 V, rises at vdda = 2.820 V and falls at 2.666 V (153 mV of hysteresis), needs vref above 0.86 V, 4.6 uA running and 0.1 nA with en low; never above 0.03 V on a power-up ramp below 2.7 V |
+| softstart | softstart_tr | ss_done 321 us after en_int, 5.0 mV/us, taper time constant 54 us, handover step -0.28 mV, comp's floor 22 mV under the valley, 5.6 uA during soft-start and 4 nA after |
 | bias | bias_dc | ib_ea and ib_cmp 10.3 uA in PWM mode, ib_cmp 2.6 uA in light-load mode, ib_ea 2.6 uA only while dcm is set, ib_ramp 10.3 uA, ib_zcd 10.3 uA in light-load mode |
 | erramp | ea_loop | extracted: DC gain 123 dB, unity-gain frequency 9.55 MHz with 62.8 degrees at full bias, 2.28 MHz with 77.1 degrees at low bias |
 | ramp | ramp_tr | valley 0.39 V, amplitude 0.80 V (0.71 V at ss_cold, 0.94 V at ff_hot), 21 uA |
 | pwmcomp | pwmcomp_delay | delay 10.2 ns rising and 9.1 ns falling at full bias, 31.9 ns and 18.0 ns at low bias, 10 mV overdrive, 52.6 uA and 12.2 uA |
 | zcd | zcd_trip | equivalent trip current 0.45 mA early on a 0.16 mV/ns sw ramp (1.38 mA at ss_cold, 2.25 mA at ff_hot), 35.9 uA in light-load mode |
-| control | control_seq | late pwm starts the cycle, a cycle without pwm is skipped, blanking 33.7 ns, light_mode changes only at clk, dcm set, held, cleared and forced low as its table gives (dcm_ok) |
+| control | control_seq | late pwm starts the cycle, a cycle without pwm is skipped, blanking 33.7 ns, light_mode changes only at clk, dcm set, held, cleared and forced low as its table gives (dcm_ok), hs falls 1.4 ns after en_int (ngspice on the deck with the corner's header, because signoff sim runs this bench only at its row's point) and no pulse comes while it is low or in the cycle it rises, and during soft-start the zero-cross path runs in PWM mode, light_load waits for the first clk after ss_done and dcm stays low (en_off_ok, ss_ok) |
 | driver | driver_deadtime | dead time 4.6 ns (sw rising) and 4.3 ns (sw falling), 243 pC of gate charge a cycle from pvin |
 | powerstage | powerstage_ron | Rp 0.273 ohm and Rn 0.183 ohm at 3.0 V gate drive, segment A 2.36 ohm and 1.57 ohm |
 
@@ -148,17 +156,18 @@ Each block is one subcircuit in circuits/ with its own bench in benches/. The fi
 | ibias | input | Bias current, 10 uA into a diode-connected NMOS |
 | clk | input | 1 MHz, 40 ns high, 2 ns edges, from a 200 ohm source |
 | light_load | input | 0 selects PWM mode at full bias, 1 selects light-load mode (segment A alone, zero-cross turn-off, low bias while conduction is discontinuous) |
+| en | input | From 1.8 V logic, 200 ohm source in the benches. 1 runs the converter, 0 shuts it down |
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | circuits/ | One SPICE subcircuit a block, and dawnbuck.spice, which joins them with estimated wire loads and 30 mohm on each of pvin, pgnd and sw |
-| benches/ | ngspice decks for the converter (buck, light, light_reg, light5, light_step), for each block, and for the records (benches/records/) |
-| measure/ | The post scripts of the converter benches: the energy balance that every efficiency comes from (balance.py), the drift (drift.py) and the whole-cycle windows they share (cycles.py) |
+| benches/ | ngspice decks for the converter (buck, light, light_reg, light5, light_step), its start-up (startup, prebias, prebias_pwm, powerup, restart, shutdown), each block, and the records (benches/records/); board.inc holds the board, converter.inc the steady-state start and startup.inc the start-up runs' end |
+| measure/ | The post scripts of the converter benches: the energy balance that every efficiency comes from (balance.py), the drift (drift.py), the whole-cycle windows they share (cycles.py) and the start-up figures (startup.py) |
 | records/ | The records' configuration and the scripts that turn their runs into tables and plots |
 | signoff/ | The sign-off configuration, the locked rows it includes, and the pending list |
-| model/ | The model: its command bench (bench.py and decks/), the loop equations (loop.py), the network read from the netlist, the averaged model in time (transient.py), its records (records.py) and the loop plot (plots.py) |
+| model/ | The model: its command bench (bench.py and decks/), the loop equations (loop.py), the network read from the netlist, the averaged model in time (transient.py) with its soft-start (startup.py), its records (records.py) and the loop plot (plots.py) |
 | layout/ | klayout.db scripts that draw erramp (erramp.py) and plot it (plot.py) |
 | corners/ | The corner crossings, a configuration that adds five corners to the sign-off one |
 | tests/ | pytest tests of the model, the measurement scripts and the datasheet tables, hand-made inputs in tests/cases/, and planted faults under tests/faults/ |
