@@ -203,6 +203,8 @@ Source names what was simulated. model is the converter's averaged loop, fed wit
 
 .. include:: characteristics.rst
 
+In that run the minimum of powerup_uvlo reads 0.00007 V at ss_cold. That was a fault of its measure, which took hs above half of vdda while vdda was still near 0 V (design failures). The corrected measure gives 3.47 V on the same run's table, with the first switching edge at 111 us.
+
 The model bench also prints the loop's crossover, the output ripple and an estimate of the output noise at each corner (CI run of commit a500d9f). The noise is the amplifier's and network's input noise from .noise, shaped by the closed loop and integrated from 10 Hz to 10 MHz. It is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 .. list-table::
@@ -271,6 +273,12 @@ The curves are plots kept beside this document. The table gives the source of ea
    * - doc/waveforms.png
      - Switch node, inductor current and output over three cycles in PWM mode at 80 mA and light-load mode at 10 mA, tt, 3.6 V
      - Schematic with erramp extracted, ``make plots`` on commit 23bdbf4
+   * - doc/startup.png
+     - en, ss_done, vref_ss, the output and the inductor current during a start from 0 V at 80 mA in PWM mode, tt, 3.6 V
+     - Schematic with erramp extracted, the startup bench's table of the CI run of commit 34b6960, drawn by doc/startup_plot.py
+   * - doc/records/startup_tt.png
+     - Start-up of the model at tt, with and without the taper, and pre-charged in both modes
+     - Model, ``make records-model`` on commit 34b6960 from the model bench's parameter files of the CI run of commit 826c6d0
    * - doc/erramp_layout.png
      - The drawn error amplifier and its network
      - Layout, ``make layout-plot`` on commit a500d9f
@@ -301,7 +309,7 @@ The figures of the sequence at tt are in the block table of the README (supervis
 
 .. figure:: startup.png
 
-   Start-up from 0 V at 80 mA in PWM mode, tt, 3.6 V (run named on the plot).
+   Start-up from 0 V at 80 mA in PWM mode, tt, 3.6 V (schematic with erramp extracted, CI run of commit 34b6960).
 
 Pre-charged output
 ^^^^^^^^^^^^^^^^^^

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by hand calculation, and the plan was changed for every finding. A second reading of the plan added cases 11 and 12, the review of the first release added cases 13 to 15, and cases 16 to 18 were found while the second release was built. The review of the second release added cases 19 to 22, 28 and 31, and cases 23 to 30 from a reading of the plan for the start-up and reference work. The review of the light-load work added cases 32 to 36, which this release takes up, and cases 37 to 41 from a reading of the start-up plan as changed by case 32. Cases 23 to 27, 29, 30 and 37 to 41 stand as the start-up and reference work's plan at the end. The table keeps each failing case, its severity, the fix and the run that covers it in this release. Rows of signoff/dawnbuck.toml run in CI. Block benches (zcd_trip, control_seq and the others) are run with signoff sim while designing and are not part of CI. A run that is not built yet is said to be so.
+The plan was reviewed before design work by hand calculation, and the plan was changed for every finding. A second reading of the plan added cases 11 and 12, the review of the first release added cases 13 to 15, and cases 16 to 18 were found while the second release was built. The review of the second release added cases 19 to 22, 28 and 31, and cases 23 to 30 from a reading of the plan for the start-up and reference work. The review of the light-load work added cases 32 to 36, and cases 37 to 41 from a reading of the start-up plan as changed by case 32. The start-up release takes up cases 23 to 25, 29, 30, 32 and 37 to 41, and case 42 was found while it was built. Cases 26 and 27 stand as the reference work's plan at the end. The table keeps each failing case, its severity, the fix and the run that covers it in this release. Rows of signoff/dawnbuck.toml run in CI. Block benches (zcd_trip, control_seq and the others) are run with signoff sim while designing and are not part of CI. A run that is not built yet is said to be so.
 
 .. list-table::
    :header-rows: 1
@@ -135,8 +135,8 @@ The plan was reviewed before design work by hand calculation, and the plan was c
    * - 32
      - Start-up as planned lets the dcm detector run while ss_done is low. Each change of dcm kicks comp (0.45 to 0.86 V in the light-load step, dcm changing five times in 9 us, the inductor current spiking to 160 mA), which mid-ramp breaks the monotonic rise and the 200 mA peak.
      - serious
-     - Planned. dcm is held low while ss_done is low, and the zero-cross path alone stops reverse current. The ramp's charging current keeps conduction continuous after the first cycles.
-     - The startup bench, not built yet: it prints the changes of dcm during the ramp (row startup_dcm), startup_monotonic and startup_il_peak.
+     - Fixed. control holds dcm low and the dcm latch reset while ss_done is low, and the zero-cross path alone stops reverse current.
+     - startup_dcm (no change of dcm before ss_done), startup_monotonic (no fall) and startup_il_peak (161 mA at worst, ss_cold) at three corners in the CI run of commit 34b6960; control_seq's ss_ok with idle cycles during soft-start (signoff sim on commit 826c6d0).
    * - 33
      - buck_settled and light_settled read the difference of two half-window means over 10 cycles, which moves by about 0.01 mV a cycle when only the integration changes. Both rows missed at their own noise floor.
      - serious
@@ -157,11 +157,66 @@ The plan was reviewed before design work by hand calculation, and the plan was c
      - serious
      - Fixed. The light bench is a short run of 8 cycles for the reverse current, which agrees with the 52-cycle run on the worst sample at tt and at ss_cold within 0.002 mA, and the regulation rows moved to light_reg. Every transient deck runs on KLU, ``make sim`` runs one point in each mode, light_step holds each level 60 us, and the sign-off configurations run side by side.
      - 23 min 35 s and 141 CPU-minutes on 8 cores in the CI run of commit efec53d, in the README.
+   * - 23
+     - With the on-chip reference, en_int depends only on en and uvlo while the reference takes up to 50 us to start, so soft-start can hand over at once, and on a supply ramp uvlo compares against a vref still near zero.
+     - serious
+     - Fixed for the bench's reference. supervisor asserts en_int only with ref_ok (vref above about 0.86 V at tt, 0.81 to 0.91 V over the corners and crossings), and each comparator's output can be pulled high only by a bias copy, so uvlo reads low without the bias. The on-chip reference and its start-up bench are the next release's.
+     - supervisor_dc at three corners and the five crossings (ngspice with each corner's header on the circuit that commit 826c6d0 holds, and signoff sim at tt), ngspice runs of the block with no ibias and with vref at 0 V, which never raised en_int, and powerup, whose first switching edge comes at 3.4 V of vdda (CI run of commit 34b6960).
+   * - 24
+     - Forcing light-load mode until ss_done puts segment B in at the handover, so at 80 mA sw's mean rises about 130 mV and the output overshoots 12 to 17 mV.
+     - serious
+     - Fixed. The segments and ib_cmp hold light_load's value from en_int to ss_done, and only the zero-cross path and dcm are forced.
+     - startup_overshoot, 5.1 mV at worst (ss_cold) against 10, in the CI run of commit 34b6960; control_seq's ss_ok with light_load changed during soft-start.
+   * - 25
+     - Start-up peak current with segment A alone reaches 189 mA at tt and about 213 mA at ff_hot, and comp winds up below the ramp valley before the first pulse.
+     - serious
+     - Fixed. Both segments in PWM mode, and comp held at agnd until vref_ss is released and then from below at the ramp valley less 20 mV (22 mV at tt, softstart_tr) while ss_done is low.
+     - startup_il_peak, 161 mA at worst (ss_cold), in the CI run of commit 34b6960.
+   * - 29
+     - Shutdown current at ff_hot: the switch arrays leak 60 to 100 times more at 85 C, so 10 to 30 uA was expected.
+     - minor
+     - The row holds 1 uA at tt, and the ff_hot figure is printed as a stretch row. The simulation gives far less than expected at ff_hot, 31 nA from pvin, and most of the current is the clock switching gates in control.
+     - shutdown_tt, 0.38 uA at tt and 3.6 V, and shutdown_ff_hot, 0.74 uA at ff_hot and 4.2 V, in the CI run of commit 34b6960.
+   * - 30
+     - ib_ss left on after the handover pushes about 0.1 uA into the reference's output, about 10 mV at its impedance.
+     - minor
+     - Fixed. bias stops ib_ss at ss_done, and softstart cuts its follower from vref and vref_ss before the join.
+     - softstart_tr: 4 nA into softstart after ss_done, vref_ss within 1 uV of vref (signoff sim on commit 826c6d0).
+   * - 37
+     - Soft-start drives the amplifier's non-inverting input, so the integrator holds fb about 34 mV above vref_ss while it rises, and a ramp that stops at vref leaves that lead as an overshoot.
+     - serious
+     - Fixed. vref_ss approaches vref exponentially, with a time constant near 54 us over about 270 mV (case 38 needed more than the planned 20 us).
+     - startup prints the lead at mid-ramp, 34.3 mV at tt, 38.1 at ss_cold and 31.8 at ff_hot, and startup_overshoot is met at every corner, in the CI run of commit 34b6960. The model's ramp without the taper overshoots by 42 mV at tt (doc/records.rst).
+   * - 38
+     - Light-load mode selected, no load, pre-charged output: at ss_done fb is still high, and only the load could pull the output down.
+     - serious
+     - Fixed with a longer taper than planned. With a 22 us taper over 110 mV the output stayed 46 mV high, because comp must fall about 0.23 V to its discontinuous level and only fb's lead moves it (doc/failures.rst). The taper now takes about 54 us over 270 mV, which brings ss_done to 324 us at tt.
+     - prebias_overshoot, 6.9 mV at worst (ss_cold), 3.9 at tt and 4.5 at ff_hot, in the CI run of commit 34b6960.
+   * - 39
+     - ib_zcd flowed only in light-load mode, so with PWM selected the zero-cross comparator was unbiased during the ramp.
+     - serious
+     - Fixed. control makes zc_on (light-load mode, or ss_done low), and zcd and ib_zcd follow it.
+     - prebias_pwm_irev, 2.0 mA at tt, and startup, in the CI run of commit 34b6960.
+   * - 40
+     - PWM selected and a light load: near the top of the ramp the zero-cross comparator, early with both segments, ends cycles on the body diode, and forced continuous conduction at ss_done takes that away in one step.
+     - serious
+     - Tested. prebias_pwm holds its overshoot after ss_done and reads its reverse current up to ss_done.
+     - prebias_pwm_overshoot, 2.1 mV at tt, in the CI run of commit 34b6960. The step's other side is case 42.
+   * - 41
+     - The CI budget counted too few start-up runs at too low a cost.
+     - serious
+     - Every run counted, ten for start-up, each ending 30 us after ss_done. Each simulates 300 to 440 us at a 2 ns step limit, so the runs cost about twice the plan's estimate, and CI exceeds its budget (signoff/pending, README).
+     - The CI time in the README.
+   * - 42
+     - Found while the start-up release was built. PWM selected, output pre-charged, no load: after ss_done, forced continuous conduction swings the inductor current negative while comp rises from the skip level to its continuous level, and the output falls about 52 mV under 1.0 V at tt before it recovers. No row reads the output after ss_done in this case.
+     - serious
+     - Open. The datasheet states it and advises a start in light-load mode onto a pre-charged output at no load. Holding the zero-cross path a few microseconds past ss_done, or pre-setting comp, would need a new check of case 40.
+     - prebias_pwm prints undershoot_mv (51.7 mV at tt in the CI run of commit 826c6d0).
 
-Plan for the start-up and reference work
-----------------------------------------
+Plan for the reference work
+---------------------------
 
-Cases 23 to 30 come from a reading of the plan for a converter that starts itself and runs on its own reference and bias, and cases 37 to 41 from a reading of the start-up plan as changed by case 32, hunting faults in sequences and mode changes. None of those blocks is built yet, and each fix below is the plan's.
+Cases 26 and 27 come from a reading of the plan for a converter that runs on its own reference and bias. The reference is not built yet, and each fix below is the plan's.
 
 .. list-table::
    :header-rows: 1
@@ -171,18 +226,6 @@ Cases 23 to 30 come from a reading of the plan for a converter that starts itsel
      - Failing case
      - Severity
      - Fix planned
-   * - 23
-     - With the on-chip reference, en_int depends only on en and uvlo while the reference takes up to 50 us to start, so soft-start can hand over at once and the loop follows vbg's own edge (10 uF at 1 V in 5 us is 2 A), and on a supply ramp uvlo compares against a vref still near zero.
-     - serious
-     - ref_ok (vref above 0.9 V and the bias flowing) gates en_int, uvlo reads low without it, and the reference holds its figures from 2.4 V.
-   * - 24
-     - Forcing light-load mode until ss_done puts segment B in at the handover, so at 80 mA sw's mean rises about 130 mV and the output overshoots 12 to 17 mV.
-     - serious
-     - While ss_done is low only the zero-cross path and the dcm detector are forced, and the segments and the bias follow light_load.
-   * - 25
-     - Start-up peak current with segment A alone reaches 189 mA at tt and about 213 mA at ff_hot, and comp winds up below the ramp valley for about 11 us before the first pulse.
-     - serious
-     - Soft-start near 200 us with both segments, and comp clamped from below about 20 mV under the valley while ss_done is low.
    * - 26
      - Output accuracy on the on-chip reference at 3 sigma: 10 mV systematic and a 3 mV sigma give 20.4 mV, over the specification's 20 mV.
      - serious
@@ -191,31 +234,3 @@ Cases 23 to 30 come from a reading of the plan for a converter that starts itsel
      - ib10 of a current-mode bandgap is vbg over a resistor, about 0.91 times nominal at ss_cold and 1.11 times at ff_hot, which moves the ramp and the amplifier and costs loop_pm_full an estimated 3 to 5 degrees at ss_cold and 4.2 V.
      - serious
      - The model and the amplifier benches also run on ib10's value at each corner, and the network's poles move up if the margin is short.
-   * - 29
-     - Shutdown current at ff_hot: the switch arrays leak 60 to 100 times more at 85 C, so 10 to 30 uA is likely against the plan's 5 uA.
-     - minor
-     - The ff_hot figure is printed and stated as simulated, and the row holds 1 uA at tt.
-   * - 30
-     - ib_ss left on after the handover pushes about 0.1 uA into the reference's output, about 10 mV at its impedance.
-     - minor
-     - ib_ss stops at ss_done.
-   * - 37
-     - Soft-start drives the amplifier's non-inverting input, so comp follows vref_ss at 5 mV/us where the converter needs about 1.2 mV/us, and the integrator holds fb above vref_ss by 3.8 mV/us times R1(C1 + C2), about 34 mV (31 to 37 mV over the corners). A ramp that stops at vref leaves that lead as an overshoot near 34 mV.
-     - serious
-     - vref_ss approaches vref exponentially over its last 100 mV or so with a time constant near 20 us, so the lead decays before the handover, at about 50 us more start-up. startup prints the lead mid-ramp, and startup_overshoot holds 10 mV.
-   * - 38
-     - Light-load mode selected, light or no load, from a pre-charged or empty output: at ss_done fb is still about 35 mV high, dcm sets a few cycles later and the R2 segment steps comp down by about 0.2 V, pulses stop, and only the load can pull the output down, which at no load never happens.
-     - serious
-     - The taper of case 37, which brings R2's branch current near zero at ss_done. prebias runs in light-load mode and prints the overshoot after ss_done (prebias_overshoot at three corners).
-   * - 39
-     - The zero-cross path was forced on while ss_done is low, but ib_zcd flowed only in light-load mode, so with PWM selected the comparator is unbiased during the ramp: the low side either stays on (about -25 mA in the first cycle of a pre-charged start) or turns off after every pulse.
-     - serious
-     - ib_zcd and the comparator are on while light-load mode is selected or ss_done is low. prebias_pwm and startup cover it.
-   * - 40
-     - PWM selected and a load under about 16 mA: near the top of the ramp the zero-cross comparator, about 30 mA early with both segments, ends every cycle with about 160 ns on the body diode, lowering sw's mean by about 0.1 V, and forced continuous conduction at ss_done takes that away in one step.
-     - serious
-     - The step is budgeted and tested: prebias_pwm at tt holds the overshoot after ss_done within 10 mV, and its reverse current is read up to ss_done, because forced PWM at no load swings to about -36 mA by design.
-   * - 41
-     - The CI budget counted eight or nine start-up runs where the plan's table has fourteen, at the low end of their cost, and left nothing for the serial build and checks.
-     - serious
-     - Every run counted: ten for start-up, each ending about 30 us after ss_done; startup_ref carries powerup's figures, so powerup retires with the reference; 40 minutes and 280 CPU-minutes after start-up, 45 and 310 after the reference, measured from a fresh clone.

@@ -57,22 +57,74 @@ Records of the model
      - Settled mean before the edge, undershoot and overshoot in mV from it, and the recovery time from the edge until the output stays within 2 mV of the settled mean after it
    * - Efficiency
      - 20 loads from 0.1 to 80 mA, log spaced, in both modes at 3.6 V
+   * - Start-up
+     - From en at 3.6 V: 80 mA (12.5 ohm) in PWM mode from 0 V, with the taper and with a ramp that runs straight into the handover, and 0.5 V pre-charged at no load in each mode, each run to 100 us after ss_done
 
 Efficiency is the output power over the output power plus the losses at the settled point. Conduction loss is the mean square current of each interval (a trapezoid in continuous conduction, a triangle from zero in discontinuous) times that interval's resistance. Gate loss is the gate capacitance of the driven segments times the supply squared times fsw, segment A being an eighth. The controller draws its full or low current from the supply as dcm gives. In light-load mode an on-time below the shortest pulse is not formed, so the load is counted as cycles of the shortest pulse, just enough of them to carry it, with the rest skipped. Their conduction and gate losses scale with the share of cycles that pulse (conduction "bursts" in the table).
 
 The averaged model leaves out pulse skipping in the load steps (an on-time below the shortest pulse is averaged as if it were formed), the switching ripple of the current and the output, dead time and body-diode conduction, switching transitions, the zero-cross comparator's early or late trip, and the limits of comp's swing. Its efficiency counts none of the losses of dead time and transitions. Where the light-load on-time is shorter than the shortest pulse (near 1 mA), the load step is a loop estimate rather than a waveform, and each run says at which level that happens. Every run prints what is left out, and every table carries it in its header.
 
+The start-up record adds soft-start to the model in time (model/startup.py). vref_ss rises at 5 mV/us to 0.7 V and then approaches a level 10 mV above vref with a time constant of 52 us, and it is joined to vref 0.3 mV under it, as the softstart block's follower does at tt (softstart_tr, schematic). A MIM factor in the parameter file would scale the slope and the time constant, and the model bench writes none, so every corner runs the typical soft-start. While ss_done is low the zero cross ends every cycle whatever the mode, dcm is held low, and comp is held at the ramp valley less 20 mV by a current drawn out of sum. The selected mode takes over at the first clock after ss_done.
+
+.. list-table:: Start-up, model (records-model on the model bench's parameter files of the CI run of commit 826c6d0) against transistors (the startup bench in the same CI run, which was stopped after its start-up runs)
+   :header-rows: 1
+
+   * - Figure
+     - Model tt
+     - Transistors tt
+     - Model ss_cold
+     - Transistors ss_cold
+     - Model ff_hot
+     - Transistors ff_hot
+   * - ss_done (us)
+     - 317.0
+     - 324.2
+     - 317.0
+     - 362.7
+     - 317.0
+     - 291.2
+   * - Start-up time (us)
+     - 248.3
+     - 255.3
+     - 241.9
+     - 287.4
+     - 252.8
+     - 228.2
+   * - Peak inductor current (mA)
+     - 153.7
+     - 145.0
+     - 155.8
+     - 161.2
+     - 152.6
+     - 152.6
+   * - Lead mid-ramp (mV)
+     - 34.0
+     - 34.3
+     - 42.4
+     - 38.1
+     - 25.8
+     - 31.8
+   * - Overshoot (mV)
+     - 2.5
+     - 2.7
+     - 3.5
+     - 5.1
+     - 1.9
+     - 3.8
+
+At tt the model agrees with the transistors within 7 us of start-up time, 9 mA of peak current and 0.3 mV of lead. At the other corners the start-up time differs by up to 45 us, because the circuit's soft-start is slower at ss_cold (4.4 mV/us, high MIM) and faster at ff_hot (5.7 mV/us), which the model does not take from the parameter file. The same taper without its exponential end overshoots by 42 mV at tt in the model, about the lead, as case 37 of the design review predicts. The model puts the pre-charged start at no load in light-load mode 7.5 mV over 1.0 V at tt and 11.7 mV at ss_cold, against 3.9 and 6.9 mV on transistors (prebias, the same CI run).
+
 Use
 ^^^
 
-``make records-model MODEL_PARAMETERS="FILE ..."`` runs ``python3 -m model.records FILE --out doc/records`` for each parameter file in turn, and ``RECORDS=DIR`` writes elsewhere. Each corner gives load_steps_CORNER.csv, efficiency_CORNER.csv, load_steps_pwm_CORNER.png, load_step_light_CORNER.png and efficiency_CORNER.png. The first lines of each table name the corner and its parameter file, the command that made it, and that it comes from the model. A corner took about 7 s on one core during development. The target is not part of ``make test``.
+``make records-model MODEL_PARAMETERS="FILE ..."`` runs ``python3 -m model.records FILE --out doc/records`` for each parameter file in turn, and ``RECORDS=DIR`` writes elsewhere. Each corner gives load_steps_CORNER.csv, efficiency_CORNER.csv, startup_CORNER.csv, load_steps_pwm_CORNER.png, load_step_light_CORNER.png, efficiency_CORNER.png and startup_CORNER.png. The first lines of each table name the corner and its parameter file, the command that made it, and that it comes from the model. A corner took about 7 s on one core during development. The target is not part of ``make test``.
 
-The records in doc/records/ were made by ``make model`` and ``make records-model`` on commit 676b500, from the model bench with erramp extracted at tt, ss_cold and ff_hot. The tables are kept for the three corners and the plots for tt.
+The load-step and efficiency records in doc/records/ were made by ``make model`` and ``make records-model`` on commit 676b500, from the model bench with erramp extracted at tt, ss_cold and ff_hot. The start-up records (startup_CORNER.csv and startup_tt.png) were made by ``make records-model`` on commit 34b6960 from the parameter files that the model bench wrote in the CI run of commit 826c6d0, copied out of its clone, which the tables' headers name by their copied path. The tables are kept for the three corners and the plots for tt.
 
 Tests
 ^^^^^
 
-tests/test_transient.py and tests/test_records.py run in ``make test`` from the hand-made parameter file tests/cases/model_parameters.json. They check the settled duty and output at 80 mA against a hand calculation, the open-loop LC step against its damping, the linearised power stage and network against the loop equations, the discontinuous intervals and their conduction loss against the ideal triangle and the loop equations, the dcm rule and its clearing in continuous conduction, the recovery time of a known exponential, the worst pick in both orders, and parameter files that are missing or damaged.
+tests/test_transient.py and tests/test_records.py run in ``make test`` from the hand-made parameter file tests/cases/model_parameters.json. They check the settled duty and output at 80 mA against a hand calculation, the open-loop LC step against its damping, the linearised power stage and network against the loop equations, the discontinuous intervals and their conduction loss against the ideal triangle and the loop equations, the dcm rule and its clearing in continuous conduction, the recovery time of a known exponential, the worst pick in both orders, and parameter files that are missing or damaged. The soft-start tests check the ramp's slope, time constant and handover time, the lead against R1(C1 + C2) times the difference of the slopes, an abrupt ramp overshooting by about its lead, the comp floor, no reverse current and no dcm before ss_done, and damaged soft-start values.
 
 Records on transistors
 ----------------------

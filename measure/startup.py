@@ -128,10 +128,24 @@ def prebias(columns):
     }
 
 
+# no gate of a 5 V device switches below this supply, so hs is judged only from here
+LIVE_SUPPLY = 1.0
+
+
+def first_edge(time, supply, hs, live=LIVE_SUPPLY):
+    """First time hs is above half of vdda while vdda is above live: at vdda's crossing of live if hs is already
+    high there, otherwise hs's next rising crossing."""
+    start = crossing(time, supply, live)
+    level = hs - 0.5 * supply
+    if np.interp(start, time, level) > 0:
+        return start
+    return crossing(time, level, 0.0, after=start)
+
+
 def powerup(columns):
     time, output = columns["time"], columns["v(out)"]
     supply = columns["v(vdda)"]
-    first = crossing(time, columns["v(xtop.hs)"] - 0.5 * supply, 0.0)
+    first = first_edge(time, supply, columns["v(xtop.hs)"])
     mean, slope, error = settled(time, output)
     return {
         "ss_done_us": done_time(columns) * 1e6,

@@ -113,6 +113,15 @@ def test_powerup_first_edge():
     assert figures["uvlo_v"] == pytest.approx(2.7, abs=0.01)
 
 
+def test_powerup_ignores_the_dead_supply_and_catches_hs_already_high():
+    time = np.arange(6001) * STEP
+    supply = np.minimum(3.6, 3.6 * time / 40e-6)
+    hs = np.where(time > 30e-6, supply, 0.0) + 1e-4
+    assert startup.first_edge(time, supply, hs) == pytest.approx(30.0e-6, abs=2e-8)
+    stuck = supply.copy()
+    assert startup.first_edge(time, supply, stuck) == pytest.approx(1.0 / 3.6 * 40e-6, abs=2e-8)
+
+
 def test_restart_reverse_current_after_en_falls():
     columns = table(80e-6, **{
         "v(out)": lambda t: 1.0 + 0.004 * np.exp(-((t - 60e-6) / 2e-6) ** 2),

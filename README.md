@@ -19,7 +19,7 @@ The converter starts itself. en, from 1.8 V logic, passes through supervisor, wh
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/dawnbuck.toml`, the CI run of commit efec53d (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores). The commits after it changed documents and the waveform plot only. erramp is simulated as its extracted layout in every bench, and the other blocks as schematics, all as transistors. The model's rows come from the model bench, which simulates bias, erramp (extracted), ramp, pwmcomp, control, driver and powerstage at each corner. Worst is the worst value over the corners tt (3.6 V, 27 C), ss_cold (3.0 V, -20 C, resistors and capacitors high) and ff_hot (4.2 V, 85 C, low), the supplies and temperatures that each row names, and its mismatch samples.
+The figures below come from `signoff run signoff/dawnbuck.toml` in the CI run of commit efec53d (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores), and the start-up rows and the rows marked as changed from the CI run of commit 34b6960, which differ from the earlier run at tt as the before and after table under Converter benches gives. At ss_cold that run read powerup_uvlo at 0.00007 V, because its measure took hs above half of vdda while vdda was still near 0 V. The measure now judges hs only once vdda exceeds 1 V (commit after 34b6960), and on the same run's table it gives 3.47 V at ss_cold, the first edge at 111 us. erramp is simulated as its extracted layout in every bench, and the other blocks as schematics, all as transistors. The model's rows come from the model bench, which simulates bias, erramp (extracted), ramp, pwmcomp, control, driver and powerstage at each corner. Worst is the worst value over the corners tt (3.6 V, 27 C), ss_cold (3.0 V, -20 C, resistors and capacitors high) and ff_hot (4.2 V, 85 C, low), the supplies and temperatures that each row names, and its mismatch samples.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -32,8 +32,8 @@ Every figure below comes from one `signoff run signoff/dawnbuck.toml`, the CI ru
 | vout_80ma, mean output at 80 mA, 3.0 and 4.2 V | 0.98 to 1.02 V | 0.99984 V | ss_cold, 4.2 V |
 | efficiency_80ma, at 3.6 V, -20 and 85 C | at least 78 % | 87.0 % | ss_cold, 85 C |
 | irev_light, reverse current at 10 mA, light-load mode | at most 15 mA | 2.11 mA | ss_cold, sample 3 of 10 |
-| iq_full, controller current at full bias | at most 500 uA | 187 uA | tt, 3.6 V |
-| regulation_tt, mean output at 80 mA | 0.98 to 1.02 V | 0.99993 V | tt, 3.6 V |
+| iq_full, controller current at full bias | at most 500 uA | 192 uA (supervisor included) | tt, 3.6 V |
+| regulation_tt, mean output at 80 mA | 0.98 to 1.02 V | 1.00003 V | tt, 3.6 V |
 | model_vout_tt, mean output at 80 mA (model) | 0.98 to 1.02 V | 0.99998 V | tt, 3.6 V |
 | model_agreement_mv, model against regulation_tt (goal) | at most 5 mV | 0.052 mV | tt, 3.6 V |
 | efficiency_80ma_stretch (stretch) | at least 85 % | 87.6 % | tt, 3.6 V |
@@ -54,8 +54,25 @@ Every figure below comes from one `signoff run signoff/dawnbuck.toml`, the CI ru
 | buck_settled, drift of the output at 80 mA, 3.0 and 4.2 V | within 0.02 mV a cycle | -0.0081 mV a cycle | tt, 4.2 V |
 | light_settled, drift of the output at 10 mA, light-load mode | within 0.02 mV a cycle | -0.0057 mV a cycle | tt |
 | light5_pwm_settled, drift at 5 mA, PWM mode | within 0.02 mV a cycle | -0.0017 mV a cycle | tt, 3.6 V |
-| light5_pwm_efficiency, PWM mode at 5 mA | at least 69 % | 69.44 % | tt, 3.6 V |
+| light5_pwm_efficiency, PWM mode at 5 mA | at least 69 % | 69.26 % | tt, 3.6 V |
 | light5_light_settled, drift at 5 mA, light-load mode | within 0.02 mV a cycle | -0.0019 mV a cycle | tt, 3.6 V |
+| startup_time, en to the output within 0.98 to 1.02 V for good, 80 mA, PWM mode, from 0 V | 150 to 350 us | 287.4 us | ss_cold (tt 255.3 us, ff_hot 228.2 us) |
+| startup_il_peak, peak inductor current, the same start | at most 200 mA | 161.2 mA | ss_cold (tt 145.0 mA) |
+| startup_overshoot, over the settled output | at most 10 mV | 5.15 mV | ss_cold (tt 2.65 mV) |
+| startup_monotonic, largest fall of the output's cycle mean while it rises | at most 1 mV | 0.00 mV | every corner |
+| startup_dcm, changes of dcm before ss_done | 0 | 0 | every corner |
+| prebias_droop, fall below 0.5 V up to ss_done, light-load mode, no load | at most 5 mV | 0.022 mV | ff_hot |
+| prebias_irev, reverse current up to ss_done | at most 15 mA | 2.12 mA | ss_cold |
+| prebias_overshoot, peak after ss_done over 1.0 V | at most 10 mV | 6.92 mV | ss_cold (tt 3.88 mV) |
+| prebias_pwm_droop, prebias_pwm_irev, prebias_pwm_overshoot, the same in PWM mode | 5 mV, 15 mA, 10 mV | 0.021 mV, 1.97 mA, 2.12 mV | tt |
+| powerup_uvlo, vdda at the first switching edge, 0 to 3.6 V in 100 us | at least 2.70 V | 3.41 V at tt; at ss_cold the CI run read 0.00007 V, see below | tt and ss_cold |
+| powerup_overshoot | at most 10 mV | 3.84 mV | ss_cold (tt 2.54 mV) |
+| restart_irev, restart_overshoot, en low for 20 us at 80 mA | 15 mA, 10 mV | 1.94 mA, 2.41 mV | tt |
+| shutdown_tt, vdda and pvin current with en low | at most 1 uA | 0.38 uA | tt, 3.6 V |
+| shutdown_ff_hot (stretch, printed) | 1 uA | 0.74 uA | ff_hot, 4.2 V |
+| en_on, en_off | at most 1.2 V, at least 0.4 V | 0.886 V, 0.623 V | ss_cold, ff_hot |
+| uvlo_rise, uvlo_fall, uvlo_hysteresis | 2.70 to 2.95 V, at least 2.50 V, at least 100 mV | 2.8196 to 2.8198 V, 2.6665 V, 152.9 mV | every corner |
+| softstart_handover, step of vref_ss at ss_done | within 5 mV | -0.43 mV | ff_hot (tt -0.28 mV) |
 
 The rows from light_step_under on are the project's own. Every row of the specification and its agreement goal are met, and so is every project row but the four of the light-load load step, which are on the pending list (signoff/pending) with their reasons, so the converter ends SIGNOFF OPEN. The load step's cause is traced in doc/failures.rst and not fixed. The drift rows read the least-squares slope of the output's cycle means over the measured window (30 cycles at 80 and 10 mA), whose resolution is shown in doc/resolution.rst. At 5 mA the same run gives 69.44 % in PWM mode over 100 cycles and 84.74 % in light-load mode over 10, so light_gain_stretch reads 15.3 points and is met. Windows twice as long move either efficiency by at most 0.025 points. The three planted faults of the converter fail their rows, as they must: the amplifier's inputs swapped in the schematic and the drawn cell alike, and the PWM latch's set and reset exchanged, fail regulation_tt, and C3 drawn with a tenth of its units fails loop_pm_full. `signoff run signoff/erramp.toml` in the same run ends SIGNOFF PASS. The datasheet (doc/datasheet.rst) holds the same run's figures as minimum, typical and maximum.
 
@@ -221,31 +238,19 @@ light_step starts light-load mode settled at 5 mA and steps the load to 60 mA at
 
 The rows light_80ma_ring and light_boundary_ring start light-load mode 5 mV low at 80 mA (4.2 V) and at 38 mA (3.6 V), so that a poorly damped loop rings through the measured cycles. Their figure is the output's peak-to-peak over those cycles, against 4 mV, three times the switching ripple at 80 mA. The first release's loop, which oscillated at ±6 mV, would miss it by three times. Each run starts with dcm set, so the detector must clear it.
 
-This release changed the converter benches (KLU with a 10 pA tolerance, the drift's method and windows, the short light bench, the 5 mA windows, light_step's holds). The table gives every converter figure at tt before, from `signoff sim signoff/dawnbuck.toml BENCH --corner tt` on commit 0df1b73 (Sparse, 1 pA), and after, from the CI run of commit efec53d, with what each kind of figure resolves. Resolutions come from doc/resolution.rst: the spread between integrations of the same run and between windows.
+The start-up release adds supervisor and softstart to the converter and changes bias and control, and every converter bench now drives en high from t = 0 with the soft-start done. The table gives the converter's figures at tt before, from the CI run of commit efec53d, and after, from the CI run of commit 34b6960, with what each resolves (doc/resolution.rst).
 
 | Figure at tt | Before | After | Resolves |
 |---|---|---|---|
-| buck: mean output, 3.0, 3.6 and 4.2 V (V) | 1.0000, 1.0000, 1.0000 | 0.99997, 0.99993, 1.00004 | 0.1 mV |
-| buck: efficiency at 3.6 V, 27, -20 and 85 C (%) | 87.635, 87.899, 87.300 | 87.633, 87.902, 87.298 | 0.01 points |
-| buck: iq_ua at 3.6 V (uA) | 187.37 | 187.36 | 0.01 uA |
-| buck: drift at 3.0, 3.6 and 4.2 V (mV a cycle) | -0.0058, -0.0033, -0.0057 | 0.0023, 0.0045, -0.0081 | before 0.06 (10 cycles), after 0.005 |
-| buck: drift at 3.6 V, -20 and 85 C (mV a cycle) | 0.0126, 0.0008 | -0.0036, 0.0012 | the same |
-| irev_light, worst of 10 samples (mA) | 1.965 (sample 1) | 1.966 (sample 1) | 0.01 mA on the worst sample, 0.1 mA on others |
-| light_reg at 10 mA: mean output (V) | 1.00018 | 1.00017 | 0.1 mV |
-| light_reg at 10 mA: drift (mV a cycle) | 0.0176 | -0.0057 | before 0.05 (10 cycles), after 0.005 |
-| light_reg at 1 mA: mean output, nominal start (V) | 0.99765 | 0.99760 | 0.1 mV between runs; the window reads 2.5 mV from the settled level |
-| light_reg at 1 mA: drift, nominal start (mV a cycle) | -0.076 | -0.086 | the output still settles in the window |
-| light_reg at 1 mA: inductor current, started high (mA) | 0.000007 | 0.000007 | cycles skipped in both |
-| light_reg at 1 mA: inductor current over the first 10 cycles, started low (mA) | 5.339 | 5.349 | 0.05 mA |
-| light_reg at 1 mA: recovery, started low (cycles) | 12 | 12 | 1 cycle |
-| light_reg at 80 mA, 4.2 V: peak-to-peak (mV) and mean output (V) | 1.255, 1.00094 | 1.222, 1.00095 | 0.2 mV, 0.1 mV |
-| light_reg at 38 mA: peak-to-peak (mV) | 1.236 | 1.136 | 0.2 mV |
-| light5: PWM efficiency (%) | 69.922 (10 cycles) | 69.441 (100 cycles) | before 0.6 points, after 0.1 |
-| light5: light-load efficiency (%) | 84.722 (40 cycles) | 84.743 (10 cycles) | 0.03 points |
-| light5: gain (points) | 14.80 | 15.30 | 0.1 points |
-| light5: drift, PWM and light-load mode (mV a cycle) | 0.0124, -0.0014 | -0.0017, -0.0019 | 0.005 |
-| light_step: undershoot (mV) | 44.46 | 44.55 | 0.1 mV, the same step up |
-| light_step: overshoot (mV) | 25.13 | 31.12 | now against the cycle before the step down, 60 us after the step up |
-| light_step: output after the step up and down (mV) | 0.24, 4.81 (100 cycles) | 14.11, 12.59 (50 cycles) | now 50 cycles after each step |
+| buck: mean output, 3.0, 3.6 and 4.2 V (V) | 0.99997, 0.99993, 1.00004 | 1.00004, 1.00003, 1.00002 | 0.1 mV |
+| buck: efficiency at 3.6 V, 27, -20 and 85 C (%) | 87.633, 87.902, 87.298 | 87.615, 87.883, 87.280 | 0.01 points |
+| buck: iq_ua at 3.6 V (uA) | 187.36 | 192.16 | 0.01 uA |
+| buck: drift at 3.0 and 4.2 V (mV a cycle) | 0.0023, -0.0081 | -0.0019, 0.0066 | 0.005 at tt, 0.013 at ss_cold |
+| irev_light, worst of 10 samples (mA) | 1.966 | 1.965 | 0.01 mA on the worst sample |
+| light_reg at 10 mA: mean output (V) and drift (mV a cycle) | 1.00017, -0.0057 | 1.00016, -0.0061 | 0.1 mV, 0.005 |
+| light_reg at 1 mA: mean output (V), inductor current started low (mA) | 0.99760, 5.349 | 0.99774, 5.258 | 0.1 mV and 2.5 mV from the settled level, 0.05 mA |
+| light_reg at 80 mA, 4.2 V, and at 38 mA: peak-to-peak (mV) | 1.222, 1.136 | 1.395, 1.240 | 0.2 mV |
+| light5: PWM efficiency (%), gain (points) | 69.441, 15.30 | 69.255, 15.29 | 0.1 points |
+| light_step: undershoot, overshoot, 50 cycles after each step (mV) | 44.55, 31.12, 14.11, 12.59 | 44.63, 30.94, 14.01, 12.73 | 0.2 mV |
 
-Every figure of a bench whose measurement did not change moved by less than it resolves. The PWM efficiency at 5 mA and the drifts moved by what their old windows could not resolve, and the light_step figures after the step up changed with the bench.
+The controller current rose by 4.8 uA, the supervisor's own current while it runs (4.6 uA at tt), and the efficiencies fell by what that costs: 17 uW is 0.018 points at 80 mA and about 0.18 points at 5 mA, where it takes light5's PWM efficiency from 69.44 to 69.26 %, still over its 69 % row. The other figures moved by about what they resolve. The single mismatch samples of irev_light moved by up to 0.4 mA, because the added devices reorder the mismatch draws, while the worst of the ten stayed within 0.001 mA.
