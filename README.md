@@ -19,7 +19,7 @@ The converter starts itself. en, from 1.8 V logic, passes through supervisor, wh
 
 ## Results
 
-The figures below come from `signoff run signoff/dawnbuck.toml` in the CI run of commit efec53d (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores), and the start-up rows and the rows marked as changed from the CI run of commit 34b6960, which differ from the earlier run at tt as the before and after table under Converter benches gives. At ss_cold that run read powerup_uvlo at 0.00007 V, because its measure took hs above half of vdda while vdda was still near 0 V. The measure now judges hs only once vdda exceeds 1 V (commit after 34b6960), and on the same run's table it gives 3.47 V at ss_cold, the first edge at 111 us. erramp is simulated as its extracted layout in every bench, and the other blocks as schematics, all as transistors. The model's rows come from the model bench, which simulates bias, erramp (extracted), ramp, pwmcomp, control, driver and powerstage at each corner. Worst is the worst value over the corners tt (3.6 V, 27 C), ss_cold (3.0 V, -20 C, resistors and capacitors high) and ff_hot (4.2 V, 85 C, low), the supplies and temperatures that each row names, and its mismatch samples.
+The figures below come from `signoff run signoff/dawnbuck.toml` in the CI run of commit efec53d (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores), and the start-up rows and the rows marked as changed from the CI run of commit 34b6960, which differ from the earlier run at tt as the before and after table under Converter benches gives. At ss_cold that run read powerup_uvlo at 0.00007 V, because its measure took hs above half of vdda while vdda was still near 0 V. The measure now judges hs only once vdda exceeds 1 V (commit 0c79b33), and on the same run's table it gives 3.47 V at ss_cold, the first edge at 111 us. erramp is simulated as its extracted layout in every bench, and the other blocks as schematics, all as transistors. The model's rows come from the model bench, which simulates bias, erramp (extracted), ramp, pwmcomp, control, driver and powerstage at each corner. Worst is the worst value over the corners tt (3.6 V, 27 C), ss_cold (3.0 V, -20 C, resistors and capacitors high) and ff_hot (4.2 V, 85 C, low), the supplies and temperatures that each row names, and its mismatch samples.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -214,7 +214,7 @@ The drawn cell, with wells, diffusion, poly, metal1 to metal4, resistor implant 
 
 signoff is the project's sign-off tool, installed on the machine, and the project needs it. The last line of its report is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints first.
 
-The CI run of commit efec53d took 23 min 35 s of wall time on 8 cores and 141 CPU-minutes (8390 s of user and 80 s of system time), from `/usr/bin/time -v bash .ci/run` in a fresh clone with an empty HOME, against 25 minutes and 150 CPU-minutes. `make sim` takes about 3 minutes at its start, the converter's specification rows 17.5 minutes and its planted faults 3.4 minutes, and erramp's configuration runs beside them. The longest runs, light5 and the two of light_step (about 8 minutes each), set the end, because signoff queues them after the rows of the specification's own file.
+The start-up release does not meet its CI budget of 40 minutes and 280 CPU-minutes on 8 cores. The CI run of commit 34b6960 (`/usr/bin/time -v bash .ci/run` in a fresh clone with an empty HOME) had spent 18 minutes before its ten start-up runs began, because signoff queues them after the specification's own rows, and each of them then took 25 to 35 minutes of one thread, simulating 300 to 440 us at the 2 ns step limit. Its specification rows ended after 72 minutes, and its planted fault pwm_latch_swapped was still running at 90 minutes. That run's verdict could not be SIGNOFF OPEN, because powerup_uvlo read 0.00007 V at ss_cold through the fault of its measure described above, which commit 0c79b33 corrects. A full CI run of the corrected commit was not made in this release. The earlier CI run of commit efec53d, before start-up, took 23 min 35 s and 141 CPU-minutes.
 
 ## Converter benches
 
