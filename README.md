@@ -19,7 +19,7 @@ The converter starts itself. en, from 1.8 V logic, passes through supervisor, wh
 
 ## Results
 
-The figures below come from `signoff run signoff/dawnbuck.toml` in the CI run of commit efec53d (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores), and the start-up rows and the rows marked as changed from the CI run of commit 34b6960, which differ from the earlier run at tt as the before and after table under Converter benches gives. At ss_cold that run read powerup_uvlo at 0.00007 V, because its measure took hs above half of vdda while vdda was still near 0 V. The measure now judges hs only once vdda exceeds 1 V (commit 0c79b33), and on the same run's table it gives 3.47 V at ss_cold, the first edge at 111 us. erramp is simulated as its extracted layout in every bench, and the other blocks as schematics, all as transistors. The model's rows come from the model bench, which simulates bias, erramp (extracted), ramp, pwmcomp, control, driver and powerstage at each corner. Worst is the worst value over the corners tt (3.6 V, 27 C), ss_cold (3.0 V, -20 C, resistors and capacitors high) and ff_hot (4.2 V, 85 C, low), the supplies and temperatures that each row names, and its mismatch samples.
+The figures below come from `signoff run signoff/dawnbuck.toml` in the CI run of commit efec53d (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores), and the start-up rows and the rows marked as changed from the CI run of commit 34b6960, which differ from the earlier run at tt as the before and after table under Converter benches gives. `signoff sim signoff/dawnbuck.toml powerup --corner ss_cold` on commit 33e7ea3 meets powerup_uvlo at 3.47 V. At ss_cold the CI run read powerup_uvlo at 0.00007 V, because its measure took hs above half of vdda while vdda was still near 0 V. The measure now judges hs only once vdda exceeds 1 V (commit 0c79b33), and on the same run's table it gives 3.47 V at ss_cold, the first edge at 111 us. erramp is simulated as its extracted layout in every bench, and the other blocks as schematics, all as transistors. The model's rows come from the model bench, which simulates bias, erramp (extracted), ramp, pwmcomp, control, driver and powerstage at each corner. Worst is the worst value over the corners tt (3.6 V, 27 C), ss_cold (3.0 V, -20 C, resistors and capacitors high) and ff_hot (4.2 V, 85 C, low), the supplies and temperatures that each row names, and its mismatch samples.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -66,7 +66,7 @@ The figures below come from `signoff run signoff/dawnbuck.toml` in the CI run of
 | prebias_overshoot, peak after ss_done over 1.0 V | at most 10 mV | 6.92 mV | ss_cold (tt 3.88 mV) |
 | prebias_pwm_droop, prebias_pwm_irev, prebias_pwm_overshoot, the same in PWM mode | 5 mV, 15 mA, 10 mV | 0.021 mV, 1.97 mA, 2.12 mV | tt |
 | powerup_uvlo, vdda at the first switching edge, 0 to 3.6 V in 100 us | at least 2.70 V | 3.41 V at tt; at ss_cold the CI run read 0.00007 V, see below | tt and ss_cold |
-| powerup_overshoot | at most 10 mV | 3.84 mV | ss_cold (tt 2.54 mV) |
+| powerup_overshoot | at most 10 mV | 3.84 mV over the last 10 cycles' mean, which at ss_cold is not settled (1.0085 V, falling 0.34 mV a cycle), so against 1.0 V the peak is about 12 mV and the row is not trusted there | ss_cold (tt 2.54 mV) |
 | restart_irev, restart_overshoot, en low for 20 us at 80 mA | 15 mA, 10 mV | 1.94 mA, 2.41 mV | tt |
 | shutdown_tt, vdda and pvin current with en low | at most 1 uA | 0.38 uA | tt, 3.6 V |
 | shutdown_ff_hot (stretch, printed) | 1 uA | 0.74 uA | ff_hot, 4.2 V |
