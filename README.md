@@ -214,7 +214,7 @@ The drawn cell, with wells, diffusion, poly, metal1 to metal4, resistor implant 
 
 signoff is the project's sign-off tool, installed on the machine, and the project needs it. The last line of its report is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints first.
 
-The start-up release does not meet its CI budget of 40 minutes and 280 CPU-minutes on 8 cores. The CI run of commit 34b6960 (`/usr/bin/time -v bash .ci/run` in a fresh clone with an empty HOME) had spent 18 minutes before its ten start-up runs began, because signoff queues them after the specification's own rows, and each of them then took 25 to 35 minutes of one thread, simulating 300 to 440 us at the 2 ns step limit. Its specification rows ended after 72 minutes, and its planted fault pwm_latch_swapped was still running at 90 minutes. That run's verdict could not be SIGNOFF OPEN, because powerup_uvlo read 0.00007 V at ss_cold through the fault of its measure described above, which commit 0c79b33 corrects. A full CI run of the corrected commit was not made in this release. The earlier CI run of commit efec53d, before start-up, took 23 min 35 s and 141 CPU-minutes.
+The start-up release does not meet its CI budget of 40 minutes and 280 CPU-minutes on 8 cores. The CI run of commit 34b6960 (`/usr/bin/time -v bash .ci/run` in a fresh clone with an empty HOME) had spent 18 minutes before its ten start-up runs began, because signoff queues them after the specification's own rows, and each of them then took 25 to 35 minutes of one thread, simulating 300 to 440 us at the 2 ns step limit. Its specification rows ended after 72 minutes, and the whole run took 1 h 41 min 52 s of wall time and 528 CPU-minutes (31555 s of user and 127 s of system time), against 40 minutes and 280 CPU-minutes. It ended SIGNOFF FAIL on the converter: powerup_uvlo at ss_cold (below), and the planted fault pwm_latch_swapped, whose faulted buck run did not finish within signoff's 30 minutes, so the fault was not caught. erramp's configuration ended SIGNOFF PASS. That run's verdict could not be SIGNOFF OPEN, because powerup_uvlo read 0.00007 V at ss_cold through the fault of its measure described above, which commit 0c79b33 corrects. A full CI run of the corrected commit was not made in this release. The earlier CI run of commit efec53d, before start-up, took 23 min 35 s and 141 CPU-minutes.
 
 ## Converter benches
 
