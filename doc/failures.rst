@@ -177,7 +177,7 @@ Each failure met while the circuits were designed, with its cause and the fix th
      - The choice is made in .param, and the B source takes the two products. The power-up run then switched first at 3.41 V of vdda.
    * - The start from 0 V read a fall of 3.98 mV in the output's cycle mean and a peak of 152 mA with a 5 ns step limit, against none and 145 mA with 2 ns (startup at tt, the same circuits, signoff sim and ngspice on a copy of its deck).
      - With 5 ns steps the zero-cross latch tripped in five cycles of the ramp while 50 to 120 mA flowed, and the low side's body diode then took the rest of the off-time, so the inductor current fell to about 10 mA and the output dipped.
-     - Every start-up run keeps the converter benches' 2 ns limit, which costs about 1.5 times the run time of 5 ns.
+     - Every start-up run keeps the converter benches' 2 ns limit. Over the first 160 us at tt it cost 1.26 times the run time of 5 ns, because most time points of a cycle lie in its edges under either limit.
    * - powerup_uvlo read 0.00007 V at ss_cold in the CI run of commit 34b6960, though the converter first switched at 111 us with vdda at 3.47 V.
      - The measure took the first time hs exceeded half of vdda, and with vdda near 0 V a few microvolts of hs did.
      - hs is judged only once vdda exceeds 1 V, below which no gate of a 5 V device switches, and an hs already high at that moment counts as an edge there (measure/startup.py and its tests).

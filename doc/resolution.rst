@@ -190,7 +190,7 @@ Every start at tt reaches the same level, 1.0000 V within 0.3 mV. At ff_hot the 
 Start-up runs
 -------------
 
-The start-up benches run from en (or from the supply's rise) to 30 us after ss_done, about 330 us at tt, with gear, KLU and the converter benches' 2 ns step limit. A 5 ns limit would run them about 1.5 times faster, so the start from 0 V at tt was run both ways on the same circuits (``signoff sim signoff/dawnbuck.toml startup --corner tt`` with 5 ns on the circuits that commit 826c6d0 holds, before that commit's board file, and ngspice on a copy of the same deck with 2 ns).
+The start-up benches run from en (or from the supply's rise) to 30 us after ss_done, about 330 us at tt, with gear, KLU and the converter benches' 2 ns step limit. A 5 ns limit ran the whole start about 1.5 times faster in the comparison below, so the start from 0 V at tt was run both ways on the same circuits (``signoff sim signoff/dawnbuck.toml startup --corner tt`` with 5 ns on the circuits that commit 826c6d0 holds, before that commit's board file, and ngspice on a copy of the same deck with 2 ns).
 
 .. list-table::
    :header-rows: 1
@@ -218,3 +218,7 @@ The start-up benches run from en (or from the supply's rise) to 30 us after ss_d
      - 33.59
 
 At 5 ns the zero-cross latch tripped falsely in five cycles of the ramp while 50 to 120 mA flowed, and each trip left the rest of the off-time on the low side's body diode, so the output's cycle mean fell by up to 4 mV against startup_monotonic's 1 mV. No such trip is seen at 2 ns, which the benches keep. The start-up time, peak current, overshoot and lead moved by 3 us, 7 mA, 0.4 mV and 0.7 mV between the two, well inside their limits, and those differences are taken as what the figures resolve. The settled output is the mean of the run's last 10 cycles, and its drift there is printed (-0.06 mV a cycle at tt), so the overshoot against it can read up to about 0.5 mV low against the fully settled level.
+
+The cost of the step limit was measured again over the first 160 us of the same start at tt, on copies of the startup deck of commit 19271fe run by ngspice on one thread beside four other runs. At 2 ns the run took 1573 s with 124041 accepted and 21221 rejected time points, and at 5 ns it took 1250 s with 77653 and 20798. About 300 accepted points of each switching cycle fall in its edges, where ngspice takes steps of 20 to 60 ps under either limit, so the limit sets only the rest and 5 ns saves about a fifth of the run. In the 5 ns run the zero-cross latch was reset falsely at 94.19 us with 116 mA flowing. hs fell from 3.6 to 0.39 V within one step of 1.67 ns, and the solution at the end of that step already had ls_en at 0.84 V while blank_done still held the latch set, so the low side stayed off for 768 ns. In cycles 21 and 22, with the output still near 0 V, both runs reset the latch at 33 and 38 mA, because the inductor current hardly falls there and the comparator's early-trip threshold is reached with current still flowing forward.
+
+``.options bypass=1`` ran the first 20 us in 78 s against 92 s, but vref_ss rose about 3 % more slowly (69.0 against 72.2 mV at 19.9 us), so the benches do not use it.
