@@ -181,3 +181,6 @@ Each failure met while the circuits were designed, with its cause and the fix th
    * - powerup_uvlo read 0.00007 V at ss_cold in the CI run of commit 34b6960, though the converter first switched at 111 us with vdda at 3.47 V.
      - The measure took the first time hs exceeded half of vdda, and with vdda near 0 V a few microvolts of hs did.
      - hs is judged only once vdda exceeds 1 V, below which no gate of a 5 V device switches, and an hs already high at that moment counts as an edge there (measure/startup.py and its tests).
+   * - CI was to end within 40 minutes and 280 CPU-minutes once the start-up runs were added, and the CI run of commit 34b6960 took 1 h 42 min and 528 CPU-minutes. signoff sim of startup at tt then did not end within the bench's 45 minutes beside four other runs.
+     - Each start-up run simulates 300 to 440 us of the whole converter, and about 300 accepted time points of every switching cycle lie in its edges, at steps of 20 to 60 ps under any step limit (ngspice on copies of the startup deck at tt, commit 19271fe).
+     - A 5 ns step limit saved about a fifth of the run time but let the zero-cross latch be reset within one step across the fall of hs, and ``.options bypass=1`` saved about a sixth but slowed vref_ss by 3 %, so neither was kept. The start-up benches allow 120 minutes, and ci:time stays in signoff/pending.
