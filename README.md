@@ -58,7 +58,7 @@ The figures below come from `signoff run signoff/dawnbuck.toml` in the CI run of
 | light5_light_settled, drift at 5 mA, light-load mode | within 0.02 mV a cycle | -0.0019 mV a cycle | tt, 3.6 V |
 | startup_time, en to the output within 0.98 to 1.02 V for good, 80 mA, PWM mode, from 0 V | 150 to 350 us | 287.4 us | ss_cold (tt 255.3 us, ff_hot 228.2 us) |
 | startup_il_peak, peak inductor current, the same start | at most 200 mA | 161.2 mA | ss_cold (tt 145.0 mA) |
-| startup_overshoot, over the settled output | at most 10 mV | 5.15 mV | ss_cold (tt 2.65 mV) |
+| startup_overshoot, over the settled output | at most 10 mV | 5.15 mV over the last 10 cycles' mean, which at ss_cold is not settled (1.0135 V, falling 0.51 mV a cycle), so against 1.0 V the peak is about 18.6 mV and the row is not trusted there | ss_cold (tt 2.65 mV) |
 | startup_monotonic, largest fall of the output's cycle mean while it rises | at most 1 mV | 0.00 mV | every corner |
 | startup_dcm, changes of dcm before ss_done | 0 | 0 | every corner |
 | prebias_droop, fall below 0.5 V up to ss_done, light-load mode, no load | at most 5 mV | 0.022 mV | ff_hot |
@@ -214,7 +214,7 @@ The drawn cell, with wells, diffusion, poly, metal1 to metal4, resistor implant 
 
 signoff is the project's sign-off tool, installed on the machine, and the project needs it. The last line of its report is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints first.
 
-The start-up release does not meet its CI budget of 40 minutes and 280 CPU-minutes on 8 cores. The CI run of commit 34b6960 (`/usr/bin/time -v bash .ci/run` in a fresh clone with an empty HOME) had spent 18 minutes before its ten start-up runs began, because signoff queues them after the specification's own rows, and each of them then took 25 to 35 minutes of one thread, simulating 300 to 440 us at the 2 ns step limit. Its specification rows ended after 72 minutes, and the whole run took 1 h 41 min 52 s of wall time and 528 CPU-minutes (31555 s of user and 127 s of system time), against 40 minutes and 280 CPU-minutes. It ended SIGNOFF FAIL on the converter: powerup_uvlo at ss_cold (below), and the planted fault pwm_latch_swapped, whose faulted buck run did not finish within signoff's 30 minutes, so the fault was not caught. erramp's configuration ended SIGNOFF PASS. That run's verdict could not be SIGNOFF OPEN, because powerup_uvlo read 0.00007 V at ss_cold through the fault of its measure described above, which commit 0c79b33 corrects. A full CI run of the corrected commit was not made in this release. The earlier CI run of commit efec53d, before start-up, took 23 min 35 s and 141 CPU-minutes.
+The start-up release does not meet its CI budget of 40 minutes and 280 CPU-minutes on 8 cores. The CI run of commit 34b6960 (`/usr/bin/time -v bash .ci/run` in a fresh clone with an empty HOME) had spent 18 minutes before its ten start-up runs began, because signoff queues them after the specification's own rows, and each of them then took 25 to 35 minutes of one thread, simulating 300 to 440 us at the 2 ns step limit. Its specification rows ended after 72 minutes, and the whole run took 1 h 41 min 52 s of wall time and 528 CPU-minutes (31555 s of user and 127 s of system time), against 40 minutes and 280 CPU-minutes. It ended SIGNOFF FAIL on the converter: powerup_uvlo at ss_cold (below), and the planted fault pwm_latch_swapped, whose faulted buck run did not finish within signoff's 30 minutes, so the fault was not caught. erramp's configuration ended SIGNOFF PASS. That run's verdict could not be SIGNOFF OPEN, because powerup_uvlo read 0.00007 V at ss_cold through the fault of its measure described above, which commit 0c79b33 corrects. A CI run of commit 38682f3, in which each start-up bench may run 120 minutes in place of 45, was started the same way, with one other ngspice run beside it for its first 106 minutes. It began its start-up runs 62 minutes in, and they took 81 to 110 minutes of one thread each (startup, prebias and prebias_pwm; 110 minutes for startup at ss_cold), against 25 to 35 in the run of commit 34b6960. The figures of those seven runs equal that run's. powerup at tt began 91 minutes in, and powerup at ss_cold and restart 149 minutes in, and the run had not ended 3 hours in, when this was written, so it gives no verdict and no CI time. The earlier CI run of commit efec53d, before start-up, took 23 min 35 s and 141 CPU-minutes.
 
 ## Converter benches
 
