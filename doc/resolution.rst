@@ -190,7 +190,7 @@ Every start at tt reaches the same level, 1.0000 V within 0.3 mV. At ff_hot the 
 Start-up runs
 -------------
 
-The start-up benches run from en (or from the supply's rise) to 30 us after ss_done, about 330 us at tt, with gear, KLU and the converter benches' 2 ns step limit. A 5 ns limit ran the whole start about 1.5 times faster in the comparison below, so the start from 0 V at tt was run both ways on the same circuits (``signoff sim signoff/dawnbuck.toml startup --corner tt`` with 5 ns on the circuits that commit 826c6d0 holds, before that commit's board file, and ngspice on a copy of the same deck with 2 ns).
+The start-up benches run from en (or from the supply's rise) to 30 us after ss_done, about 330 us at tt, with gear, KLU and the converter benches' 2 ns step limit. A 5 ns limit takes fewer time points, so the start from 0 V at tt was run both ways on the same circuits (``signoff sim signoff/dawnbuck.toml startup --corner tt`` with 5 ns on the circuits that commit 826c6d0 holds, before that commit's board file, and ngspice on a copy of the same deck with 2 ns).
 
 .. list-table::
    :header-rows: 1
