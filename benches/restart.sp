@@ -1,8 +1,6 @@
 dawnbuck restart: running at 80 mA in pwm mode, en low for 20 us while the inductor carries current, then high
 .param iload=80m light=0 dvout=0
 .param comp0={ramp_valley+ramp_slope*((1.0+iload*1.3)/vdd*1u-40n)}
-.param t_after=30u
-.csparam timer_stop={vdd*t_after*1e6}
 .csparam en_off_s={t_en_off}
 .csparam vdd_s={vdd}
 * the step limit of the other start-up runs
@@ -10,11 +8,7 @@ dawnbuck restart: running at 80 mA in pwm mode, en low for 20 us while the induc
 .include circuits/dawnbuck.spice
 .include benches/converter.inc
 .param t_en_off=10u t_en_on=30u
-
-* bench timer, as in the other start-up runs
-gtimer 0 timer xtop.ss_done 0 1u
-ctimer timer 0 1p
-.ic v(timer)=0
+.include benches/timer.inc
 
 .control
 save v(out) i(vil) v(vdda) v(en) v(xtop.ss_done) v(timer)

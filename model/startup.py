@@ -6,6 +6,7 @@ from dataclasses import dataclass, replace
 import numpy as np
 from scipy import integrate
 
+from measure.startup import BAND, entry_time as measured_entry_time
 from model import transient
 
 # comp's floor clamp draws this current per volt that comp lies under its floor out of sum, so the
@@ -13,7 +14,6 @@ from model import transient
 # clamped loop's damping is 0.08 at ff_hot.
 CLAMP_GM = 3e-4
 
-BAND = (0.98, 1.02)
 AFTER = 100e-6
 
 
@@ -216,11 +216,10 @@ class Figures:
 
 def entry_time(time_s, output, band=BAND):
     """From en until the output enters the band and stays there to the end, nan if it ends outside."""
-    inside = (output >= band[0]) & (output <= band[1])
-    if not inside[-1]:
+    try:
+        return measured_entry_time(time_s, output, band)
+    except ValueError:
         return math.nan
-    outside = np.nonzero(~inside)[0]
-    return 0.0 if outside.size == 0 else time_s[outside[-1] + 1]
 
 
 def mid_ramp(soft, vref, precharge):

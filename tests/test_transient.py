@@ -428,9 +428,9 @@ def test_taper_wider_than_the_ramp_fails():
 def test_entry_time_into_the_band():
     time = np.arange(0, 100e-6, 1e-6)
     output = np.minimum(time / 50e-6 + 0.005, 1.0)
-    assert startup.entry_time(time, output) == pytest.approx(49e-6)
+    assert startup.entry_time(time, output) == pytest.approx(48.75e-6)
     output[70] = 1.03
-    assert startup.entry_time(time, output) == pytest.approx(71e-6)
+    assert startup.entry_time(time, output) == pytest.approx(70e-6 + 1e-6 / 3)
     output[-1] = 0.97
     assert math.isnan(startup.entry_time(time, output))
 
