@@ -184,3 +184,6 @@ Each failure met while the circuits were designed, with its cause and the fix th
    * - CI was to end within 40 minutes and 280 CPU-minutes once the start-up runs were added, and the CI run of commit 34b6960 took 1 h 42 min and 528 CPU-minutes. signoff sim of startup at tt then did not end within the bench's 45 minutes beside four other runs.
      - Each start-up run simulates 300 to 440 us of the whole converter, and about 300 accepted time points of every switching cycle lie in its edges, at steps of 20 to 60 ps under any step limit (ngspice on copies of the startup deck at tt, commit 19271fe).
      - A 5 ns step limit saved about a fifth of the run time but let the zero-cross latch be reset within one step across the fall of hs, and ``.options bypass=1`` saved about a sixth but slowed vref_ss by 3 %, so neither was kept. The start-up benches allow 120 minutes, and ci:time stays in signoff/pending.
+   * - The start from 0 V at ss_cold overshot 1.0 V by 18.2 mV in the output's cycle mean, 11 us after ss_done, and took about 100 us to settle to 1.0001 V (ngspice on a copy of the signoff sim deck of startup at ss_cold, run on to 150 us after ss_done, commit c28d2e9). At tt the same start shows no step at ss_done.
+     - In PWM mode the zero-cross path runs until ss_done. With the full low side on (about 0.22 ohm), sw sits 10 to 25 mV below pgnd through the off-time, and at ss_cold the comparator tripped in every cycle of the ramp about 240 ns after hs fell, at sw near -22 mV with about 100 mA still flowing; the body diode then carried the rest of the off-time for about 500 ns (ngspice probes of 60 to 100 us and 80 to 82 us of the same deck). The duty needed for it held comp 53 mV higher than after ss_done, when the path stops, so the first cycles after ss_done ran at too high a duty.
+     - Not fixed. The comparator's early-trip threshold suits the light-load low side (sw on a 0.16 mV/ns ramp) and not the slow ramp of the full low side. startup_overshoot and powerup_overshoot at ss_cold stay in signoff/pending. The 5 ns trips at tt above may be the same threshold met on a coarser step; that was not checked.
