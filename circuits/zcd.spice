@@ -23,10 +23,10 @@ xmb2 g g pgnd agnd sky130_fd_pr__nfet_g5v0d10v5 l=5 w=14 ad=4.06 as=4.06 pd=28.5
 * charge return to g
 * each time sw falls below the input threshold the input units draw about 0.23 pC of channel charge from g, and give it back when sw rises
 * left alone, g sat 70 mV low after the low side turned on, and 20 mA of forward current read as reversed
-* a minimum replica of the input turns with them, and a cap from g to its inverse returns the same charge at each edge
+* a small replica of the input turns just after them, and a cap from g to its inverse returns the same charge at each edge
 xpr1 rc ib_zcd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 l=8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one copy, flows only while sw is low
 xpr2 r g rc vdda sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode like xp1c
-xnr r g sw agnd sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, its own channel charge is negligible
+xnr r g sw agnd sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times the input's density less, so it flips after the input at 25 to 120 mV of sw; at w=1 it flipped first at ss_cold and its kick tripped zc at -16 mV
 xqp1 swn_1 r vdda vdda sky130_fd_pr__pfet_g5v0d10v5 l=2 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, limits the current while r rises slowly
 xqp2 swn light_b swn_1 vdda sky130_fd_pr__pfet_g5v0d10v5 l=2 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xqn1 swn r agnd agnd sky130_fd_pr__nfet_g5v0d10v5 l=2 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
