@@ -186,7 +186,7 @@ The plan was reviewed before design work by hand calculation, and the plan was c
      - Soft-start drives the amplifier's non-inverting input, so the integrator holds fb about 34 mV above vref_ss while it rises, and a ramp that stops at vref leaves that lead as an overshoot.
      - serious
      - Fixed. vref_ss approaches vref exponentially, with a time constant near 54 us over about 270 mV (case 38 needed more than the planned 20 us).
-     - startup prints the lead at mid-ramp, 34.3 mV at tt, 38.1 at ss_cold and 31.8 at ff_hot, in the CI run of commit 34b6960, where startup_overshoot reads as met at every corner. At ss_cold it is read against an output still settling; run on to 150 us after ss_done, the output peaks 18.2 mV over 1.0 V (case 40). The model's ramp without the taper overshoots by 42 mV at tt (doc/records.rst).
+     - startup prints the lead at mid-ramp, 34.3 mV at tt, 38.1 at ss_cold and 31.8 at ff_hot, in the CI run of commit 34b6960, where startup_overshoot reads as met at every corner. At ss_cold it was read against an output still settling, and run on to 150 us after ss_done the output peaked 18.2 mV over 1.0 V (case 40). The model's ramp without the taper overshoots by 42 mV at tt (doc/records.rst).
    * - 38
      - Light-load mode selected, no load, pre-charged output: at ss_done fb is still high, and only the load could pull the output down.
      - serious
@@ -201,7 +201,7 @@ The plan was reviewed before design work by hand calculation, and the plan was c
      - PWM selected and a light load: near the top of the ramp the zero-cross comparator, early with both segments, ends cycles on the body diode, and forced continuous conduction at ss_done takes that away in one step.
      - serious
      - Tested. prebias_pwm holds its overshoot after ss_done and reads its reverse current up to ss_done.
-     - prebias_pwm_overshoot, 2.1 mV at tt, in the CI run of commit 34b6960. The step's other side is case 42. Not met at 80 mA at ss_cold: there the comparator ends every cycle of the ramp about 240 ns after hs falls with about 100 mA flowing, and the step at ss_done gives an overshoot of 18.2 mV over 1.0 V (startup at ss_cold run on to 150 us after ss_done, ngspice on a copy of its signoff sim deck, commit c28d2e9; doc/failures.rst). startup_overshoot and powerup_overshoot stay in signoff/pending.
+     - prebias_pwm_overshoot, 2.1 mV at tt, in the CI run of commit 34b6960. The step's other side is case 42. At 80 mA at ss_cold the comparator ended every cycle of the ramp about 240 ns after hs fell with about 100 mA flowing, and the step at ss_done gave an overshoot of 18.2 mV over 1.0 V (startup at ss_cold run on to 150 us after ss_done, commit c28d2e9). The early trip came from zcd's charge-return replica, which flipped before the input at ss_cold; with the replica four times wider the same run on commit d64f078 peaks 3.0 mV over 1.0 V and the power-up 3.3 mV (ngspice on copies of the signoff sim decks; doc/failures.rst).
    * - 41
      - The CI budget counted too few start-up runs at too low a cost.
      - serious

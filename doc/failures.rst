@@ -187,6 +187,9 @@ Each failure met while the circuits were designed, with its cause and the fix th
    * - The start from 0 V at ss_cold overshot 1.0 V by 18.2 mV in the output's cycle mean, 11 us after ss_done, and took about 100 us to settle to 1.0001 V (ngspice on a copy of the signoff sim deck of startup at ss_cold, run on to 150 us after ss_done, commit c28d2e9). At tt the same start shows no step at ss_done.
      - In PWM mode the zero-cross path runs until ss_done. With the full low side on (about 0.22 ohm), sw sits 10 to 25 mV below pgnd through the off-time, and at ss_cold the comparator tripped in every cycle of the ramp about 240 ns after hs fell, at sw near -22 mV with about 100 mA still flowing; the body diode then carried the rest of the off-time for about 500 ns (ngspice probes of 60 to 100 us and 80 to 82 us of the same deck). The duty needed for it held comp 53 mV higher than after ss_done, when the path stops, so the first cycles after ss_done ran at too high a duty.
      - Not fixed at first: the comparator's early-trip threshold was taken to suit the light-load low side and not the slow ramp of the full low side.
+   * - The planted fault pwm_latch_swapped was not caught in the CI run of commit 34b6960: its buck run at tt did not end within signoff's 30 minutes on the converter with supervisor and softstart.
+     - In the bench's second run the faulted latch set hs at the clock edge at 6 us while the inductor carried -155 mA, sw rose to 4.84 V against pvin at 3.60 V, and the coupling through the high side lifted gpb 0.73 V above pvin, so the pull-up of the gpb buffer (xgpb4p) ran reversed. ngspice then accepted time points at 6.00486 us with steps of 0.4 to 7 attoseconds, above its smallest step, so it never stopped with an error (ngspice on copies of the faulted deck at tt). With Sparse, trap or a 1 pA current tolerance the run passed that time on another path on which the edge does not come.
+     - No change of the integration was taken, since none was shown to cure the stall. With the zero-cross replica of commit d64f078 the faulted run at tt takes another path and ends in 4 minutes at 3.19 V, failing regulation_tt (signoff sim on a patched copy, alone on the machine). The cause of the stall is not removed, so the catch rests on that path.
    * - zcd alone, on sw held after its fall and then rising at 0.03 mV/ns, tripped at -14.3 mV at ss_cold against -5.0 mV at tt and -7.4 mV at ff_hot (ngspice on copies of the zcd_trip deck, commit 0572046).
      - The charge-return replica (w = 1 um) flipped at -14.6 mV of sw at ss_cold, before the input units' own threshold (-3.3 mV without the return cap), and its kick through the 65 fF cap took g down about 35 mV, which tripped zc. At tt and ff_hot it flipped at +27 and +72 mV, after the input. This early trip, not the input's threshold, cut the off-time short in the start from 0 V at ss_cold.
-     - The replica is 4 um wide, so it flips at +61 mV at ss_cold, +101 mV at tt and above +110 mV at ff_hot, after the input at every corner. zcd alone then trips at -3.3 mV at ss_cold on the same ramp and not at all on a PWM off-time at -31 to -14 mV. zcd_trip moves from 1.38 mA early to 0.98 mA late at ss_cold and by 0.1 mA at tt and ff_hot (signoff sim), and irev_light reads 1.70 mA at ss_cold and 1.79 mA at ff_hot over 10 mismatch samples (signoff sim), against 2.11 mA at ss_cold before.
+     - The replica is 4 um wide, so it flips at +61 mV at ss_cold, +101 mV at tt and above +110 mV at ff_hot, after the input at every corner. zcd alone then trips at -3.3 mV at ss_cold on the same ramp and not at all on a PWM off-time at -31 to -14 mV. zcd_trip moves from 1.38 mA early to 0.98 mA late at ss_cold and by 0.1 mA at tt and ff_hot (signoff sim), and irev_light reads 1.70 mA at ss_cold and 1.79 mA at ff_hot over 10 mismatch samples (signoff sim), against 2.11 mA in the CI run of commit efec53d. Run on to 150 us after ss_done (ngspice on copies of the signoff sim decks at ss_cold, commit d64f078), the start from 0 V peaks at 1.00304 V in the output's cycle mean at ss_done and settles to 0.99995 V (-0.006 mV a cycle over the last 10 cycles), and the power-up peaks at 1.00325 V and settles to 0.99988 V, against 18.2 mV and about 12 mV over 1.0 V before.
