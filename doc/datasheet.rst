@@ -275,7 +275,7 @@ The curves are plots kept beside this document. The table gives the source of ea
      - Schematic with erramp extracted, ``make plots`` on commit 23bdbf4
    * - doc/startup.png
      - en, ss_done, vref_ss, the output and the inductor current during a start from 0 V at 80 mA in PWM mode, tt, 3.6 V
-     - Schematic with erramp extracted, the startup bench's table of the CI run of commit 34b6960, drawn by doc/startup_plot.py
+     - Schematic with erramp extracted, the startup bench's table of the CI run of commit 2acb6a4, drawn by doc/startup_plot.py
    * - doc/records/startup_tt.png
      - Start-up of the model at tt, with and without the taper, and pre-charged in both modes
      - Model, ``make records-model`` on commit 34b6960 from the model bench's parameter files of the CI run of commit 826c6d0
@@ -309,7 +309,7 @@ The figures of the sequence at tt are in the block table of the README (supervis
 
 .. figure:: startup.png
 
-   Start-up from 0 V at 80 mA in PWM mode, tt, 3.6 V (schematic with erramp extracted, CI run of commit 34b6960).
+   Start-up from 0 V at 80 mA in PWM mode, tt, 3.6 V (schematic with erramp extracted, CI run of commit 2acb6a4).
 
 Pre-charged output
 ^^^^^^^^^^^^^^^^^^

@@ -136,7 +136,7 @@ The plan was reviewed before design work by hand calculation, and the plan was c
      - Start-up as planned lets the dcm detector run while ss_done is low. Each change of dcm kicks comp (0.45 to 0.86 V in the light-load step, dcm changing five times in 9 us, the inductor current spiking to 160 mA), which mid-ramp breaks the monotonic rise and the 200 mA peak.
      - serious
      - Fixed. control holds dcm low and the dcm latch reset while ss_done is low, and the zero-cross path alone stops reverse current.
-     - startup_dcm (no change of dcm before ss_done), startup_monotonic (no fall) and startup_il_peak (161 mA at worst, ss_cold) at three corners in the CI run of commit 34b6960; control_seq's ss_ok with idle cycles during soft-start (signoff sim on commit 826c6d0).
+     - startup_dcm (no change of dcm before ss_done), startup_monotonic (no fall) and startup_il_peak (152 mA at worst, ff_hot) at three corners in the CI run of commit 2acb6a4; control_seq's ss_ok with idle cycles during soft-start (signoff sim on commit 826c6d0).
    * - 33
      - buck_settled and light_settled read the difference of two half-window means over 10 cycles, which moves by about 0.01 mV a cycle when only the integration changes. Both rows missed at their own noise floor.
      - serious
@@ -161,22 +161,22 @@ The plan was reviewed before design work by hand calculation, and the plan was c
      - With the on-chip reference, en_int depends only on en and uvlo while the reference takes up to 50 us to start, so soft-start can hand over at once, and on a supply ramp uvlo compares against a vref still near zero.
      - serious
      - Fixed for the bench's reference. supervisor asserts en_int only with ref_ok (vref above about 0.86 V at tt, 0.81 to 0.91 V over the corners and crossings), and each comparator's output can be pulled high only by a bias copy, so uvlo reads low without the bias. The on-chip reference and its start-up bench are the next release's.
-     - supervisor_dc at three corners and the five crossings (ngspice with each corner's header on the circuit that commit 826c6d0 holds, and signoff sim at tt), ngspice runs of the block with no ibias and with vref at 0 V, which never raised en_int, and powerup, whose first switching edge comes at 3.4 V of vdda (CI run of commit 34b6960).
+     - supervisor_dc at three corners and the five crossings (ngspice with each corner's header on the circuit that commit 826c6d0 holds, and signoff sim at tt), ngspice runs of the block with no ibias and with vref at 0 V, which never raised en_int, and powerup, whose first switching edge comes at 3.41 V of vdda at tt and 3.47 V at ss_cold (CI run of commit 2acb6a4).
    * - 24
      - Forcing light-load mode until ss_done puts segment B in at the handover, so at 80 mA sw's mean rises about 130 mV and the output overshoots 12 to 17 mV.
      - serious
      - Fixed. The segments and ib_cmp hold light_load's value from en_int to ss_done, and only the zero-cross path and dcm are forced.
-     - startup_overshoot, 5.1 mV at worst (ss_cold) against 10, in the CI run of commit 34b6960; control_seq's ss_ok with light_load changed during soft-start.
+     - startup_overshoot, 3.5 mV at worst (ff_hot) against 10, in the CI run of commit 2acb6a4; control_seq's ss_ok with light_load changed during soft-start.
    * - 25
      - Start-up peak current with segment A alone reaches 189 mA at tt and about 213 mA at ff_hot, and comp winds up below the ramp valley before the first pulse.
      - serious
      - Fixed. Both segments in PWM mode, and comp held at agnd until vref_ss is released and then from below at the ramp valley less 20 mV (22 mV at tt, softstart_tr) while ss_done is low.
-     - startup_il_peak, 161 mA at worst (ss_cold), in the CI run of commit 34b6960.
+     - startup_il_peak, 152 mA at worst (ff_hot), in the CI run of commit 2acb6a4.
    * - 29
      - Shutdown current at ff_hot: the switch arrays leak 60 to 100 times more at 85 C, so 10 to 30 uA was expected.
      - minor
      - The row holds 1 uA at tt, and the ff_hot figure is printed as a stretch row. The simulation gives far less than expected at ff_hot, 31 nA from pvin, and most of the current is the clock switching gates in control.
-     - shutdown_tt, 0.38 uA at tt and 3.6 V, and shutdown_ff_hot, 0.74 uA at ff_hot and 4.2 V, in the CI run of commit 34b6960.
+     - shutdown_tt, 0.38 uA at tt and 3.6 V, and shutdown_ff_hot, 0.74 uA at ff_hot and 4.2 V, in the CI run of commit 2acb6a4.
    * - 30
      - ib_ss left on after the handover pushes about 0.1 uA into the reference's output, about 10 mV at its impedance.
      - minor
@@ -186,32 +186,32 @@ The plan was reviewed before design work by hand calculation, and the plan was c
      - Soft-start drives the amplifier's non-inverting input, so the integrator holds fb about 34 mV above vref_ss while it rises, and a ramp that stops at vref leaves that lead as an overshoot.
      - serious
      - Fixed. vref_ss approaches vref exponentially, with a time constant near 54 us over about 270 mV (case 38 needed more than the planned 20 us).
-     - startup prints the lead at mid-ramp, 34.3 mV at tt, 38.1 at ss_cold and 31.8 at ff_hot, in the CI run of commit 34b6960, where startup_overshoot reads as met at every corner. At ss_cold it was read against an output still settling, and run on to 150 us after ss_done the output peaked 18.2 mV over 1.0 V (case 40). The model's ramp without the taper overshoots by 42 mV at tt (doc/records.rst).
+     - startup prints the lead at mid-ramp, 34.1 mV at tt, 34.9 at ss_cold and 31.7 at ff_hot, and startup_overshoot reads 2.8, 2.3 and 3.5 mV, in the CI run of commit 2acb6a4. In the CI run of commit 34b6960 the overshoot at ss_cold was read against an output still settling, and run on to 150 us after ss_done the output peaked 18.2 mV over 1.0 V (case 40). The model's ramp without the taper overshoots by 42 mV at tt (doc/records.rst).
    * - 38
      - Light-load mode selected, no load, pre-charged output: at ss_done fb is still high, and only the load could pull the output down.
      - serious
      - Fixed with a longer taper than planned. With a 22 us taper over 110 mV the output stayed 46 mV high, because comp must fall about 0.23 V to its discontinuous level and only fb's lead moves it (doc/failures.rst). The taper now takes about 54 us over 270 mV, which brings ss_done to 324 us at tt.
-     - prebias_overshoot, 6.9 mV at worst (ss_cold), 3.9 at tt and 4.5 at ff_hot, in the CI run of commit 34b6960.
+     - prebias_overshoot, 6.9 mV at worst (ss_cold), 3.8 at tt and 4.5 at ff_hot, in the CI run of commit 2acb6a4.
    * - 39
      - ib_zcd flowed only in light-load mode, so with PWM selected the zero-cross comparator was unbiased during the ramp.
      - serious
      - Fixed. control makes zc_on (light-load mode, or ss_done low), and zcd and ib_zcd follow it.
-     - prebias_pwm_irev, 2.0 mA at tt, and startup, in the CI run of commit 34b6960.
+     - prebias_pwm_irev, 2.0 mA at tt, and startup, in the CI run of commit 2acb6a4.
    * - 40
      - PWM selected and a light load: near the top of the ramp the zero-cross comparator, early with both segments, ends cycles on the body diode, and forced continuous conduction at ss_done takes that away in one step.
      - serious
      - Tested. prebias_pwm holds its overshoot after ss_done and reads its reverse current up to ss_done.
-     - prebias_pwm_overshoot, 2.1 mV at tt, in the CI run of commit 34b6960. The step's other side is case 42. At 80 mA at ss_cold the comparator ended every cycle of the ramp about 240 ns after hs fell with about 100 mA flowing, and the step at ss_done gave an overshoot of 18.2 mV over 1.0 V (startup at ss_cold run on to 150 us after ss_done, commit c28d2e9). The early trip came from zcd's charge-return replica, which flipped before the input at ss_cold; with the replica four times wider the same run on commit d64f078 peaks 3.0 mV over 1.0 V and the power-up 3.3 mV (ngspice on copies of the signoff sim decks; doc/failures.rst).
+     - prebias_pwm_overshoot, 2.3 mV at tt, in the CI run of commit 2acb6a4. The step's other side is case 42. At 80 mA at ss_cold the comparator ended every cycle of the ramp about 240 ns after hs fell with about 100 mA flowing, and the step at ss_done gave an overshoot of 18.2 mV over 1.0 V (startup at ss_cold run on to 150 us after ss_done, commit c28d2e9). The early trip came from zcd's charge-return replica, which flipped before the input at ss_cold; with the replica four times wider the same run on commit d64f078 peaks 3.0 mV over 1.0 V and the power-up 3.3 mV (ngspice on copies of the signoff sim decks; doc/failures.rst).
    * - 41
      - The CI budget counted too few start-up runs at too low a cost.
      - serious
      - Every run counted, ten for start-up, each ending 30 us after ss_done. Each simulates 300 to 440 us at a 2 ns step limit, so the runs cost about twice the plan's estimate, and CI exceeds its budget (signoff/pending, README).
-     - The CI time in the README.
+     - The CI time in the README: 1 h 33 min 22 s and 626 CPU-minutes in the CI run of commit 2acb6a4, against 40 minutes and 280 CPU-minutes.
    * - 42
      - Found while the start-up release was built. PWM selected, output pre-charged, no load: after ss_done, forced continuous conduction swings the inductor current negative while comp rises from the skip level to its continuous level, and the output falls about 52 mV under 1.0 V at tt before it recovers. No row reads the output after ss_done in this case.
      - serious
      - Open. The datasheet states it and advises a start in light-load mode onto a pre-charged output at no load. Holding the zero-cross path a few microseconds past ss_done, or pre-setting comp, would need a new check of case 40.
-     - prebias_pwm prints undershoot_mv (51.7 mV at tt in the CI run of commit 826c6d0).
+     - prebias_pwm prints undershoot_mv (51.9 mV at tt in the CI run of commit 2acb6a4).
 
 Plan for the reference work
 ---------------------------

@@ -66,7 +66,7 @@ The averaged model leaves out pulse skipping in the load steps (an on-time below
 
 The start-up record adds soft-start to the model in time (model/startup.py). vref_ss rises at 5 mV/us to 0.7 V and then approaches a level 10 mV above vref with a time constant of 52 us, and it is joined to vref 0.3 mV under it, as the softstart block's follower does at tt (softstart_tr, schematic). A MIM factor in the parameter file would scale the slope and the time constant, and the model bench writes none, so every corner runs the typical soft-start. While ss_done is low the zero cross ends every cycle whatever the mode, dcm is held low, and comp is held at the ramp valley less 20 mV by a current drawn out of sum. The selected mode takes over at the first clock after ss_done.
 
-.. list-table:: Start-up, model (records-model on the model bench's parameter files of the CI run of commit 826c6d0) against transistors (the startup bench in the same CI run, which was stopped after its start-up runs)
+.. list-table:: Start-up, model (records-model on the model bench's parameter files of the CI run of commit 826c6d0) against transistors (the startup bench in the CI run of commit 2acb6a4)
    :header-rows: 1
 
    * - Figure
@@ -87,32 +87,32 @@ The start-up record adds soft-start to the model in time (model/startup.py). vre
      - 248.3
      - 255.3
      - 241.9
-     - 287.4
+     - 287.2
      - 252.8
      - 228.2
    * - Peak inductor current (mA)
      - 153.7
-     - 145.0
+     - 145.3
      - 155.8
-     - 161.2
+     - 137.9
      - 152.6
-     - 152.6
+     - 152.4
    * - Lead mid-ramp (mV)
      - 34.0
-     - 34.3
+     - 34.1
      - 42.4
-     - 38.1
+     - 34.9
      - 25.8
-     - 31.8
+     - 31.7
    * - Overshoot (mV)
      - 2.5
-     - 2.7
+     - 2.8
      - 3.5
-     - 5.1
+     - 2.3
      - 1.9
-     - 3.8
+     - 3.5
 
-At tt the model agrees with the transistors within 7 us of start-up time, 9 mA of peak current and 0.3 mV of lead. At the other corners the start-up time differs by up to 45 us, because the circuit's soft-start is slower at ss_cold (4.4 mV/us, high MIM) and faster at ff_hot (5.7 mV/us), which the model does not take from the parameter file. The same taper without its exponential end overshoots by 42 mV at tt in the model, about the lead, as case 37 of the design review predicts. The model puts the pre-charged start at no load in light-load mode 7.5 mV over 1.0 V at tt and 11.7 mV at ss_cold, against 3.9 and 6.9 mV on transistors (prebias, the same CI run).
+At tt the model agrees with the transistors within 7 us of start-up time, 9 mA of peak current and 0.1 mV of lead. At the other corners the start-up time differs by up to 46 us, because the circuit's soft-start is slower at ss_cold (4.4 mV/us, high MIM) and faster at ff_hot (5.7 mV/us), which the model does not take from the parameter file. The same taper without its exponential end overshoots by 42 mV at tt in the model, about the lead, as case 37 of the design review predicts. The model puts the pre-charged start at no load in light-load mode 7.5 mV over 1.0 V at tt and 11.7 mV at ss_cold, against 3.8 and 6.9 mV on transistors (prebias, CI run of commit 2acb6a4).
 
 Use
 ^^^

@@ -19,62 +19,62 @@ The converter starts itself. en, from 1.8 V logic, passes through supervisor, wh
 
 ## Results
 
-The figures below come from `signoff run signoff/dawnbuck.toml` in the CI run of commit efec53d (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores), and the start-up rows and the rows marked as changed from the CI run of commit 34b6960, which differ from the earlier run at tt as the before and after table under Converter benches gives. `signoff sim signoff/dawnbuck.toml powerup --corner ss_cold` on commit 33e7ea3 meets powerup_uvlo at 3.47 V. At ss_cold the CI run read powerup_uvlo at 0.00007 V, because its measure took hs above half of vdda while vdda was still near 0 V. The measure now judges hs only once vdda exceeds 1 V (commit 0c79b33), and on the same run's table it gives 3.47 V at ss_cold, the first edge at 111 us. erramp is simulated as its extracted layout in every bench, and the other blocks as schematics, all as transistors. The model's rows come from the model bench, which simulates bias, erramp (extracted), ramp, pwmcomp, control, driver and powerstage at each corner. Worst is the worst value over the corners tt (3.6 V, 27 C), ss_cold (3.0 V, -20 C, resistors and capacitors high) and ff_hot (4.2 V, 85 C, low), the supplies and temperatures that each row names, and its mismatch samples.
+The figures below come from `signoff run signoff/dawnbuck.toml` in the CI run of commit 2acb6a4 (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores), which ended SIGNOFF OPEN with only the four light-load step rows open. erramp is simulated as its extracted layout in every bench, and the other blocks as schematics, all as transistors. The model's rows come from the model bench, which simulates bias, erramp (extracted), ramp, pwmcomp, control, driver and powerstage at each corner. Worst is the worst value over the corners tt (3.6 V, 27 C), ss_cold (3.0 V, -20 C, resistors and capacitors high) and ff_hot (4.2 V, 85 C, low), the supplies and temperatures that each row names, and its mismatch samples.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| ea_offset_sigma, error-amplifier offset sigma (extracted) | at most 2 mV | 0.74 mV | ff_hot, 30 samples |
+| ea_offset_sigma, error-amplifier offset sigma (extracted) | at most 2 mV | 0.78 mV | ff_hot, 30 samples |
 | ea_pm_full, amplifier phase margin, full bias (extracted) | at least 55 deg | 58.1 deg | ff_hot |
 | ea_pm_low, amplifier phase margin, low bias (extracted) | at least 55 deg | 66.7 deg | ff_hot |
 | ea_ugf_full, amplifier unity-gain frequency (extracted) | at least 4 MHz | 7.81 MHz | ff_hot |
 | loop_pm_full, converter-loop margin, full bias (model) | at least 45 deg | 47.7 deg | ss_cold |
 | loop_pm_low, converter-loop margin, low bias (model) | at least 45 deg | 51.4 deg | ff_hot |
-| vout_80ma, mean output at 80 mA, 3.0 and 4.2 V | 0.98 to 1.02 V | 0.99984 V | ss_cold, 4.2 V |
+| vout_80ma, mean output at 80 mA, 3.0 and 4.2 V | 0.98 to 1.02 V | 0.99994 V | ss_cold, 4.2 V |
 | efficiency_80ma, at 3.6 V, -20 and 85 C | at least 78 % | 87.0 % | ss_cold, 85 C |
-| irev_light, reverse current at 10 mA, light-load mode | at most 15 mA | 2.11 mA | ss_cold, sample 3 of 10 |
+| irev_light, reverse current at 10 mA, light-load mode | at most 15 mA | 1.97 mA | tt, sample 5 of 10 |
 | iq_full, controller current at full bias | at most 500 uA | 192 uA (supervisor included) | tt, 3.6 V |
-| regulation_tt, mean output at 80 mA | 0.98 to 1.02 V | 1.00003 V | tt, 3.6 V |
+| regulation_tt, mean output at 80 mA | 0.98 to 1.02 V | 1.00002 V | tt, 3.6 V |
 | model_vout_tt, mean output at 80 mA (model) | 0.98 to 1.02 V | 0.99998 V | tt, 3.6 V |
-| model_agreement_mv, model against regulation_tt (goal) | at most 5 mV | 0.052 mV | tt, 3.6 V |
+| model_agreement_mv, model against regulation_tt (goal) | at most 5 mV | 0.037 mV | tt, 3.6 V |
 | efficiency_80ma_stretch (stretch) | at least 85 % | 87.6 % | tt, 3.6 V |
-| light_gain_stretch, light-load gain at 5 mA (stretch) | at least 15 points | 15.3 points | tt, 3.6 V |
-| light_step_under, undershoot, light-load mode, 5 to 60 mA and back, each level held 60 us | at most 25 mV | 48.1 mV, missed | ss_cold (tt 44.5 mV) |
-| light_step_over, overshoot after the step down, against the cycle before it | at most 25 mV | 38.6 mV, missed | ss_cold (tt 31.1 mV) |
-| light_step_settled_up, output 50 cycles after the step up | at most 1 mV | 26.2 mV, missed | ss_cold (tt 14.1 mV) |
-| light_step_settled_down, output 50 cycles after the step down | at most 1 mV | 17.2 mV, missed | ss_cold (tt 12.6 mV) |
-| light_vout_10ma, mean output at 10 mA, light-load mode | 0.98 to 1.02 V | 1.0002 V | tt |
-| light_1ma, mean output at 1 mA, light-load mode | 0.98 to 1.02 V | 0.9975 V | ff_hot (tt 0.9976 V) |
+| light_gain_stretch, light-load gain at 5 mA (stretch) | at least 15 points | 15.2 points | tt, 3.6 V |
+| light_step_under, undershoot, light-load mode, 5 to 60 mA and back, each level held 60 us | at most 25 mV | 52.2 mV, missed | ss_cold (tt 44.7 mV) |
+| light_step_over, overshoot after the step down, against the cycle before it | at most 25 mV | 39.1 mV, missed | ss_cold (tt 30.3 mV) |
+| light_step_settled_up, output 50 cycles after the step up | at most 1 mV | 23.2 mV, missed | ss_cold (tt 13.9 mV) |
+| light_step_settled_down, output 50 cycles after the step down | at most 1 mV | 17.6 mV, missed | ss_cold (tt 13.0 mV) |
+| light_vout_10ma, mean output at 10 mA, light-load mode | 0.98 to 1.02 V | 0.9994 V | ss_cold (tt 1.0002 V) |
+| light_1ma, mean output at 1 mA, light-load mode | 0.98 to 1.02 V | 0.9975 V | ff_hot (tt 0.9977 V) |
 | light_1ma_high_start, mean inductor current, output started 5 mV high | at most 1 mA | 0.000 mA (every cycle skipped) | tt and ff_hot |
-| light_1ma_low_start, mean inductor current over the first 10 cycles, output started 5 mV low | at least 1 mA | 5.05 mA | ff_hot (tt 5.35 mA) |
-| light_1ma_low_recovery, cycles until the output is back within 1 mV, the same run | at most 20 cycles | 12 cycles | tt and ff_hot |
-| light_80ma_ring, output peak-to-peak, light-load mode at 80 mA, 4.2 V, started 5 mV low | at most 4 mV | 1.42 mV | ss_cold |
+| light_1ma_low_start, mean inductor current over the first 10 cycles, output started 5 mV low | at least 1 mA | 5.05 mA | ff_hot (tt 5.28 mA) |
+| light_1ma_low_recovery, cycles until the output is back within 1 mV, the same run | at most 20 cycles | 14 cycles | ff_hot (tt 13 cycles) |
+| light_80ma_ring, output peak-to-peak, light-load mode at 80 mA, 4.2 V, started 5 mV low | at most 4 mV | 1.52 mV | tt (ss_cold 1.40 mV) |
 | light_80ma_vout, mean output, the same run | 0.98 to 1.02 V | 1.0010 V | ss_cold |
-| light_boundary_ring, output peak-to-peak, light-load mode at 38 mA, 3.6 V, started 5 mV low | at most 4 mV | 1.49 mV | ss_cold |
+| light_boundary_ring, output peak-to-peak, light-load mode at 38 mA, 3.6 V, started 5 mV low | at most 4 mV | 1.24 mV | ss_cold |
 | blanking_fast_cold, early zc pulse blanked, ff, -20 C, 4.2 V | pass | pass | ff_hot, -20 C, 4.2 V |
-| buck_settled, drift of the output at 80 mA, 3.0 and 4.2 V | within 0.02 mV a cycle | -0.0081 mV a cycle | tt, 4.2 V |
-| light_settled, drift of the output at 10 mA, light-load mode | within 0.02 mV a cycle | -0.0057 mV a cycle | tt |
-| light5_pwm_settled, drift at 5 mA, PWM mode | within 0.02 mV a cycle | -0.0017 mV a cycle | tt, 3.6 V |
-| light5_pwm_efficiency, PWM mode at 5 mA | at least 69 % | 69.26 % | tt, 3.6 V |
-| light5_light_settled, drift at 5 mA, light-load mode | within 0.02 mV a cycle | -0.0019 mV a cycle | tt, 3.6 V |
-| startup_time, en to the output within 0.98 to 1.02 V for good, 80 mA, PWM mode, from 0 V | 150 to 350 us | 287.4 us | ss_cold (tt 255.3 us, ff_hot 228.2 us) |
-| startup_il_peak, peak inductor current, the same start | at most 200 mA | 161.2 mA | ss_cold (tt 145.0 mA) |
-| startup_overshoot, over the settled output | at most 10 mV | 5.15 mV over the last 10 cycles' mean, which at ss_cold is not settled (1.0135 V, falling 0.51 mV a cycle), so against 1.0 V the peak is about 18.6 mV and the row is not trusted there | ss_cold (tt 2.65 mV) |
+| buck_settled, drift of the output at 80 mA, 3.0 and 4.2 V | within 0.02 mV a cycle | -0.0100 mV a cycle | ss_cold, 4.2 V |
+| light_settled, drift of the output at 10 mA, light-load mode | within 0.02 mV a cycle | -0.0103 mV a cycle | ss_cold |
+| light5_pwm_settled, drift at 5 mA, PWM mode | within 0.02 mV a cycle | -0.0012 mV a cycle | tt, 3.6 V |
+| light5_pwm_efficiency, PWM mode at 5 mA | at least 69 % | 69.25 % | tt, 3.6 V |
+| light5_light_settled, drift at 5 mA, light-load mode | within 0.02 mV a cycle | -0.0007 mV a cycle | tt, 3.6 V |
+| startup_time, en to the output within 0.98 to 1.02 V for good, 80 mA, PWM mode, from 0 V | 150 to 350 us | 287.2 us | ss_cold (tt 255.3 us, ff_hot 228.2 us) |
+| startup_il_peak, peak inductor current, the same start | at most 200 mA | 152.4 mA | ff_hot (tt 145.3 mA, ss_cold 137.9 mA) |
+| startup_overshoot, over the settled output | at most 10 mV | 3.50 mV | ff_hot (tt 2.77 mV, ss_cold 2.28 mV) |
 | startup_monotonic, largest fall of the output's cycle mean while it rises | at most 1 mV | 0.00 mV | every corner |
 | startup_dcm, changes of dcm before ss_done | 0 | 0 | every corner |
 | prebias_droop, fall below 0.5 V up to ss_done, light-load mode, no load | at most 5 mV | 0.022 mV | ff_hot |
-| prebias_irev, reverse current up to ss_done | at most 15 mA | 2.12 mA | ss_cold |
-| prebias_overshoot, peak after ss_done over 1.0 V | at most 10 mV | 6.92 mV | ss_cold (tt 3.88 mV) |
-| prebias_pwm_droop, prebias_pwm_irev, prebias_pwm_overshoot, the same in PWM mode | 5 mV, 15 mA, 10 mV | 0.021 mV, 1.97 mA, 2.12 mV | tt |
-| powerup_uvlo, vdda at the first switching edge, 0 to 3.6 V in 100 us | at least 2.70 V | 3.41 V at tt; at ss_cold the CI run read 0.00007 V, see below | tt and ss_cold |
-| powerup_overshoot | at most 10 mV | 3.84 mV over the last 10 cycles' mean, which at ss_cold is not settled (1.0085 V, falling 0.34 mV a cycle), so against 1.0 V the peak is about 12 mV and the row is not trusted there | ss_cold (tt 2.54 mV) |
-| restart_irev, restart_overshoot, en low for 20 us at 80 mA | 15 mA, 10 mV | 1.94 mA, 2.41 mV | tt |
+| prebias_irev, reverse current up to ss_done | at most 15 mA | 1.97 mA | tt |
+| prebias_overshoot, peak after ss_done over 1.0 V | at most 10 mV | 6.90 mV | ss_cold (tt 3.83 mV) |
+| prebias_pwm_droop, prebias_pwm_irev, prebias_pwm_overshoot, the same in PWM mode | 5 mV, 15 mA, 10 mV | 0.021 mV, 1.97 mA, 2.30 mV | tt |
+| powerup_uvlo, vdda at the first switching edge, 0 to 3.6 V in 100 us | at least 2.70 V | 3.41 V | tt (ss_cold 3.47 V) |
+| powerup_overshoot | at most 10 mV | 2.58 mV | tt and ss_cold |
+| restart_irev, restart_overshoot, en low for 20 us at 80 mA | 15 mA, 10 mV | 1.94 mA, 2.51 mV | tt |
 | shutdown_tt, vdda and pvin current with en low | at most 1 uA | 0.38 uA | tt, 3.6 V |
 | shutdown_ff_hot (stretch, printed) | 1 uA | 0.74 uA | ff_hot, 4.2 V |
 | en_on, en_off | at most 1.2 V, at least 0.4 V | 0.886 V, 0.623 V | ss_cold, ff_hot |
 | uvlo_rise, uvlo_fall, uvlo_hysteresis | 2.70 to 2.95 V, at least 2.50 V, at least 100 mV | 2.8196 to 2.8198 V, 2.6665 V, 152.9 mV | every corner |
 | softstart_handover, step of vref_ss at ss_done | within 5 mV | -0.43 mV | ff_hot (tt -0.28 mV) |
 
-The rows from light_step_under on are the project's own. Every row of the specification and its agreement goal are met, and so is every project row but the four of the light-load load step, which are on the pending list (signoff/pending) with their reasons, so the converter ends SIGNOFF OPEN. The load step's cause is traced in doc/failures.rst and not fixed. The drift rows read the least-squares slope of the output's cycle means over the measured window (30 cycles at 80 and 10 mA), whose resolution is shown in doc/resolution.rst. At 5 mA the same run gives 69.44 % in PWM mode over 100 cycles and 84.74 % in light-load mode over 10, so light_gain_stretch reads 15.3 points and is met. Windows twice as long move either efficiency by at most 0.025 points. The three planted faults of the converter fail their rows, as they must: the amplifier's inputs swapped in the schematic and the drawn cell alike, and the PWM latch's set and reset exchanged, fail regulation_tt, and C3 drawn with a tenth of its units fails loop_pm_full. `signoff run signoff/erramp.toml` in the same run ends SIGNOFF PASS. The datasheet (doc/datasheet.rst) holds the same run's figures as minimum, typical and maximum.
+The rows from light_step_under on are the project's own. Every row of the specification and its agreement goal are met, and so is every project row but the four of the light-load load step, which are on the pending list (signoff/pending) with their reasons, so the converter ends SIGNOFF OPEN. The load step's cause is traced in doc/failures.rst and not fixed. Each start-up run ends about 30 us after ss_done, and its overshoot is taken against the mean of its last 10 cycles. The start from 0 V at ss_cold settles there at 1.00117 V, falling 0.040 mV a cycle, and run on to 150 us after ss_done (ngspice on copies of the signoff sim decks at ss_cold, commit d64f078) its cycle mean peaks 3.0 mV over 1.0 V and settles to 0.99995 V, and the power-up's peaks 3.3 mV over 1.0 V and settles to 0.99988 V, so both rows hold against the settled level too. The drift rows read the least-squares slope of the output's cycle means over the measured window (30 cycles at 80 and 10 mA), whose resolution is shown in doc/resolution.rst. At 5 mA the same run gives 69.25 % in PWM mode over 100 cycles and 84.46 % in light-load mode over 10, so light_gain_stretch reads 15.2 points and is met. Windows twice as long move either efficiency by at most 0.025 points. The four planted faults of the converter fail their rows, as they must: the amplifier's inputs swapped in the schematic and the drawn cell alike, and the PWM latch's set and reset exchanged, fail regulation_tt, C3 drawn with a tenth of its units fails loop_pm_full, and the uvlo comparator's inputs swapped fail uvlo_rise. The faulted run of the PWM latch ends at 3.19 V. In the CI run of commit 34b6960 it stalled at attosecond steps and was not caught, and the zero-cross change of commit d64f078 took it onto a path without that stall (doc/failures.rst), so its catch rests on that path. `signoff run signoff/erramp.toml` in the same run ends SIGNOFF PASS. The datasheet (doc/datasheet.rst) holds the same run's figures as minimum, typical and maximum.
 
 ![Switch node, inductor current and output at the typical corner](doc/waveforms.png)
 
@@ -145,7 +145,7 @@ Every copy of the bias is off while en_int is low. ib_ea is at full bias unless 
 
 ## Blocks
 
-Each block is one subcircuit in circuits/ with its own bench in benches/. The figures below are from `signoff sim signoff/dawnbuck.toml BENCH --corner tt` (typical corner, 3.6 V, 27 C). Those of erramp are from the CI run of commit a500d9f (extracted), those of supervisor, softstart, bias and control from the circuits of commit 826c6d0, and those of zcd from its circuit of commit e5f331c. The others are from the circuits of commit 95476a5, schematic, which those blocks still have. These benches are run while designing and are not part of CI.
+Each block is one subcircuit in circuits/ with its own bench in benches/. The figures below are from `signoff sim signoff/dawnbuck.toml BENCH --corner tt` (typical corner, 3.6 V, 27 C). Those of erramp are from the CI run of commit a500d9f (extracted), those of supervisor, softstart, bias and control from the circuits of commit 826c6d0, and those of zcd from its circuit of commit d64f078. The others are from the circuits of commit 95476a5, schematic, which those blocks still have. These benches are run while designing and are not part of CI.
 
 | Block | Bench | Figures at tt |
 |---|---|---|
@@ -155,7 +155,7 @@ Each block is one subcircuit in circuits/ with its own bench in benches/. The fi
 | erramp | ea_loop | extracted: DC gain 123 dB, unity-gain frequency 9.55 MHz with 62.8 degrees at full bias, 2.28 MHz with 77.1 degrees at low bias |
 | ramp | ramp_tr | valley 0.39 V, amplitude 0.80 V (0.71 V at ss_cold, 0.94 V at ff_hot), 21 uA |
 | pwmcomp | pwmcomp_delay | delay 10.2 ns rising and 9.1 ns falling at full bias, 31.9 ns and 18.0 ns at low bias, 10 mV overdrive, 52.6 uA and 12.2 uA |
-| zcd | zcd_trip | equivalent trip current 0.45 mA early on a 0.16 mV/ns sw ramp (1.38 mA at ss_cold, 2.25 mA at ff_hot), 35.9 uA in light-load mode |
+| zcd | zcd_trip | equivalent trip current 0.55 mA early on a 0.16 mV/ns sw ramp (0.98 mA late at ss_cold, 2.36 mA early at ff_hot), 34.8 uA in light-load mode |
 | control | control_seq | late pwm starts the cycle, a cycle without pwm is skipped, blanking 33.7 ns, light_mode changes only at clk, dcm set, held, cleared and forced low as its table gives (dcm_ok), hs falls 1.4 ns after en_int (ngspice on the deck with the corner's header, because signoff sim runs this bench only at its row's point) and no pulse comes while it is low or in the cycle it rises, and during soft-start the zero-cross path runs in PWM mode, light_load waits for the first clk after ss_done and dcm stays low (en_off_ok, ss_ok) |
 | driver | driver_deadtime | dead time 4.6 ns (sw rising) and 4.3 ns (sw falling), 243 pC of gate charge a cycle from pvin |
 | powerstage | powerstage_ron | Rp 0.273 ohm and Rn 0.183 ohm at 3.0 V gate drive, segment A 2.36 ohm and 1.57 ohm |
@@ -200,9 +200,9 @@ erramp is drawn from the kit's layers by layout/erramp.py, with every device at 
 | DRC, the kit's KLayout deck and Magic | no violation |
 | LVS, netgen | 189 devices and 9 ports match |
 | Wiring capacitance (erramp.wiring_fF) | 5,040 fF, capacitance only |
-| ea_offset_sigma, extracted, 30 samples at each corner | 0.74 mV at ff_hot, the worst corner (0.733 to 0.741 mV over the three), against at most 2 mV |
+| ea_offset_sigma, extracted, 30 samples at each corner | 0.78 mV at ff_hot, the worst corner (0.779 to 0.785 mV over the three, CI run of commit 2acb6a4), against at most 2 mV |
 
-These figures come from `signoff run signoff/erramp.toml` on commit a500d9f, which ends SIGNOFF PASS. The planted fault input_pair_gate (one inn unit's gate on vref) fails LVS in the same run, as it must. The offset sigma rose from 0.65 mV in the previous release, whose input pair is the same. Adding 55 devices reorders the mismatch draws, and a sigma from 30 samples is uncertain by about 13 %; this was not traced further.
+These figures come from `signoff run signoff/erramp.toml` on commit a500d9f, which ends SIGNOFF PASS. The planted fault input_pair_gate (one inn unit's gate on vref) fails LVS in the same run, as it must. The offset sigma rose from 0.65 mV in the previous release, whose input pair is the same. Adding 55 devices reorders the mismatch draws, and a sigma from 30 samples is uncertain by about 13 %; this was not traced further. It read 0.733 to 0.741 mV on commit a500d9f, and 0.779 to 0.785 mV in the CI run of commit 2acb6a4, after the bias cell that ea_dc includes gained the start-up release's devices, which reorders the draws again.
 
 ![erramp layout](doc/erramp_layout.png)
 
@@ -214,7 +214,7 @@ The drawn cell, with wells, diffusion, poly, metal1 to metal4, resistor implant 
 
 signoff is the project's sign-off tool, installed on the machine, and the project needs it. The last line of its report is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints first.
 
-The start-up release does not meet its CI budget of 40 minutes and 280 CPU-minutes on 8 cores. The CI run of commit 34b6960 (`/usr/bin/time -v bash .ci/run` in a fresh clone with an empty HOME) had spent 18 minutes before its ten start-up runs began, because signoff queues them after the specification's own rows, and each of them then took 25 to 35 minutes of one thread, simulating 300 to 440 us at the 2 ns step limit. Its specification rows ended after 72 minutes, and the whole run took 1 h 41 min 52 s of wall time and 528 CPU-minutes (31555 s of user and 127 s of system time), against 40 minutes and 280 CPU-minutes. It ended SIGNOFF FAIL on the converter: powerup_uvlo at ss_cold (below), and the planted fault pwm_latch_swapped, whose faulted buck run did not finish within signoff's 30 minutes, so the fault was not caught. erramp's configuration ended SIGNOFF PASS. That run's verdict could not be SIGNOFF OPEN, because powerup_uvlo read 0.00007 V at ss_cold through the fault of its measure described above, which commit 0c79b33 corrects. A CI run of commit 38682f3, in which each start-up bench may run 120 minutes in place of 45, was started the same way, with one other ngspice run beside it for its first 106 minutes. It began its start-up runs 62 minutes in, and they took 81 to 110 minutes of one thread each (startup, prebias and prebias_pwm; 110 minutes for startup at ss_cold), against 25 to 35 in the run of commit 34b6960. The figures of those seven runs equal that run's. powerup at tt began 91 minutes in, and powerup at ss_cold and restart 149 minutes in, and the run had not ended 3 hours in, when this was written, so it gives no verdict and no CI time. The earlier CI run of commit efec53d, before start-up, took 23 min 35 s and 141 CPU-minutes.
+The start-up release does not meet its CI budget of 40 minutes and 280 CPU-minutes on 8 cores. The CI run of commit 2acb6a4 (`/usr/bin/time -v bash .ci/run` in a fresh clone with an empty HOME) took 1 h 33 min 22 s of wall time and 626 CPU-minutes (37433 s of user and 156 s of system time). Its make sim took the first 6 minutes. signoff queues the ten start-up runs after the specification's own rows, so they began 21 minutes in, and with up to eight runs side by side each took 31 to 40 minutes of one thread, simulating 300 to 440 us at the 2 ns step limit. powerup and restart began last, 41 to 53 minutes in, and ended about 89 minutes in. Short ngspice runs of another block at the lowest priority (nice 19) ran beside it for most of its time. It ended SIGNOFF OPEN on the converter, with only the four light-load step rows open and every planted fault caught, and SIGNOFF PASS on erramp. The CI run of commit 34b6960 took 1 h 41 min 52 s and 528 CPU-minutes and ended SIGNOFF FAIL, on a fault of powerup_uvlo's measure that commit 0c79b33 corrects and on the planted PWM-latch fault, whose run stalled. The CI run of commit efec53d, before start-up, took 23 min 35 s and 141 CPU-minutes.
 
 ## Converter benches
 
@@ -238,19 +238,19 @@ light_step starts light-load mode settled at 5 mA and steps the load to 60 mA at
 
 The rows light_80ma_ring and light_boundary_ring start light-load mode 5 mV low at 80 mA (4.2 V) and at 38 mA (3.6 V), so that a poorly damped loop rings through the measured cycles. Their figure is the output's peak-to-peak over those cycles, against 4 mV, three times the switching ripple at 80 mA. The first release's loop, which oscillated at ±6 mV, would miss it by three times. Each run starts with dcm set, so the detector must clear it.
 
-The start-up release adds supervisor and softstart to the converter and changes bias and control, and every converter bench now drives en high from t = 0 with the soft-start done. The table gives the converter's figures at tt before, from the CI run of commit efec53d, and after, from the CI run of commit 34b6960, with what each resolves (doc/resolution.rst).
+The start-up release adds supervisor and softstart to the converter and changes bias and control, and every converter bench now drives en high from t = 0 with the soft-start done. The table gives the converter's figures at tt before, from the CI run of commit efec53d, and after, from the CI run of commit 34b6960, then from the CI run of commit 2acb6a4, whose zero-cross comparator has the wider charge-return replica, with what each resolves (doc/resolution.rst).
 
-| Figure at tt | Before | After | Resolves |
-|---|---|---|---|
-| buck: mean output, 3.0, 3.6 and 4.2 V (V) | 0.99997, 0.99993, 1.00004 | 1.00004, 1.00003, 1.00002 | 0.1 mV |
-| buck: efficiency at 3.6 V, 27, -20 and 85 C (%) | 87.633, 87.902, 87.298 | 87.615, 87.883, 87.280 | 0.01 points |
-| buck: iq_ua at 3.6 V (uA) | 187.36 | 192.16 | 0.01 uA |
-| buck: drift at 3.0 and 4.2 V (mV a cycle) | 0.0023, -0.0081 | -0.0019, 0.0066 | 0.005 at tt, 0.013 at ss_cold |
-| irev_light, worst of 10 samples (mA) | 1.966 | 1.965 | 0.01 mA on the worst sample |
-| light_reg at 10 mA: mean output (V) and drift (mV a cycle) | 1.00017, -0.0057 | 1.00016, -0.0061 | 0.1 mV, 0.005 |
-| light_reg at 1 mA: mean output (V), inductor current started low (mA) | 0.99760, 5.349 | 0.99774, 5.258 | 0.1 mV and 2.5 mV from the settled level, 0.05 mA |
-| light_reg at 80 mA, 4.2 V, and at 38 mA: peak-to-peak (mV) | 1.222, 1.136 | 1.395, 1.240 | 0.2 mV |
-| light5: PWM efficiency (%), gain (points) | 69.441, 15.30 | 69.255, 15.29 | 0.1 points |
-| light_step: undershoot, overshoot, 50 cycles after each step (mV) | 44.55, 31.12, 14.11, 12.59 | 44.63, 30.94, 14.01, 12.73 | 0.2 mV |
+| Figure at tt | Before | After | Commit 2acb6a4 | Resolves |
+|---|---|---|---|---|
+| buck: mean output, 3.0, 3.6 and 4.2 V (V) | 0.99997, 0.99993, 1.00004 | 1.00004, 1.00003, 1.00002 | 1.00002, 1.00002, 0.99996 | 0.1 mV |
+| buck: efficiency at 3.6 V, 27, -20 and 85 C (%) | 87.633, 87.902, 87.298 | 87.615, 87.883, 87.280 | 87.622, 87.884, 87.281 | 0.01 points |
+| buck: iq_ua at 3.6 V (uA) | 187.36 | 192.16 | 192.14 | 0.01 uA |
+| buck: drift at 3.0 and 4.2 V (mV a cycle) | 0.0023, -0.0081 | -0.0019, 0.0066 | -0.0013, 0.0004 | 0.005 at tt, 0.013 at ss_cold |
+| irev_light, worst of 10 samples (mA) | 1.966 | 1.965 | 1.965 | 0.01 mA on the worst sample |
+| light_reg at 10 mA: mean output (V) and drift (mV a cycle) | 1.00017, -0.0057 | 1.00016, -0.0061 | 1.00021, 0.0007 | 0.1 mV, 0.005 |
+| light_reg at 1 mA: mean output (V), inductor current started low (mA) | 0.99760, 5.349 | 0.99774, 5.258 | 0.99765, 5.281 | 0.1 mV and 2.5 mV from the settled level, 0.05 mA |
+| light_reg at 80 mA, 4.2 V, and at 38 mA: peak-to-peak (mV) | 1.222, 1.136 | 1.395, 1.240 | 1.517, 1.085 | 0.2 mV |
+| light5: PWM efficiency (%), gain (points) | 69.441, 15.30 | 69.255, 15.29 | 69.251, 15.21 | 0.1 points |
+| light_step: undershoot, overshoot, 50 cycles after each step (mV) | 44.55, 31.12, 14.11, 12.59 | 44.63, 30.94, 14.01, 12.73 | 44.72, 30.25, 13.89, 12.97 | 0.2 mV |
 
-The controller current rose by 4.8 uA, the supervisor's own current while it runs (4.6 uA at tt), and the efficiencies fell by what that costs: 17 uW is 0.018 points at 80 mA and about 0.18 points at 5 mA, where it takes light5's PWM efficiency from 69.44 to 69.26 %, still over its 69 % row. The other figures moved by about what they resolve. The single mismatch samples of irev_light moved by up to 0.4 mA, because the added devices reorder the mismatch draws, while the worst of the ten stayed within 0.001 mA.
+The controller current rose by 4.8 uA, the supervisor's own current while it runs (4.6 uA at tt), and the efficiencies fell by what that costs: 17 uW is 0.018 points at 80 mA and about 0.18 points at 5 mA, where it takes light5's PWM efficiency from 69.44 to 69.26 %, still over its 69 % row. The other figures moved by about what they resolve. The single mismatch samples of irev_light moved by up to 0.4 mA, because the added devices reorder the mismatch draws, while the worst of the ten stayed within 0.001 mA. The wider replica changes when the zero-cross comparator trips, so the light-load figures moved with it: the drift at 10 mA by 0.007 mV a cycle, the peak-to-peak at 80 and 38 mA by 0.12 and 0.16 mV, and the load step's figures by up to 0.7 mV. In PWM mode the zero-cross path is off after ss_done, and the buck figures moved by at most 0.06 mV, 0.007 points and, in the drift at 4.2 V, 0.006 mV a cycle.
