@@ -193,3 +193,27 @@ Each failure met while the circuits were designed, with its cause and the fix th
    * - zcd alone, on sw held after its fall and then rising at 0.03 mV/ns, tripped at -14.3 mV at ss_cold against -5.0 mV at tt and -7.4 mV at ff_hot (ngspice on copies of the zcd_trip deck, commit 0572046).
      - The charge-return replica (w = 1 um) flipped at -14.6 mV of sw at ss_cold, before the input units' own threshold (-3.3 mV without the return cap), and its kick through the 65 fF cap took g down about 35 mV, which tripped zc. At tt and ff_hot it flipped at +27 and +72 mV, after the input. This early trip, not the input's threshold, cut the off-time short in the start from 0 V at ss_cold.
      - The replica is 4 um wide, so it flips at +61 mV at ss_cold, +101 mV at tt and above +110 mV at ff_hot, after the input at every corner. zcd alone then trips at -3.3 mV at ss_cold on the same ramp and not at all on a PWM off-time at -31 to -14 mV. zcd_trip moves from 1.38 mA early to 0.98 mA late at ss_cold and by 0.1 mA at tt and ff_hot (signoff sim), and irev_light reads 1.70 mA at ss_cold and 1.79 mA at ff_hot over 10 mismatch samples (signoff sim), against 2.11 mA in the CI run of commit efec53d. Run on to 150 us after ss_done (ngspice on copies of the signoff sim decks at ss_cold, commit d64f078), the start from 0 V peaks at 1.00304 V in the output's cycle mean at ss_done and settles to 0.99995 V (-0.006 mV a cycle over the last 10 cycles), and the power-up peaks at 1.00325 V and settles to 0.99988 V, against 18.2 mV and about 12 mV over 1.0 V before.
+   * - The reference's loop oscillated as a relaxation oscillator (reference alone, ngspice at tt).
+     - With 1.8 pF at drive the loop had 47 dB of gain and crossed near 440 kHz, beyond the poles at the mirror gate and at b.
+     - drive carries 20 pF with a 33 kohm lead resistor, which gives 56 to 65 degrees with a crossover of 54 to 121 kHz at the worst supply and temperature of each corner (ngspice loop decks of the block).
+   * - vbg sat 6 mV high, from about 1 mV of systematic amplifier offset.
+     - The second stage's gate sat at 0.85 V against 1.15 V at the amplifier's diode load, and the amplifier's gain is only about 300.
+     - The second stage is sized so that its gate sits at the diode's level at the master's current.
+   * - vbg fell to 0.98 V at 85 C.
+     - The amplifier's loads ran 0.5 V over threshold, which left drive within 0.1 V of the tail.
+     - The loads run 0.35 V over threshold, four devices in series, with a matching second stage.
+   * - The reference started slowly or not at all.
+     - With Miller compensation a pull-down on the mirror gate dragged drive to -0.5 V. The tail is a copy of the core's current, so it is dead at zero current, and at low current a and b both sit on r1, so the amplifier sees no signal.
+     - A window while en is low ties drive to the mirror gate, so the master and the second stage start as a pair of diodes, and the load ends the window once the amplifier has its bias. A small device steers the tail to drive while vbg is under b, and a weak pull-down on the mirror gate restarts a core that stops with en high.
+   * - Miller compensation gave 3.5 dB of supply rejection near 50 kHz, and vbg rose 16 % on a supply ramp of 36 mV/us.
+     - The Miller capacitor coupled the supply into drive through the mirror gate.
+     - The compensation goes from drive to agnd.
+   * - The reference drew 345 uA with en low.
+     - The window node was high and tied drive, held low, to the mirror gate, held high.
+     - A series switch gated by en opens that tie while en is low (49 pA with en low at tt, reference_dc).
+   * - vbg's mismatch sigma was 2.3 to 2.95 mV over the corners (30 samples each, signoff sim of reference_dc).
+     - An ngspice sensitivity analysis put 1.0 mV on each input device, 0.94 mV on the b mirror unit, 0.68 mV on the output unit and 0.58 mV on each source resistor of b, with 24 pnp, 6400 um2 input devices, 800 um2 mirror units and source resistors 1 um wide.
+     - 48 pnp, 8000 um2 input devices, 1200 um2 mirror units and source resistors 2 um wide give 1.93, 1.88 and 2.05 mV at tt, ss_cold and ff_hot (signoff sim). Input devices as series stacks raised the sigma and were not kept.
+   * - Open. After en vbg overshoots to 1.3 to 1.9 V for several microseconds, most at ff_hot and 4.2 V, and a core that stops with en high and its start-up window closed restarts only through the weak pull-down, in 0.2 ms at tt and 1.2 to 1.9 ms at ss_cold (ngspice runs of the block alone, not committed).
+     - The start-up window lets the master and the second stage conduct as diodes until the amplifier has its bias, which drives more than a unit's current through r3, and once the window has closed only the pull-down can start the core.
+     - Not fixed. reference_start and the on-chip converter, where ref_ok would see the overshoot, are not built yet (signoff/pending).

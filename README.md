@@ -126,10 +126,23 @@ The loop gain is the simulated compensator times the averaged plant: continuous 
 
 These come from the model bench in the CI run of commit a500d9f. None of the blocks it simulates changed since, and the CI run of commit efec53d, whose transient block decks run on KLU, gave the same margins at every corner (47.69 and 51.42 degrees at worst). The least PWM margin is at 4.2 V and 10 mA at every corner, and the least light-load margin at the boundary (tt and ss_cold) or in the held band at 3.0 V (ff_hot). model_vout_tt (0.99998 V) agrees with regulation_tt on transistors (0.99993 V in the CI run of commit efec53d) within 0.052 mV, the goal model_agreement_mv. The planted fault c3_tenth, C3 drawn with 4 of its 42 units in the schematic and the layout alike, takes loop_pm_full to 12.7 degrees at ff_hot.
 
+## Reference
+
+reference is the on-chip reference and bias that the converter will run on, built and judged alone so far. It is a current-mode bandgap on the kit's 5 V pnp: one device at a and 48 behind r0 at b, with r1 from each node to agnd, so a mirror unit carries a ptat current through r0 and a ctat current through r1. An amplifier with a pmos input pair of 8000 um2 a side holds a and b equal, and vbg is r3 times one unit's current, 1.000 V with no divider. ib10 is a copy of five units into the converter's ibias, so it follows vbg over a res_high_po and moves with the resistor's spread (9.10 uA at ss_cold, 11.19 uA at ff_hot). Mirror units are 1200 um2 with 250 kohm of source resistance, because a unit's mismatch reaches vbg almost one for one. en must swing to vdda. While en is low a window ties the second stage to the mirror gate, so the core starts as a pair of diodes, and the amplifier's load ends the window once it has its bias.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| ref_vbg, farthest from 1.000 V over 2.4 to 4.2 V and -20 to 85 C | 0.993 to 1.007 V | 1.0021 V | 0.9968 V | 1.0022 V |
+| ref_sigma, 30 samples at the corner's supply and temperature | at most 2.5 mV | 1.93 mV | 1.88 mV | 2.05 mV |
+| ref_iq, ib10 included | at most 30 uA | 21.8 uA | 20.2 uA | 24.0 uA |
+
+These come from `signoff sim signoff/dawnbuck.toml reference_dc` at each corner on the first circuit, before its CI run. The planted fault reference_ratio_lost (one pnp at b in place of 48) reads ref_vbg at 0.463 V at tt (signoff sim on a patched copy). After en vbg overshoots to 1.3 to 1.9 V for several microseconds, and a core that stops with en high restarts only through a weak pull-down, in 0.2 to 1.9 ms, so the start-up bench, the converter on this reference and the model on ib10 are open (signoff/pending).
+
 ## Block ports
 
 | Cell | Ports |
 |---|---|
+| reference | vdda agnd en vbg ib10 |
 | supervisor | vdda agnd en vref ibias en_int |
 | softstart | vdda agnd en_int ib_ss vref valley comp sum vref_ss ss_done |
 | bias | vdda agnd ibias en_int ss_done light_mode zc_on dcm ib_ea ib_cmp ib_ramp ib_zcd ib_ss |
@@ -145,10 +158,11 @@ Every copy of the bias is off while en_int is low. ib_ea is at full bias unless 
 
 ## Blocks
 
-Each block is one subcircuit in circuits/ with its own bench in benches/. The figures below are from `signoff sim signoff/dawnbuck.toml BENCH --corner tt` (typical corner, 3.6 V, 27 C). Those of erramp are from the CI run of commit a500d9f (extracted), those of supervisor, softstart, bias and control from the circuits of commit 826c6d0, and those of zcd from its circuit of commit d64f078. The others are from the circuits of commit 95476a5, schematic, which those blocks still have. These benches are run while designing and are not part of CI.
+Each block is one subcircuit in circuits/ with its own bench in benches/. The figures below are from `signoff sim signoff/dawnbuck.toml BENCH --corner tt` (typical corner, 3.6 V, 27 C). Those of erramp are from the CI run of commit a500d9f (extracted), those of supervisor, softstart, bias and control from the circuits of commit 826c6d0, those of zcd from its circuit of commit d64f078, and those of reference from its first circuit (signoff sim before its first CI run). The others are from the circuits of commit 95476a5, schematic, which those blocks still have. These benches are run while designing and are not part of CI.
 
 | Block | Bench | Figures at tt |
 |---|---|---|
+| reference | reference_dc | vbg 1.0011 V, within 2.1 mV of 1.000 V over 2.4 to 4.2 V and -20 to 85 C (3.2 mV at ss_cold, 2.2 mV at ff_hot), mismatch sigma 1.93 mV over 30 samples, 21.8 uA with ib10 at 10.0 uA, 49 pA with en low, line 1.4 mV/V, 47.8 dB of supply rejection at 1 MHz, 889 nV/rtHz at 1 kHz (.noise) |
 | supervisor | supervisor_dc | en_int rises at en = 0.81 V and falls at 0.73 V, rises at vdda = 2.820 V and falls at 2.666 V (153 mV of hysteresis), needs vref above 0.86 V, 4.6 uA running and 0.1 nA with en low; never above 0.03 V on a power-up ramp below 2.7 V |
 | softstart | softstart_tr | ss_done 321 us after en_int, 5.0 mV/us, taper time constant 54 us, handover step -0.28 mV, comp's floor 22 mV under the valley, 5.6 uA during soft-start and 4 nA after |
 | bias | bias_dc | ib_ea and ib_cmp 10.3 uA in PWM mode, ib_cmp 2.6 uA in light-load mode, ib_ea 2.6 uA only while dcm is set, ib_ramp 10.3 uA, ib_zcd 10.3 uA in light-load mode |
@@ -181,7 +195,7 @@ Each block is one subcircuit in circuits/ with its own bench in benches/. The fi
 |---|---|
 | circuits/ | One SPICE subcircuit a block, and dawnbuck.spice, which joins them with estimated wire loads and 30 mohm on each of pvin, pgnd and sw |
 | benches/ | ngspice decks for the converter (buck, light, light_reg, light5, light_step), its start-up (startup, prebias, prebias_pwm, powerup, restart, shutdown), each block, and the records (benches/records/); board.inc holds the board, converter.inc the steady-state start and startup.inc the start-up runs' end |
-| measure/ | The post scripts of the converter benches: the energy balance that every efficiency comes from (balance.py), the drift (drift.py), the whole-cycle windows they share (cycles.py) and the start-up figures (startup.py) |
+| measure/ | The post scripts of the converter benches: the energy balance that every efficiency comes from (balance.py), the drift (drift.py), the whole-cycle windows they share (cycles.py), the start-up figures (startup.py) and the reference's levels (reference.py) |
 | records/ | The records' configuration and the scripts that turn their runs into tables and plots |
 | signoff/ | The sign-off configuration, the locked rows it includes, and the pending list |
 | model/ | The model: its command bench (bench.py and decks/), the loop equations (loop.py), the network read from the netlist, the averaged model in time (transient.py) with its soft-start (startup.py), its records (records.py) and the loop plot (plots.py) |
