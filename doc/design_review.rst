@@ -206,7 +206,7 @@ The plan was reviewed before design work by hand calculation, and the plan was c
      - The CI budget counted too few start-up runs at too low a cost.
      - serious
      - Every run counted, ten for start-up, each ending 30 us after ss_done. Each simulates 300 to 440 us at a 2 ns step limit, so the runs cost about twice the plan's estimate, and CI exceeds its budget (signoff/pending, README).
-     - The CI time in the README: 1 h 33 min 22 s and 626 CPU-minutes in the CI run of commit 2acb6a4, against 40 minutes and 280 CPU-minutes.
+     - The CI time in the README: 1 h 31 min 2 s and 594 CPU-minutes in the CI run of commit 1a10d28, against 40 minutes and 280 CPU-minutes.
    * - 42
      - Found while the start-up release was built. PWM selected, output pre-charged, no load: after ss_done, forced continuous conduction swings the inductor current negative while comp rises from the skip level to its continuous level, and the output falls about 52 mV under 1.0 V at tt before it recovers. No row reads the output after ss_done in this case.
      - serious
@@ -216,7 +216,7 @@ The plan was reviewed before design work by hand calculation, and the plan was c
 Plan for the reference work
 ---------------------------
 
-Cases 26 and 27 come from a reading of the plan for a converter that runs on its own reference and bias. The reference is not built yet, and each fix below is the plan's.
+Cases 26 and 27 come from a reading of the plan for a converter that runs on its own reference and bias. The reference block is built and judged alone (reference_dc), and the converter on it is not, so only the reference's share of case 26 is tested: ref_vbg reads 3.2 mV from 1.000 V at worst (ss_cold) and ref_sigma 2.05 mV at worst (ff_hot, 30 samples) in the CI run of commit 1a10d28. Case 27 is not tested yet. Each fix below is the plan's.
 
 .. list-table::
    :header-rows: 1

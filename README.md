@@ -19,7 +19,7 @@ The converter starts itself. en, from 1.8 V logic, passes through supervisor, wh
 
 ## Results
 
-The figures below come from `signoff run signoff/dawnbuck.toml` in the CI run of commit 2acb6a4 (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores), which ended SIGNOFF OPEN with only the four light-load step rows open. erramp is simulated as its extracted layout in every bench, and the other blocks as schematics, all as transistors. The model's rows come from the model bench, which simulates bias, erramp (extracted), ramp, pwmcomp, control, driver and powerstage at each corner. Worst is the worst value over the corners tt (3.6 V, 27 C), ss_cold (3.0 V, -20 C, resistors and capacitors high) and ff_hot (4.2 V, 85 C, low), the supplies and temperatures that each row names, and its mismatch samples.
+The figures below come from `signoff run signoff/dawnbuck.toml` in the CI run of commit 2acb6a4 (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores), which ended SIGNOFF OPEN with only the four light-load step rows open. The CI run of commit 1a10d28, which adds the reference, gives the same value for every row of the converter. erramp is simulated as its extracted layout in every bench, and the other blocks as schematics, all as transistors. The model's rows come from the model bench, which simulates bias, erramp (extracted), ramp, pwmcomp, control, driver and powerstage at each corner. Worst is the worst value over the corners tt (3.6 V, 27 C), ss_cold (3.0 V, -20 C, resistors and capacitors high) and ff_hot (4.2 V, 85 C, low), the supplies and temperatures that each row names, and its mismatch samples.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -136,7 +136,7 @@ reference is the on-chip reference and bias that the converter will run on, buil
 | ref_sigma, 30 samples at the corner's supply and temperature | at most 2.5 mV | 1.93 mV | 1.88 mV | 2.05 mV |
 | ref_iq, ib10 included | at most 30 uA | 21.8 uA | 20.2 uA | 24.0 uA |
 
-These come from `signoff sim signoff/dawnbuck.toml reference_dc` at each corner on the first circuit, before its CI run. The planted fault reference_ratio_lost (one pnp at b in place of 48) reads ref_vbg at 0.463 V at tt (signoff sim on a patched copy). After en vbg overshoots to 1.3 to 1.9 V for several microseconds, and a core that stops with en high restarts only through a weak pull-down, in 0.2 to 1.9 ms, so the start-up bench, the converter on this reference and the model on ib10 are open (signoff/pending).
+These come from the CI run of commit 1a10d28, schematic. The planted fault reference_ratio_lost (one pnp at b in place of 48) fails ref_vbg in the same run, at 0.463 V at tt in signoff sim on a patched copy. After en vbg overshoots to 1.3 to 1.9 V for several microseconds, and a core that stops with en high restarts only through a weak pull-down, in 0.2 to 1.9 ms, so the start-up bench, the converter on this reference and the model on ib10 are open (signoff/pending).
 
 ## Block ports
 
@@ -228,7 +228,7 @@ The drawn cell, with wells, diffusion, poly, metal1 to metal4, resistor implant 
 
 signoff is the project's sign-off tool, installed on the machine, and the project needs it. The last line of its report is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints first.
 
-The start-up release does not meet its CI budget of 40 minutes and 280 CPU-minutes on 8 cores. The CI run of commit 2acb6a4 (`/usr/bin/time -v bash .ci/run` in a fresh clone with an empty HOME) took 1 h 33 min 22 s of wall time and 626 CPU-minutes (37433 s of user and 156 s of system time). Its make sim took the first 6 minutes. signoff queues the ten start-up runs after the specification's own rows, so they began 21 minutes in, and with up to eight runs side by side each took 31 to 40 minutes of one thread, simulating 300 to 440 us at the 2 ns step limit. powerup and restart began last, 41 to 53 minutes in, and ended about 89 minutes in. Short ngspice runs of another block at the lowest priority (nice 19) ran beside it for most of its time. It ended SIGNOFF OPEN on the converter, with only the four light-load step rows open and every planted fault caught, and SIGNOFF PASS on erramp. The CI run of commit 34b6960 took 1 h 41 min 52 s and 528 CPU-minutes and ended SIGNOFF FAIL, on a fault of powerup_uvlo's measure that commit 0c79b33 corrects and on the planted PWM-latch fault, whose run stalled. The CI run of commit efec53d, before start-up, took 23 min 35 s and 141 CPU-minutes.
+The start-up release does not meet its CI budget of 40 minutes and 280 CPU-minutes on 8 cores. The CI run of commit 1a10d28 (`/usr/bin/time -v bash .ci/run` in a fresh clone with an empty HOME, nothing else running) took 1 h 31 min 2 s of wall time and 594 CPU-minutes (35460 s of user and 159 s of system time), and ended SIGNOFF OPEN on the converter, with only the four light-load step rows open and all five planted faults caught, and SIGNOFF PASS on erramp. The CI run of commit 2acb6a4, before the reference, took 1 h 33 min 22 s and 626 CPU-minutes (37433 s of user and 156 s of system time). Its make sim took the first 6 minutes. signoff queues the ten start-up runs after the specification's own rows, so they began 21 minutes in, and with up to eight runs side by side each took 31 to 40 minutes of one thread, simulating 300 to 440 us at the 2 ns step limit. powerup and restart began last, 41 to 53 minutes in, and ended about 89 minutes in. Short ngspice runs of another block at the lowest priority (nice 19) ran beside it for most of its time. It ended SIGNOFF OPEN on the converter, with only the four light-load step rows open and every planted fault caught, and SIGNOFF PASS on erramp. The CI run of commit 34b6960 took 1 h 41 min 52 s and 528 CPU-minutes and ended SIGNOFF FAIL, on a fault of powerup_uvlo's measure that commit 0c79b33 corrects and on the planted PWM-latch fault, whose run stalled. The CI run of commit efec53d, before start-up, took 23 min 35 s and 141 CPU-minutes.
 
 ## Converter benches
 
