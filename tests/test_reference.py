@@ -7,6 +7,7 @@ ON = 5e-6
 ENDS = [105e-6, 155e-6, 205e-6, 255e-6, 305e-6]
 SUPPLIES = [3.6, 2.4, 3.0, 3.6, 4.2]
 ARGUMENTS = ["--on", "5e-6", "--ends", ",".join(f"{end:g}" for end in ENDS)]
+TABLE_ARGUMENTS = ["corner=levels.dat", "cold=cold.dat", "hot=hot.dat"]
 
 
 def table(path, levels, started=35e-6, run_ua=20.0, off_ua=0.001, bias_ua=10.0):
@@ -26,6 +27,12 @@ def table(path, levels, started=35e-6, run_ua=20.0, off_ua=0.001, bias_ua=10.0):
               for t, v, s, i in zip(time, vbg, vdda, supply_current)]
     path.write_text("\n".join(lines) + "\n")
     return path.name
+
+
+def written_tables(tmp_path):
+    """The three tables that TABLE_ARGUMENTS names, each at a flat 1.0 V."""
+    for argument in TABLE_ARGUMENTS:
+        table(tmp_path / argument.partition("=")[2], [1.0] * 5)
 
 
 def printed(capsys):
@@ -79,35 +86,31 @@ def test_missing_table_fails(tmp_path):
 
 
 def test_missing_column_fails(tmp_path):
-    for name in ("levels.dat", "cold.dat", "hot.dat"):
-        table(tmp_path / name, [1.0] * 5)
+    written_tables(tmp_path)
     text = (tmp_path / "hot.dat").read_text().replace("i(vib)", "i(vother)")
     (tmp_path / "hot.dat").write_text(text)
     with pytest.raises(ValueError, match="hot table lacks i\\(vib\\)"):
-        reference.main(["--folder", str(tmp_path)] + ARGUMENTS + ["corner=levels.dat", "cold=cold.dat", "hot=hot.dat"])
+        reference.main(["--folder", str(tmp_path)] + ARGUMENTS + TABLE_ARGUMENTS)
 
 
 def test_garbled_value_fails(tmp_path):
-    for name in ("levels.dat", "cold.dat", "hot.dat"):
-        table(tmp_path / name, [1.0] * 5)
+    written_tables(tmp_path)
     lines = (tmp_path / "cold.dat").read_text().splitlines()
     lines[100] = lines[100].replace("e-", "x-", 1)
     (tmp_path / "cold.dat").write_text("\n".join(lines) + "\n")
     with pytest.raises(ValueError, match="not a number"):
-        reference.main(["--folder", str(tmp_path)] + ARGUMENTS + ["corner=levels.dat", "cold=cold.dat", "hot=hot.dat"])
+        reference.main(["--folder", str(tmp_path)] + ARGUMENTS + TABLE_ARGUMENTS)
 
 
 def test_plateau_beyond_table_fails(tmp_path):
-    for name in ("levels.dat", "cold.dat", "hot.dat"):
-        table(tmp_path / name, [1.0] * 5)
+    written_tables(tmp_path)
     with pytest.raises(ValueError, match="not inside the table"):
         reference.main(["--folder", str(tmp_path), "--on", "5e-6", "--ends", "105e-6,400e-6",
-                        "corner=levels.dat", "cold=cold.dat", "hot=hot.dat"])
+                        *TABLE_ARGUMENTS])
 
 
 def test_missing_supply_fails(tmp_path):
-    for name in ("levels.dat", "cold.dat", "hot.dat"):
-        table(tmp_path / name, [1.0] * 5)
+    written_tables(tmp_path)
     with pytest.raises(ValueError, match="no plateau at 2.4 V"):
         reference.main(["--folder", str(tmp_path), "--on", "5e-6", "--ends", "105e-6,205e-6,255e-6,305e-6",
-                        "corner=levels.dat", "cold=cold.dat", "hot=hot.dat"])
+                        *TABLE_ARGUMENTS])
