@@ -158,6 +158,22 @@ def powerup(columns):
     }
 
 
+def powerup_fast(columns):
+    time, output, current = columns["time"], columns["v(out)"], columns["i(vil)"]
+    supply = columns["v(vdda)"]
+    enable = first_edge(time, supply, columns["v(xtop.en_int)"])
+    before = time < enable
+    if np.count_nonzero(before) < 2:
+        raise ValueError("en_int is high from the table's start")
+    return {
+        "en_int_us": enable * 1e6,
+        "vdda_en_int_v": float(np.interp(enable, time, supply)),
+        "il_off_ma": np.abs(current[before]).max() * 1e3,
+        "out_peak_mv": (output[before].max() - output[0]) * 1e3,
+        "il_peak_ma": np.abs(current).max() * 1e3,
+    }
+
+
 def restart(columns, enable_off):
     time, output, current = columns["time"], columns["v(out)"], columns["i(vil)"]
     enable_on = crossing(time, columns["v(en)"], 0.9, after=enable_off)
@@ -173,7 +189,7 @@ def restart(columns, enable_off):
     }
 
 
-KINDS = {"startup": startup, "prebias": prebias, "powerup": powerup, "restart": restart}
+KINDS = {"startup": startup, "prebias": prebias, "powerup": powerup, "powerup_fast": powerup_fast, "restart": restart}
 
 
 def main(argv=None):

@@ -122,6 +122,49 @@ def test_powerup_ignores_the_dead_supply_and_catches_hs_already_high():
     assert startup.first_edge(time, supply, stuck) == pytest.approx(1.0 / 3.6 * 40e-6, abs=2e-8)
 
 
+def fast_table(current, output):
+    """Cell ramp of 10 us, vdda behind it, en_int rising at 20 us."""
+    return table(30e-6, **{
+        "v(out)": output,
+        "i(vil)": current,
+        "v(vdda)": lambda t: np.minimum(3.6, 3.6 * t / 20e-6),
+        "v(xtop.en_int)": lambda t: np.where(t > 20e-6, 3.6, 0.0),
+    })
+
+
+def test_powerup_fast_reads_only_while_en_int_is_low():
+    figures = startup.powerup_fast(fast_table(
+        lambda t: 0.002 * np.exp(-((t - 5e-6) / 1e-6) ** 2) - 0.05 * np.exp(-((t - 26e-6) / 1e-6) ** 2),
+        lambda t: 0.004 * np.exp(-((t - 8e-6) / 1e-6) ** 2) + np.where(t > 22e-6, 0.05, 0.0)))
+    assert figures["en_int_us"] == pytest.approx(20.0, abs=0.02)
+    assert figures["vdda_en_int_v"] == pytest.approx(3.6, abs=0.01)
+    assert figures["il_off_ma"] == pytest.approx(2.0, abs=0.01)
+    assert figures["out_peak_mv"] == pytest.approx(4.0, abs=0.01)
+    assert figures["il_peak_ma"] == pytest.approx(50.0, abs=0.01)
+
+
+def test_powerup_fast_current_of_either_sign():
+    negative = startup.powerup_fast(fast_table(lambda t: -0.003 * np.exp(-((t - 5e-6) / 1e-6) ** 2) + 0.001 * (t < 8e-6),
+                                               lambda t: 0.0))
+    positive = startup.powerup_fast(fast_table(lambda t: 0.003 * np.exp(-((t - 5e-6) / 1e-6) ** 2) - 0.001 * (t < 8e-6),
+                                               lambda t: 0.0))
+    assert negative["il_off_ma"] == pytest.approx(2.0, abs=0.01)
+    assert positive["il_off_ma"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_powerup_fast_en_int_high_once_vdda_is_live():
+    columns = fast_table(lambda t: 0.0, lambda t: 0.0)
+    columns["v(xtop.en_int)"] = columns["v(vdda)"].copy()
+    assert startup.powerup_fast(columns)["en_int_us"] == pytest.approx(20.0 / 3.6, abs=0.02)
+
+
+def test_powerup_fast_en_int_never_rising_fails():
+    columns = fast_table(lambda t: 0.0, lambda t: 0.0)
+    columns["v(xtop.en_int)"] = 0.0 * columns["v(vdda)"]
+    with pytest.raises(ValueError):
+        startup.powerup_fast(columns)
+
+
 def test_restart_reverse_current_after_en_falls():
     columns = table(80e-6, **{
         "v(out)": lambda t: 1.0 + 0.004 * np.exp(-((t - 60e-6) / 2e-6) ** 2),
