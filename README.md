@@ -171,7 +171,7 @@ Each block is one subcircuit in circuits/ with its own bench in benches/. The fi
 | pwmcomp | pwmcomp_delay | delay 10.2 ns rising and 9.1 ns falling at full bias, 31.9 ns and 18.0 ns at low bias, 10 mV overdrive, 52.6 uA and 12.2 uA |
 | zcd | zcd_trip | equivalent trip current 0.55 mA early on a 0.16 mV/ns sw ramp (0.98 mA late at ss_cold, 2.36 mA early at ff_hot), 34.8 uA in light-load mode |
 | control | control_seq | late pwm starts the cycle, a cycle without pwm is skipped, blanking 33.7 ns, light_mode changes only at clk, dcm set, held, cleared and forced low as its table gives (dcm_ok), hs falls 1.4 ns after en_int (ngspice on the deck with the corner's header, because signoff sim runs this bench only at its row's point) and no pulse comes while it is low or in the cycle it rises, and during soft-start the zero-cross path runs in PWM mode, light_load waits for the first clk after ss_done and dcm stays low (en_off_ok, ss_ok) |
-| driver | driver_deadtime | dead time 4.6 ns (sw rising) and 4.3 ns (sw falling), 243 pC of gate charge a cycle from pvin |
+| driver | driver_deadtime | dead time 4.6 ns (sw rising) and 4.3 ns (sw falling), 243 pC of gate charge a cycle from pvin; every gate held off while vdda is more than 1.2 to 1.3 V below pvin (ngspice DC sweeps of the driver alone over the three processes, -20 to 85 C and 3.0 to 4.2 V) |
 | powerstage | powerstage_ron | Rp 0.273 ohm and Rn 0.183 ohm at 3.0 V gate drive, segment A 2.36 ohm and 1.57 ohm |
 
 ## Ports
@@ -194,7 +194,7 @@ Each block is one subcircuit in circuits/ with its own bench in benches/. The fi
 | Path | Contents |
 |---|---|
 | circuits/ | One SPICE subcircuit a block, and dawnbuck.spice, which joins them with estimated wire loads and 30 mohm on each of pvin, pgnd and sw |
-| benches/ | ngspice decks for the converter (buck, light, light_reg, light5, light_step), its start-up (startup, prebias, prebias_pwm, powerup, restart, shutdown), each block, and the records (benches/records/); board.inc holds the board, converter.inc the steady-state start and startup.inc the start-up runs' end |
+| benches/ | ngspice decks for the converter (buck, light, light_reg, light5, light_step), its start-up (startup, prebias, prebias_pwm, powerup, powerup_fast, restart, shutdown), each block, and the records (benches/records/); board.inc holds the board, converter.inc the steady-state start and startup.inc the start-up runs' end |
 | measure/ | The post scripts of the converter benches: the energy balance that every efficiency comes from (balance.py), the drift (drift.py), the whole-cycle windows they share (cycles.py), the start-up figures (startup.py) and the reference's levels (reference.py) |
 | records/ | The records' configuration and the scripts that turn their runs into tables and plots |
 | signoff/ | The sign-off configuration, the locked rows it includes, and the pending list |
