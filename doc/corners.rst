@@ -37,7 +37,7 @@ The signed-off corners pair slow transistors with -20 C, a 3.0 V cell and high r
      - 85 C
      - high
 
-The figures of ramp, pwmcomp, zcd, driver and powerstage come from one run of ``make crossings`` on the circuits of commit c303c1e, schematic, which those blocks still have. bias and control changed after that run (low bias following dcm, the blanking mended), so their benches were run again on the circuits of commit ca17aab. erramp's network changed again in this release, so ea_loop and the light bench were run on commit a500d9f, with erramp extracted. Each run is ``signoff sim corners/crossings.toml BENCH --corner NAME`` with the corner's own supply and temperature given by ``--at``, and the light bench runs at ff_cold_4v2 and 10 mA with 10 mismatch samples and one run without mismatch. The printed logs are kept under build/crossings/. The target is not part of CI. On a shared 8-core machine the block benches took 4 minutes, one run at a time, and the 11 light runs about 15 to 19 minutes, three at a time.
+The figures of ramp, pwmcomp, zcd and powerstage come from one run of ``make crossings`` on the circuits of commit c303c1e, schematic, which those blocks still have, and the driver's from its bench alone on commit c857d9d. bias and control changed after that run (low bias following dcm, the blanking mended), so their benches were run again on the circuits of commit ca17aab. erramp's network changed again in this release, so ea_loop and the light bench were run on commit a500d9f, with erramp extracted. Each run is ``signoff sim corners/crossings.toml BENCH --corner NAME`` with the corner's own supply and temperature given by ``--at``, and the light bench runs at ff_cold_4v2 and 10 mA with 10 mismatch samples and one run without mismatch. The printed logs are kept under build/crossings/. The target is not part of CI. On a shared 8-core machine the block benches took 4 minutes, one run at a time, and the 11 light runs about 15 to 19 minutes, three at a time.
 
 The budgets are those of the block specifications. Supply currents are budgeted at the typical corner only and are left out here, but the logs hold them. A miss is marked in its cell.
 
@@ -295,7 +295,7 @@ control_seq drives control, driver and powerstage with a pwm and zc sequence and
 Driver
 ------
 
-Dead time is taken from one gate crossing 0.5 V from its rail to the other switch's gate crossing 0.5 V from its own. The sw rising edge runs from gna to gpa, and the falling edge from gpa to gna.
+Dead time is taken from one gate crossing 0.5 V from its rail to the other switch's gate crossing 0.5 V from its own. The sw rising edge runs from gna to gpa, and the falling edge from gpa to gna. These figures are from ``signoff sim corners/crossings.toml driver_deadtime`` at each crossing with its own supply and temperature, on the driver of commit c857d9d, which holds its gates off while vdda trails pvin.
 
 .. list-table::
    :header-rows: 1
@@ -310,46 +310,46 @@ Dead time is taken from one gate crossing 0.5 V from its rail to the other switc
      - ff_hot_rc_high
    * - Dead time, sw rising, segment A (ns)
      - 2 to 8
-     - 5.19
-     - 4.25
-     - 3.34
+     - 5.18
+     - 4.26
+     - 3.36
      - 4.06
-     - 5.53
+     - 5.55
    * - Dead time, sw falling, segment A (ns)
      - 2 to 8
-     - 5.22
-     - 3.64
-     - 3.02
-     - 3.64
-     - 5.53
+     - 5.21
+     - 3.66
+     - 2.97
+     - 3.68
+     - 5.51
    * - Dead time, sw rising, segment B (ns)
      - 2 to 8
-     - 5.12
-     - 4.15
-     - 3.28
-     - 3.99
-     - 5.43
+     - 5.10
+     - 4.18
+     - 3.31
+     - 4.01
+     - 5.50
    * - Dead time, sw falling, segment B (ns)
      - 2 to 8
-     - 5.20
-     - 3.61
-     - 3.04
-     - 3.56
-     - 5.54
+     - 5.22
+     - 3.62
+     - 2.99
+     - 3.60
+     - 5.52
    * - Dead time, sw rising, light-load mode (ns)
      - 2 to 8
-     - 4.93
-     - 3.94
-     - 3.08
-     - 3.77
-     - 5.28
+     - 4.92
+     - 3.95
+     - 3.09
+     - 3.79
+     - 5.23
    * - Dead time, sw falling, light-load mode (ns)
      - 2 to 8
-     - 5.21
-     - 3.82
+     - 5.23
+     - 3.83
      - 3.01
      - 3.81
-     - 5.58
+     - 5.59
    * - Highest gnb, light-load mode (V)
      - off
      - 0.33
@@ -359,11 +359,11 @@ Dead time is taken from one gate crossing 0.5 V from its rail to the other switc
      - 0.37
    * - Lowest gpb below vdda, light-load mode (V)
      - off
-     - 0.51
+     - 0.49
      - 0.40
      - 0.52
-     - 0.38
-     - 0.50
+     - 0.37
+     - 0.51
 
 Powerstage
 ----------
@@ -487,6 +487,53 @@ The light bench has since become a short run of 8 cycles that gives only the pea
      - 0.007 without mismatch, -0.125 to 0.168 over the samples
 
 The mismatch samples drift more than the run without mismatch, and more than in the previous release (-0.068 to 0.049). No row holds their drift, and the cause was not traced.
+
+Fast power-up
+-------------
+
+The powerup_fast bench ramps the cell from 0 V to the corner's supply in 10 us with en high, so vdda trails pvin through its filter by more than 2 V. Its rows hold tt and ff_hot in sign-off, and it was run at ss_cold and at the five crossings as well (``signoff sim corners/crossings.toml powerup_fast --corner NAME``, each corner's own supply and temperature, on commit c857d9d). The figures are the worse of no load and 80 mA, which differ by less than 0.0003 mV and 0.00001 mA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - en_int rises (us)
+     - vdda then (V)
+     - Inductor current while en_int is low (mA)
+     - Output's rise while en_int is low (mV)
+   * - ss_cold
+     - 37.6
+     - 2.87
+     - 0.011
+     - 0.003
+   * - ss_cold_4v2
+     - 20.7
+     - 3.23
+     - 0.019
+     - 0.004
+   * - ff_hot_3v0
+     - 37.3
+     - 2.87
+     - 0.008
+     - 0.003
+   * - ff_cold_4v2
+     - 20.5
+     - 3.22
+     - 0.018
+     - 0.004
+   * - ss_cold_rc_low
+     - 37.0
+     - 2.86
+     - 0.011
+     - 0.003
+   * - ff_hot_rc_high
+     - 21.1
+     - 3.27
+     - 0.011
+     - 0.004
+
+The limits are those of powerup_fast_il (1 mA) and powerup_fast_out (10 mV). Before the driver's lag hold the same bench gave 1307 mA and 851 mV at tt.
 
 Misses
 ------

@@ -203,8 +203,6 @@ Source names what was simulated. model is the converter's averaged loop, fed wit
 
 .. include:: characteristics.rst
 
-In that run the minimum of powerup_uvlo reads 0.00007 V at ss_cold. That was a fault of its measure, which took hs above half of vdda while vdda was still near 0 V (design failures). The corrected measure gives 3.47 V on the same run's table, with the first switching edge at 111 us.
-
 The model bench also prints the loop's crossover, the output ripple and an estimate of the output noise at each corner (CI run of commit a500d9f). The noise is the amplifier's and network's input noise from .noise, shaped by the closed loop and integrated from 10 Hz to 10 MHz. It is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 .. list-table::
@@ -305,7 +303,7 @@ en takes 1.8 V logic. Its input stage is a wide NMOS against a weak, long PMOS l
    * - en_int falls
      - Back to the first state at once, at any phase of the cycle.
 
-The driver holds all four switch gates off, whatever its inputs, while vdda is more than 1.2 to 1.3 V below pvin. vdda comes through the board's filter, so a cell that rises faster than about 0.1 V/us leaves it that far behind, and the controller's logic highs would then read as lows at the gate buffers, which run from pvin. On a cell rising from 0 V in 10 us the inductor carries at most 0.012 mA at tt and 0.011 mA at ff_hot until en_int rises, and the output stays within 0.004 mV of 0 V, at no load and at 80 mA (powerup_fast, schematic with erramp extracted, signoff sim on commit c857d9d).
+The driver holds all four switch gates off, whatever its inputs, while vdda is more than 1.2 to 1.3 V below pvin. vdda comes through the board's filter, so a cell that rises faster than about 0.1 V/us leaves it that far behind, and the controller's logic highs would then read as lows at the gate buffers, which run from pvin. On a cell rising from 0 V in 10 us the inductor carries at most 0.012 mA at tt and 0.011 mA at ff_hot until en_int rises, and the output stays within 0.004 mV of 0 V, at no load and at 80 mA (powerup_fast, schematic with erramp extracted, CI run of commit 4016758).
 
 The figures of the sequence at tt are in the block table of the README (supervisor_dc, softstart_tr and control_seq), and the converter's start-up rows are in the characteristics above. With en low the converter draws leakage and the clock's switching of a few gates in control, well under 1 uA at tt and 3.6 V.
 
@@ -406,7 +404,7 @@ The benches place dawnbuck in the circuit below, and the characteristics hold on
      - Across the cell, at pvin
    * - vdda filter
      - 10 ohm, 1 uF
-     - From the cell to vdda, with the capacitor to agnd. Any cell ramp is allowed, because the driver holds both switches off while vdda trails pvin by more than about 1.2 V.
+     - From the cell to vdda, with the capacitor to agnd
    * - Reference
      - 1.0 V, 10 kohm source
      - To vref

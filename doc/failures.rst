@@ -219,4 +219,4 @@ Each failure met while the circuits were designed, with its cause and the fix th
      - Not fixed. reference_start and the on-chip converter, where ref_ok would see the overshoot, are not built yet (signoff/pending).
    * - On a cell rising from 0 V in 10 us with en high, the inductor current reached 1306.8 mA and the output 0.851 V before en_int rose at 24.6 us (powerup_fast at tt, no load, signoff sim on the circuits of commit 6ffed91).
      - The gpa and gpb buffers run from pvin and take pon_a and pon_b from logic on vdda, which comes through the board's 10 ohm and 1 uF and trailed pvin by up to 2.2 V. A logic high at vdda's level read as a low at the first pvin inverter, so gpa and gpb were held at pgnd from pvin = 1.25 V until vdda reached about half of pvin. The powerup bench ramps the cell over 100 us, where vdda trails by about 0.36 V, so it never showed.
-     - A pvin inverter with vdda at its input raises lag while vdda is more than 1.2 to 1.3 V below pvin, and lag holds all four gates off through a NOR at the first stage of the gpa and gpb buffers and the second of the gna and gnb buffers. DC sweeps of vdda from 0 V to pvin at 3.0, 3.6 and 4.2 V over tt, ss and ff at -20, 27 and 85 C keep gpa and gpb at pvin and gna and gnb under 3 nV (ngspice on the driver alone). powerup_fast reads at most 0.019 mA and 0.004 mV while en_int is low at tt, ss_cold, ff_hot and the five crossings, at no load and 80 mA, and at most 0.034 mA on ramps of 3 and 30 us at tt and ff_hot. The dead times move by at most 0.05 ns (driver_deadtime at the three corners) and the shutdown current not at all (signoff sim, commit c857d9d).
+     - A pvin inverter with vdda at its input raises lag while vdda is more than 1.2 to 1.3 V below pvin, and lag holds all four gates off through a NOR at the first stage of the gpa and gpb buffers and the second of the gna and gnb buffers. DC sweeps of vdda from 0 V to pvin at 3.0, 3.6 and 4.2 V over tt, ss and ff at -20, 27 and 85 C keep gpa and gpb at pvin and gna and gnb under 3 nV (ngspice on the driver alone). powerup_fast reads at most 0.019 mA and 0.004 mV while en_int is low at tt, ss_cold, ff_hot and the five crossings, at no load and 80 mA, and at most 0.034 mA on ramps of 3 and 30 us at tt and ff_hot. The dead times move by at most 0.05 ns (driver_deadtime at the three corners), and the shutdown current reads 0.381 uA at tt and 0.745 uA at ff_hot against 0.38 and 0.74 uA before (signoff sim, commit c857d9d).

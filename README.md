@@ -19,7 +19,7 @@ The converter starts itself. en, from 1.8 V logic, passes through supervisor, wh
 
 ## Results
 
-The figures below come from `signoff run signoff/dawnbuck.toml` in the CI run of commit 2acb6a4 (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores), which ended SIGNOFF OPEN with only the four light-load step rows open. The CI run of commit 1a10d28, which adds the reference, gives the same value for every row of the converter. erramp is simulated as its extracted layout in every bench, and the other blocks as schematics, all as transistors. The model's rows come from the model bench, which simulates bias, erramp (extracted), ramp, pwmcomp, control, driver and powerstage at each corner. Worst is the worst value over the corners tt (3.6 V, 27 C), ss_cold (3.0 V, -20 C, resistors and capacitors high) and ff_hot (4.2 V, 85 C, low), the supplies and temperatures that each row names, and its mismatch samples.
+The figures below come from `signoff run signoff/dawnbuck.toml` in the CI run of commit 4016758 (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores), which ended SIGNOFF OPEN with only the four light-load step rows open. erramp is simulated as its extracted layout in every bench, and the other blocks as schematics, all as transistors. The model's rows come from the model bench, which simulates bias, erramp (extracted), ramp, pwmcomp, control, driver and powerstage at each corner. Worst is the worst value over the corners tt (3.6 V, 27 C), ss_cold (3.0 V, -20 C, resistors and capacitors high) and ff_hot (4.2 V, 85 C, low), the supplies and temperatures that each row names, and its mismatch samples.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -29,52 +29,54 @@ The figures below come from `signoff run signoff/dawnbuck.toml` in the CI run of
 | ea_ugf_full, amplifier unity-gain frequency (extracted) | at least 4 MHz | 7.81 MHz | ff_hot |
 | loop_pm_full, converter-loop margin, full bias (model) | at least 45 deg | 47.7 deg | ss_cold |
 | loop_pm_low, converter-loop margin, low bias (model) | at least 45 deg | 51.4 deg | ff_hot |
-| vout_80ma, mean output at 80 mA, 3.0 and 4.2 V | 0.98 to 1.02 V | 0.99994 V | ss_cold, 4.2 V |
+| vout_80ma, mean output at 80 mA, 3.0 and 4.2 V | 0.98 to 1.02 V | 0.99991 V | ss_cold, 3.0 V |
 | efficiency_80ma, at 3.6 V, -20 and 85 C | at least 78 % | 87.0 % | ss_cold, 85 C |
 | irev_light, reverse current at 10 mA, light-load mode | at most 15 mA | 1.97 mA | tt, sample 5 of 10 |
 | iq_full, controller current at full bias | at most 500 uA | 192 uA (supervisor included) | tt, 3.6 V |
-| regulation_tt, mean output at 80 mA | 0.98 to 1.02 V | 1.00002 V | tt, 3.6 V |
+| regulation_tt, mean output at 80 mA | 0.98 to 1.02 V | 1.00001 V | tt, 3.6 V |
 | model_vout_tt, mean output at 80 mA (model) | 0.98 to 1.02 V | 0.99998 V | tt, 3.6 V |
-| model_agreement_mv, model against regulation_tt (goal) | at most 5 mV | 0.037 mV | tt, 3.6 V |
+| model_agreement_mv, model against regulation_tt (goal) | at most 5 mV | 0.027 mV | tt, 3.6 V |
 | efficiency_80ma_stretch (stretch) | at least 85 % | 87.6 % | tt, 3.6 V |
-| light_gain_stretch, light-load gain at 5 mA (stretch) | at least 15 points | 15.2 points | tt, 3.6 V |
-| light_step_under, undershoot, light-load mode, 5 to 60 mA and back, each level held 60 us | at most 25 mV | 52.2 mV, missed | ss_cold (tt 44.7 mV) |
-| light_step_over, overshoot after the step down, against the cycle before it | at most 25 mV | 39.1 mV, missed | ss_cold (tt 30.3 mV) |
-| light_step_settled_up, output 50 cycles after the step up | at most 1 mV | 23.2 mV, missed | ss_cold (tt 13.9 mV) |
-| light_step_settled_down, output 50 cycles after the step down | at most 1 mV | 17.6 mV, missed | ss_cold (tt 13.0 mV) |
+| light_gain_stretch, light-load gain at 5 mA (stretch) | at least 15 points | 15.3 points | tt, 3.6 V |
+| light_step_under, undershoot, light-load mode, 5 to 60 mA and back, each level held 60 us | at most 25 mV | 52.2 mV, missed | ss_cold (tt 44.6 mV) |
+| light_step_over, overshoot after the step down, against the cycle before it | at most 25 mV | 39.3 mV, missed | ss_cold (tt 31.1 mV) |
+| light_step_settled_up, output 50 cycles after the step up | at most 1 mV | 23.2 mV, missed | ss_cold (tt 14.1 mV) |
+| light_step_settled_down, output 50 cycles after the step down | at most 1 mV | 17.6 mV, missed | ss_cold (tt 12.7 mV) |
 | light_vout_10ma, mean output at 10 mA, light-load mode | 0.98 to 1.02 V | 0.9994 V | ss_cold (tt 1.0002 V) |
-| light_1ma, mean output at 1 mA, light-load mode | 0.98 to 1.02 V | 0.9975 V | ff_hot (tt 0.9977 V) |
+| light_1ma, mean output at 1 mA, light-load mode | 0.98 to 1.02 V | 0.9976 V | ff_hot (tt 0.9977 V) |
 | light_1ma_high_start, mean inductor current, output started 5 mV high | at most 1 mA | 0.000 mA (every cycle skipped) | tt and ff_hot |
-| light_1ma_low_start, mean inductor current over the first 10 cycles, output started 5 mV low | at least 1 mA | 5.05 mA | ff_hot (tt 5.28 mA) |
-| light_1ma_low_recovery, cycles until the output is back within 1 mV, the same run | at most 20 cycles | 14 cycles | ff_hot (tt 13 cycles) |
-| light_80ma_ring, output peak-to-peak, light-load mode at 80 mA, 4.2 V, started 5 mV low | at most 4 mV | 1.52 mV | tt (ss_cold 1.40 mV) |
-| light_80ma_vout, mean output, the same run | 0.98 to 1.02 V | 1.0010 V | ss_cold |
-| light_boundary_ring, output peak-to-peak, light-load mode at 38 mA, 3.6 V, started 5 mV low | at most 4 mV | 1.24 mV | ss_cold |
+| light_1ma_low_start, mean inductor current over the first 10 cycles, output started 5 mV low | at least 1 mA | 5.25 mA | tt (ff_hot 5.72 mA) |
+| light_1ma_low_recovery, cycles until the output is back within 1 mV, the same run | at most 20 cycles | 13 cycles | tt and ff_hot |
+| light_80ma_ring, output peak-to-peak, light-load mode at 80 mA, 4.2 V, started 5 mV low | at most 4 mV | 1.46 mV | tt (ss_cold 1.34 mV) |
+| light_80ma_vout, mean output, the same run | 0.98 to 1.02 V | 1.0010 V | tt |
+| light_boundary_ring, output peak-to-peak, light-load mode at 38 mA, 3.6 V, started 5 mV low | at most 4 mV | 1.13 mV | ss_cold |
 | blanking_fast_cold, early zc pulse blanked, ff, -20 C, 4.2 V | pass | pass | ff_hot, -20 C, 4.2 V |
-| buck_settled, drift of the output at 80 mA, 3.0 and 4.2 V | within 0.02 mV a cycle | -0.0100 mV a cycle | ss_cold, 4.2 V |
-| light_settled, drift of the output at 10 mA, light-load mode | within 0.02 mV a cycle | -0.0103 mV a cycle | ss_cold |
-| light5_pwm_settled, drift at 5 mA, PWM mode | within 0.02 mV a cycle | -0.0012 mV a cycle | tt, 3.6 V |
-| light5_pwm_efficiency, PWM mode at 5 mA | at least 69 % | 69.25 % | tt, 3.6 V |
-| light5_light_settled, drift at 5 mA, light-load mode | within 0.02 mV a cycle | -0.0007 mV a cycle | tt, 3.6 V |
+| buck_settled, drift of the output at 80 mA, 3.0 and 4.2 V | within 0.02 mV a cycle | 0.0174 mV a cycle | ss_cold, 4.2 V (ff_hot, 4.2 V -0.0164) |
+| light_settled, drift of the output at 10 mA, light-load mode | within 0.02 mV a cycle | -0.0093 mV a cycle | ss_cold |
+| light5_pwm_settled, drift at 5 mA, PWM mode | within 0.02 mV a cycle | -0.0000 mV a cycle | tt, 3.6 V |
+| light5_pwm_efficiency, PWM mode at 5 mA | at least 69 % | 69.19 % | tt, 3.6 V |
+| light5_light_settled, drift at 5 mA, light-load mode | within 0.02 mV a cycle | 0.0021 mV a cycle | tt, 3.6 V |
 | startup_time, en to the output within 0.98 to 1.02 V for good, 80 mA, PWM mode, from 0 V | 150 to 350 us | 287.2 us | ss_cold (tt 255.3 us, ff_hot 228.2 us) |
-| startup_il_peak, peak inductor current, the same start | at most 200 mA | 152.4 mA | ff_hot (tt 145.3 mA, ss_cold 137.9 mA) |
-| startup_overshoot, over the settled output | at most 10 mV | 3.50 mV | ff_hot (tt 2.77 mV, ss_cold 2.28 mV) |
+| startup_il_peak, peak inductor current, the same start | at most 200 mA | 152.2 mA | ff_hot (tt 145.0 mA, ss_cold 137.9 mA) |
+| startup_overshoot, over the settled output | at most 10 mV | 2.91 mV | ff_hot (tt 2.90 mV, ss_cold 2.43 mV) |
 | startup_monotonic, largest fall of the output's cycle mean while it rises | at most 1 mV | 0.00 mV | every corner |
 | startup_dcm, changes of dcm before ss_done | 0 | 0 | every corner |
-| prebias_droop, fall below 0.5 V up to ss_done, light-load mode, no load | at most 5 mV | 0.022 mV | ff_hot |
-| prebias_irev, reverse current up to ss_done | at most 15 mA | 1.97 mA | tt |
-| prebias_overshoot, peak after ss_done over 1.0 V | at most 10 mV | 6.90 mV | ss_cold (tt 3.83 mV) |
-| prebias_pwm_droop, prebias_pwm_irev, prebias_pwm_overshoot, the same in PWM mode | 5 mV, 15 mA, 10 mV | 0.021 mV, 1.97 mA, 2.30 mV | tt |
+| prebias_droop, fall below 0.5 V up to ss_done, light-load mode, no load | at most 5 mV | 0.024 mV | ss_cold |
+| prebias_irev, reverse current up to ss_done | at most 15 mA | 2.51 mA | ss_cold (tt 1.97 mA) |
+| prebias_overshoot, peak after ss_done over 1.0 V | at most 10 mV | 6.85 mV | ss_cold (tt 3.87 mV) |
+| prebias_pwm_droop, prebias_pwm_irev, prebias_pwm_overshoot, the same in PWM mode | 5 mV, 15 mA, 10 mV | 0.021 mV, 1.97 mA, 2.29 mV | tt |
 | powerup_uvlo, vdda at the first switching edge, 0 to 3.6 V in 100 us | at least 2.70 V | 3.41 V | tt (ss_cold 3.47 V) |
-| powerup_overshoot | at most 10 mV | 2.58 mV | tt and ss_cold |
-| restart_irev, restart_overshoot, en low for 20 us at 80 mA | 15 mA, 10 mV | 1.94 mA, 2.51 mV | tt |
+| powerup_overshoot | at most 10 mV | 2.68 mV | tt (ss_cold 2.49 mV) |
+| powerup_fast_il, inductor current while en_int is low, cell from 0 V in 10 us, no load and 80 mA | at most 1 mA | 0.012 mA | tt (ff_hot 0.011 mA) |
+| powerup_fast_out, output's rise while en_int is low, the same runs | at most 10 mV | 0.004 mV | ff_hot (tt 0.004 mV) |
+| restart_irev, restart_overshoot, en low for 20 us at 80 mA | 15 mA, 10 mV | 1.94 mA, 2.57 mV | tt |
 | shutdown_tt, vdda and pvin current with en low | at most 1 uA | 0.38 uA | tt, 3.6 V |
 | shutdown_ff_hot (stretch, printed) | 1 uA | 0.74 uA | ff_hot, 4.2 V |
 | en_on, en_off | at most 1.2 V, at least 0.4 V | 0.886 V, 0.623 V | ss_cold, ff_hot |
 | uvlo_rise, uvlo_fall, uvlo_hysteresis | 2.70 to 2.95 V, at least 2.50 V, at least 100 mV | 2.8196 to 2.8198 V, 2.6665 V, 152.9 mV | every corner |
 | softstart_handover, step of vref_ss at ss_done | within 5 mV | -0.43 mV | ff_hot (tt -0.28 mV) |
 
-The rows from light_step_under on are the project's own. Every row of the specification and its agreement goal are met, and so is every project row but the four of the light-load load step, which are on the pending list (signoff/pending) with their reasons, so the converter ends SIGNOFF OPEN. The load step's cause is traced in doc/failures.rst and not fixed. Each start-up run ends about 30 us after ss_done, and its overshoot is taken against the mean of its last 10 cycles. The start from 0 V at ss_cold settles there at 1.00117 V, falling 0.040 mV a cycle, and run on to 150 us after ss_done (ngspice on copies of the signoff sim decks at ss_cold, commit d64f078) its cycle mean peaks 3.0 mV over 1.0 V and settles to 0.99995 V, and the power-up's peaks 3.3 mV over 1.0 V and settles to 0.99988 V, so both rows hold against the settled level too. The drift rows read the least-squares slope of the output's cycle means over the measured window (30 cycles at 80 and 10 mA), whose resolution is shown in doc/resolution.rst. At 5 mA the same run gives 69.25 % in PWM mode over 100 cycles and 84.46 % in light-load mode over 10, so light_gain_stretch reads 15.2 points and is met. Windows twice as long move either efficiency by at most 0.025 points. The four planted faults of the converter fail their rows, as they must: the amplifier's inputs swapped in the schematic and the drawn cell alike, and the PWM latch's set and reset exchanged, fail regulation_tt, C3 drawn with a tenth of its units fails loop_pm_full, and the uvlo comparator's inputs swapped fail uvlo_rise. The faulted run of the PWM latch ends at 3.19 V. In the CI run of commit 34b6960 it stalled at attosecond steps and was not caught, and the zero-cross change of commit d64f078 took it onto a path without that stall (doc/failures.rst), so its catch rests on that path. `signoff run signoff/erramp.toml` in the same run ends SIGNOFF PASS. The datasheet (doc/datasheet.rst) holds the same run's figures as minimum, typical and maximum.
+The rows from light_step_under on are the project's own. Every row of the specification and its agreement goal are met, and so is every project row but the four of the light-load load step, which are on the pending list (signoff/pending) with their reasons, so the converter ends SIGNOFF OPEN. The load step's cause is traced in doc/failures.rst and not fixed. Each start-up run ends about 30 us after ss_done, and its overshoot is taken against the mean of its last 10 cycles. Before the driver's lag hold, the start from 0 V at ss_cold settled there at 1.00117 V, falling 0.040 mV a cycle, and run on to 150 us after ss_done (ngspice on copies of the signoff sim decks at ss_cold, commit d64f078) its cycle mean peaked 3.0 mV over 1.0 V and settled to 0.99995 V, and the power-up's peaked 3.3 mV over 1.0 V and settled to 0.99988 V. These run-ons were not repeated after the driver change. Against the CI run of commit 1a10d28, before the driver's lag hold, the worst figures that moved most are startup_overshoot (3.50 to 2.91 mV at ff_hot), prebias_irev (1.97 mA at tt to 2.51 mA at ss_cold), light_1ma_low_start (5.05 mA at ff_hot to 5.25 mA at tt), buck_settled (-0.0100 to 0.0174 mV a cycle at ss_cold and 4.2 V) and light5_pwm_efficiency (69.25 to 69.19 %). The drift rows read the least-squares slope of the output's cycle means over the measured window (30 cycles at 80 and 10 mA), whose resolution is shown in doc/resolution.rst. At 5 mA the same run gives 69.19 % in PWM mode over 100 cycles and 84.49 % in light-load mode over 10, so light_gain_stretch reads 15.3 points and is met. Windows twice as long move either efficiency by at most 0.025 points. The six planted faults fail their rows, as they must: the amplifier's inputs swapped in the schematic and the drawn cell alike, and the PWM latch's set and reset exchanged, fail regulation_tt, C3 drawn with a tenth of its units fails loop_pm_full, the uvlo comparator's inputs swapped fail uvlo_rise, the reference with one pnp at b fails ref_vbg, and the driver's lag sensed from pvin in place of vdda fails powerup_fast_il (1.33 A at tt and 1.62 A at ff_hot in the same run). The faulted run of the PWM latch ends at 3.19 V. In the CI run of commit 34b6960 it stalled at attosecond steps and was not caught, and the zero-cross change of commit d64f078 took it onto a path without that stall (doc/failures.rst), so its catch rests on that path. `signoff run signoff/erramp.toml` in the same run ends SIGNOFF PASS. The datasheet (doc/datasheet.rst) holds the same run's figures as minimum, typical and maximum.
 
 ![Switch node, inductor current and output at the typical corner](doc/waveforms.png)
 
@@ -228,7 +230,7 @@ The drawn cell, with wells, diffusion, poly, metal1 to metal4, resistor implant 
 
 signoff is the project's sign-off tool, installed on the machine, and the project needs it. The last line of its report is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints first.
 
-The start-up release does not meet its CI budget of 40 minutes and 280 CPU-minutes on 8 cores. The CI run of commit 1a10d28 (`/usr/bin/time -v bash .ci/run` in a fresh clone with an empty HOME, nothing else running) took 1 h 31 min 2 s of wall time and 594 CPU-minutes (35460 s of user and 159 s of system time), and ended SIGNOFF OPEN on the converter, with only the four light-load step rows open and all five planted faults caught, and SIGNOFF PASS on erramp. The CI run of commit 2acb6a4, before the reference, took 1 h 33 min 22 s and 626 CPU-minutes (37433 s of user and 156 s of system time). Its make sim took the first 6 minutes. signoff queues the ten start-up runs after the specification's own rows, so they began 21 minutes in, and with up to eight runs side by side each took 31 to 40 minutes of one thread, simulating 300 to 440 us at the 2 ns step limit. powerup and restart began last, 41 to 53 minutes in, and ended about 89 minutes in. Short ngspice runs of another block at the lowest priority (nice 19) ran beside it for most of its time. It ended SIGNOFF OPEN on the converter, with only the four light-load step rows open and every planted fault caught, and SIGNOFF PASS on erramp. The CI run of commit 34b6960 took 1 h 41 min 52 s and 528 CPU-minutes and ended SIGNOFF FAIL, on a fault of powerup_uvlo's measure that commit 0c79b33 corrects and on the planted PWM-latch fault, whose run stalled. The CI run of commit efec53d, before start-up, took 23 min 35 s and 141 CPU-minutes.
+The start-up release does not meet its CI budget of 40 minutes and 280 CPU-minutes on 8 cores. The CI run of commit 4016758 (`/usr/bin/time -v bash .ci/run` in a fresh clone with an empty HOME, nothing else running) took 1 h 31 min 0 s of wall time and 600 CPU-minutes (35803 s of user and 172 s of system time), of which signoff's rows took 4725 s and its six planted faults 403 s, and ended SIGNOFF OPEN on the converter, with only the four light-load step rows open and every planted fault caught, and SIGNOFF PASS on erramp. The CI run of commit 1a10d28, before the driver's lag hold and the fast power-up runs, took 1 h 31 min 2 s of wall time and 594 CPU-minutes (35460 s of user and 159 s of system time), and ended SIGNOFF OPEN on the converter, with only the four light-load step rows open and all five planted faults caught, and SIGNOFF PASS on erramp. The CI run of commit 2acb6a4, before the reference, took 1 h 33 min 22 s and 626 CPU-minutes (37433 s of user and 156 s of system time). Its make sim took the first 6 minutes. signoff queues the ten start-up runs after the specification's own rows, so they began 21 minutes in, and with up to eight runs side by side each took 31 to 40 minutes of one thread, simulating 300 to 440 us at the 2 ns step limit. powerup and restart began last, 41 to 53 minutes in, and ended about 89 minutes in. Short ngspice runs of another block at the lowest priority (nice 19) ran beside it for most of its time. It ended SIGNOFF OPEN on the converter, with only the four light-load step rows open and every planted fault caught, and SIGNOFF PASS on erramp. The CI run of commit 34b6960 took 1 h 41 min 52 s and 528 CPU-minutes and ended SIGNOFF FAIL, on a fault of powerup_uvlo's measure that commit 0c79b33 corrects and on the planted PWM-latch fault, whose run stalled. The CI run of commit efec53d, before start-up, took 23 min 35 s and 141 CPU-minutes.
 
 ## Converter benches
 
