@@ -12,13 +12,13 @@ ctimer timer 0 1p
 .ic v(timer)=0
 
 .control
-save v(out) i(vil) v(vdda) v(pvin) v(xtop.en_int) v(xtop.gpa) v(xtop.gpb) v(timer)
+save v(out) i(vil) v(vdda) v(xtop.en_int) v(timer)
 set timer_stop = "$&timer_stop"
 set step_s = "$&step_s"
 stop when v(timer) > $timer_stop
 tran $step_s 200u 0 $step_s
 set wr_singlescale
 set wr_vecnames
-wrdata powerup_fast.dat v(out) i(vil) v(vdda) v(pvin) v(xtop.en_int) v(xtop.gpa) v(xtop.gpb)
+wrdata powerup_fast.dat v(out) i(vil) v(vdda) v(xtop.en_int)
 .endc
 .end
