@@ -123,7 +123,7 @@ def test_powerup_ignores_the_dead_supply_and_catches_hs_already_high():
 
 
 def fast_table(current, output):
-    """Cell ramp of 10 us, vdda behind it, en_int rising at 20 us."""
+    """vdda rising to 3.6 V over 20 us, en_int rising with it at 20 us."""
     return table(30e-6, **{
         "v(out)": output,
         "i(vil)": current,
