@@ -105,6 +105,9 @@ AT_ss_cold_rc_low := --at vdd=3.0 --at temp=-20
 AT_ff_hot_rc_high := --at vdd=4.2 --at temp=85
 BLOCK_BENCHES := bias_dc ramp_tr pwmcomp_delay zcd_trip control_seq driver_deadtime powerstage_ron ea_loop supervisor_dc softstart_tr
 LIGHT_JOBS ?= 3
+# the model sweeps the supply itself, so it runs at every pairing of transistors, temperature and passives
+MODEL_CROSSINGS := tt_cold tt_hot ss_cold_rc_low ss_hot_rc_low ss_hot_rc_high ff_cold_4v2 ff_cold_rc_high ff_hot_rc_high
+MODEL_JOBS ?= 4
 
 crossings: $(GDS)
 	@mkdir -p build/crossings
@@ -113,6 +116,10 @@ crossings: $(GDS)
 		$(SIGNOFF) sim $(CROSSINGS) $(bench) --corner $(corner) $(AT_$(corner)) -j 1 \
 			> build/crossings/$(bench).$(corner).log 2>&1 || status=1; \
 		cat build/crossings/$(bench).$(corner).log;)) \
+	exit $$status
+	@echo "$(MODEL_CROSSINGS)" | tr ' ' '\n' | xargs -P $(MODEL_JOBS) -I{} sh -c \
+		'$(SIGNOFF) sim $(CROSSINGS) model --corner {} -j 1 --out build/crossings/model.{} > build/crossings/model.{}.log 2>&1'; \
+	status=$$?; for corner in $(MODEL_CROSSINGS); do echo "== model $$corner"; cat build/crossings/model.$$corner.log; done; \
 	exit $$status
 	@echo "== light ff_cold_4v2, 10 samples"
 	@log=build/crossings/light.ff_cold_4v2.log; \
