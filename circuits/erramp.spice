@@ -50,7 +50,7 @@ xcc2 cz comp sky130_fd_pr__cap_mim_m3_1 w=27 l=30
 xdcmp dcm_b dcm vdda vdda sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdcmn dcm_b dcm agnd agnd sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xshort r2m dcm_b c1 agnd sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 1 kohm against 665 kohm, open only in discontinuous conduction
-xshort3 fb dcm_b r3x agnd sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=40 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ about 100 ohm beside r3's 4.1 kohm
+xshort3 fb dcm_b r3x agnd sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=40 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ about 100 ohm beside r3's 2.6 kohm
 
 * r1, 125 kohm
 xr1a fb r1a agnd sky130_fd_pr__res_high_po w=0.69 l=51.96  $ 25 kohm strips
@@ -59,8 +59,10 @@ xr1c r1b r1c agnd sky130_fd_pr__res_high_po w=0.69 l=51.96
 xr1d r1c r1d agnd sky130_fd_pr__res_high_po w=0.69 l=51.96
 xr1e r1d sum agnd sky130_fd_pr__res_high_po w=0.69 l=51.96
 
-* r3 and c3, 4.1 kohm and 77 pF, and 1 Mohm more in series with r3 that dcm puts in
-xr3 r3x c3 agnd sky130_fd_pr__res_high_po w=0.69 l=7.59
+* r3 and c3, 2.6 kohm and 62 pF, and 1 Mohm more in series with r3 that dcm puts in
+* r2 c3 sets the crossover, 82 kHz at tt and 4.2 V and 134 kHz at 85 C with high passives, which stretch every time
+* constant 1.38 times, so both poles sit near 1 MHz and the boost still covers that crossover
+xr3 r3x c3 agnd sky130_fd_pr__res_high_po w=0.69 l=4.5  $ with c3 a pole near 1 MHz
 xr3b1 fb r3b1 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46  $ 36 strips, so c3's zero and pole nearly cancel and the network acts as type ii
 xr3b2 r3b1 r3b2 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
 xr3b3 r3b2 r3b3 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
@@ -131,14 +133,6 @@ xc3u31 sum c3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30.25
 xc3u32 sum c3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30.25
 xc3u33 sum c3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30.25
 xc3u34 sum c3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30.25
-xc3u35 sum c3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30.25
-xc3u36 sum c3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30.25
-xc3u37 sum c3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30.25
-xc3u38 sum c3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30.25
-xc3u39 sum c3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30.25
-xc3u40 sum c3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30.25
-xc3u41 sum c3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30.25
-xc3u42 sum c3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30.25
 
 * r2, 145 kohm, and 665 kohm more that dcm puts in series
 xr2a sum r2a agnd sky130_fd_pr__res_high_po w=0.69 l=60.46  $ 29 kohm strips
@@ -170,7 +164,7 @@ xr2s21 r2s20 r2s21 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
 xr2s22 r2s21 r2s22 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
 xr2s23 r2s22 c1 agnd sky130_fd_pr__res_high_po w=0.69 l=60.46
 
-* c1 and c2, 69 pF and 2.2 pF
+* c1 and c2, 68 pF and 1.18 pF
 xc1u1 c1 comp sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.82 pF units
 xc1u2 c1 comp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc1u3 c1 comp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -209,6 +203,6 @@ xc1u35 c1 comp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc1u36 c1 comp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc1u37 c1 comp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc1u38 c1 comp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xc2a sum comp sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xc2b sum comp sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
+xc2a sum comp sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2  $ with r2 a pole near 950 kHz
+xc2b sum comp sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
 .ends erramp

@@ -231,14 +231,14 @@ resistor_arrays = [
     [(60.46, "agnd", "agnd")] + r2 + [(60.46, "agnd", "agnd")],
     [(51.96, "agnd", "agnd")] + r1 + [(51.96, "agnd", "agnd")],
     [(60.46, "agnd", "agnd")] + r3b + [(60.46, "agnd", "agnd")],
-    [(7.59, "agnd", "agnd"), (7.59, "r3x", "c3"), (7.59, "agnd", "agnd")],
+    [(4.5, "agnd", "agnd"), (4.5, "r3x", "c3"), (4.5, "agnd", "agnd")],
     [(20, "agnd", "agnd"), (20, "out1", "rzm"), (15, "cz", "rzm"), (15, "agnd", "agnd")],
 ]
 
 # mim blocks: units of (w, l, top plate net), three columns, filled from the bottom row
-c1_block = [(27, 30, "cz"), (27, 30, "cz"), (23.3, 23.3, "sum"), (30, 30, "c1"), (30, 30, "c1"), (23.3, 23.3, "sum")]
+c1_block = [(27, 30, "cz"), (27, 30, "cz"), (17.2, 17.2, "sum"), (30, 30, "c1"), (30, 30, "c1"), (17.2, 17.2, "sum")]
 c1_block += [(30, 30, "c1")] * 36
-c3_block = [(30, 30.25, "sum")] * 42
+c3_block = [(30, 30.25, "sum")] * 34
 
 
 # placement

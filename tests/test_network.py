@@ -12,10 +12,10 @@ def test_network_from_the_strips_and_units():
     # five strips of 0.47 kohm/um x l + 0.5 kohm, MIM units at 2 fF/um2
     assert network.r1 == pytest.approx(5 * (0.47 * 51.96 + 0.5) * 1e3, rel=1e-6)
     assert network.r2 == pytest.approx(144.58e3, rel=1e-4)
-    assert network.r3 == pytest.approx(4.067e3, rel=1e-3)
+    assert network.r3 == pytest.approx(2.615e3, rel=1e-3)
     assert network.c1 == pytest.approx(38 * 1.8e-12, rel=1e-6)
-    assert network.c2 == pytest.approx(2.171e-12, rel=1e-3)
-    assert network.c3 == pytest.approx(42 * 1.815e-12, rel=1e-6)
+    assert network.c2 == pytest.approx(1.183e-12, rel=1e-3)
+    assert network.c3 == pytest.approx(34 * 1.815e-12, rel=1e-6)
 
 
 @pytest.mark.parametrize("damage", [
