@@ -1,7 +1,7 @@
 Corner crossings
 ================
 
-The signed-off corners pair slow transistors with -20 C, a 3.0 V cell and high resistors and capacitors (ss_cold), and fast transistors with 85 C, a 4.2 V cell and low resistors and capacitors (ff_hot). Supply, temperature and the passives vary independently of the transistors, so every block bench is also run at the five crossings below. They are defined in corners/crossings.toml, which includes the sign-off configuration and adds only these corners. The fast, cold corner at 4.2 V gives segment A its lowest on-resistance, which is where reverse current at light load is hardest, so the light bench is run there as well.
+The signed-off corners pair slow transistors with -20 C, a 3.0 V cell and high resistors and capacitors (ss_cold), and fast transistors with 85 C, a 4.2 V cell and low resistors and capacitors (ff_hot). Supply, temperature and the passives vary independently of the transistors, so every block bench is also run at the first five crossings below. The model bench sweeps the supply itself, so it runs at every pairing of transistors, temperature and passives, which adds the last five. They are defined in corners/crossings.toml, which includes the sign-off configuration and adds only these corners. The fast, cold corner at 4.2 V gives segment A its lowest on-resistance, which is where reverse current at light load is hardest, so the light bench is run there as well.
 
 .. list-table::
    :header-rows: 1
@@ -36,8 +36,33 @@ The signed-off corners pair slow transistors with -20 C, a 3.0 V cell and high r
      - 4.2 V
      - 85 C
      - high
+   * - ss_hot_rc_low
+     - ss
+     - 4.2 V
+     - 85 C
+     - low
+   * - ss_hot_rc_high
+     - ss
+     - 4.2 V
+     - 85 C
+     - high
+   * - ff_cold_rc_high
+     - ff
+     - 4.2 V
+     - -20 C
+     - high
+   * - tt_cold
+     - tt
+     - 3.6 V
+     - -20 C
+     - typical
+   * - tt_hot
+     - tt
+     - 3.6 V
+     - 85 C
+     - typical
 
-The figures of ramp, pwmcomp, zcd and powerstage come from one run of ``make crossings`` on the circuits of commit c303c1e, schematic, which those blocks still have, and the driver's from its bench alone on commit c857d9d. bias and control changed after that run (low bias following dcm, the blanking mended), so their benches were run again on the circuits of commit ca17aab. erramp's network changed again in this release, so ea_loop and the light bench were run on commit a500d9f, with erramp extracted. Each run is ``signoff sim corners/crossings.toml BENCH --corner NAME`` with the corner's own supply and temperature given by ``--at``, and the light bench runs at ff_cold_4v2 and 10 mA with 10 mismatch samples and one run without mismatch. The printed logs are kept under build/crossings/. The target is not part of CI. On a shared 8-core machine the block benches took 4 minutes, one run at a time, and the 11 light runs about 15 to 19 minutes, three at a time.
+The figures of ramp, pwmcomp, zcd and powerstage come from one run of ``make crossings`` on the circuits of commit c303c1e, schematic, which those blocks still have, and the driver's from its bench alone on commit c857d9d. bias and control changed after that run (low bias following dcm, the blanking mended), so their benches were run again on the circuits of commit ca17aab. The light bench was run on commit a500d9f with erramp extracted, and ea_loop and the model on the network of commit c072b2a. Each run is ``signoff sim corners/crossings.toml BENCH --corner NAME`` with the corner's own supply and temperature given by ``--at``, and the light bench runs at ff_cold_4v2 and 10 mA with 10 mismatch samples and one run without mismatch. The printed logs are kept under build/crossings/. The target is not part of CI. On a shared 8-core machine the block benches took 4 minutes, one run at a time, and the 11 light runs about 15 to 19 minutes, three at a time.
 
 The budgets are those of the block specifications. Supply currents are budgeted at the typical corner only and are left out here, but the logs hold them. A miss is marked in its cell.
 
@@ -413,7 +438,7 @@ The bench drives the gates with 3.0 V at every corner and holds no resistor or c
 Erramp
 ------
 
-ea_loop takes the open-loop gain from inn to comp of the extracted erramp, loaded by the network and a pwmcomp instance. These figures are from the cell of this release, whose network in discontinuous conduction changed after the other crossings were run (erramp extracted, ``signoff sim corners/crossings.toml ea_loop`` on commit a500d9f).
+ea_loop takes the open-loop gain from inn to comp of the extracted erramp, loaded by the network and a pwmcomp instance (``signoff sim corners/crossings.toml ea_loop`` on the network of commit c072b2a, each corner's own supply and temperature).
 
 .. list-table::
    :header-rows: 1
@@ -435,37 +460,202 @@ ea_loop takes the open-loop gain from inn to comp of the extracted erramp, loade
      - 113.3
    * - Unity-gain frequency, full bias (MHz)
      - at least 4
-     - 12.36
-     - 7.59
-     - 10.68
-     - 10.02
-     - 8.97
+     - 13.59
+     - 8.00
+     - 11.32
+     - 10.60
+     - 9.98
    * - Phase margin, full bias (deg)
      - at least 55
-     - 61.8
-     - 58.6
-     - 58.5
-     - 58.9
-     - 65.6
+     - 57.6
+     - 60.1
+     - 59.0
+     - 59.7
+     - 62.1
    * - Unity-gain frequency, low bias (MHz)
      - none
-     - 2.83
-     - 1.98
-     - 2.92
-     - 2.67
-     - 1.90
+     - 2.89
+     - 2.03
+     - 2.99
+     - 2.73
+     - 1.94
    * - Phase margin, low bias (deg)
      - at least 55
      - 86.7
-     - 66.3
-     - 70.7
+     - 66.4
+     - 70.8
      - 69.4
-     - 84.0
+     - 84.1
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 16 11 11 11 12 11
+
+   * - Figure
+     - Budget
+     - ss_hot_rc_low
+     - ss_hot_rc_high
+     - ff_cold_rc_high
+     - tt_cold
+     - tt_hot
+   * - DC gain (dB)
+     - at least 80
+     - 117.9
+     - 117.9
+     - 126.2
+     - 127.2
+     - 115.9
+   * - Unity-gain frequency, full bias (MHz)
+     - at least 4
+     - 7.98
+     - 9.49
+     - 14.27
+     - 12.23
+     - 8.66
+   * - Phase margin, full bias (deg)
+     - at least 55
+     - 59.5
+     - 63.7
+     - 55.6
+     - 60.0
+     - 63.6
+   * - Unity-gain frequency, low bias (MHz)
+     - none
+     - 2.09
+     - 1.88
+     - 3.07
+     - 2.80
+     - 1.94
+   * - Phase margin, low bias (deg)
+     - at least 55
+     - 65.7
+     - 82.9
+     - 87.2
+     - 79.4
+     - 75.1
+
+Converter loop
+--------------
+
+The model bench takes the loop of the whole converter from the blocks simulated at the corner, erramp extracted, over 3.0 to 4.2 V and the loads of both modes, and prints the least margin of each mode (``signoff sim corners/crossings.toml model --corner NAME`` on the network of commit c072b2a). The last two columns are the same runs on the network of commit bdfd9fe. The specification's limit is 45 degrees in both modes. The rows loop_pm_full_rc_high and loop_pm_low_rc_high of signoff/loop.toml hold ss_hot_rc_high and ff_hot_rc_high in CI, beside loop_pm_full and loop_pm_low at the three signed-off corners. High resistors and capacitors at 85 C make the network's time constants 1.34 to 1.38 times nominal and raise the crossover with them, which gives the least PWM margin at ff_hot_rc_high. Low resistors and capacitors lower the crossover toward the network's zeros, which gives the next least at ss_cold_rc_low. The least light-load margins come in the held band at 3.0 V, where the continuous-conduction network meets the discontinuous plant near 9 kHz, or at the boundary with dcm set.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 14 10 10 16 7 7
+
+   * - Corner
+     - PWM margin (deg)
+     - Crossover (kHz)
+     - PWM case
+     - Light-load margin (deg)
+     - Crossover (kHz)
+     - Light-load case
+     - PWM before
+     - Light-load before
+   * - tt
+     - 68.7
+     - 82.1
+     - 4.2 V, 10 mA
+     - 56.7
+     - 8.6
+     - 3.0 V, 25 mA, dcm clear
+     - 58.5
+     - 55.0
+   * - tt_cold
+     - 68.5
+     - 80.2
+     - 4.2 V, 10 mA
+     - 56.3
+     - 8.7
+     - 3.0 V, 25 mA, dcm clear
+     - 59.5
+     - 55.8
+   * - tt_hot
+     - 68.8
+     - 85.2
+     - 4.2 V, 10 mA
+     - 57.4
+     - 8.4
+     - 3.0 V, 25 mA, dcm clear
+     - 56.7
+     - 54.0
+   * - ss_cold
+     - 66.9
+     - 103.6
+     - 4.2 V, 10 mA
+     - 59.9
+     - 40.0
+     - 4.2 V, boundary, dcm set
+     - 47.7
+     - 52.1
+   * - ss_cold_rc_low
+     - 57.5
+     - 46.4
+     - 3.0 V, 10 mA
+     - 48.0
+     - 9.4
+     - 3.0 V, 30 mA, dcm clear
+     - 59.8
+     - 51.8
+   * - ss_hot_rc_low
+     - 61.0
+     - 47.1
+     - 3.0 V, 10 mA
+     - 46.4
+     - 8.7
+     - 3.0 V, 25 mA, dcm clear
+     - 61.6
+     - 50.1
+   * - ss_hot_rc_high
+     - 63.1
+     - 114.6
+     - 4.2 V, 10 mA
+     - 57.7
+     - 39.1
+     - 4.2 V, boundary, dcm set
+     - 39.5
+     - 50.2
+   * - ff_hot
+     - 62.1
+     - 48.5
+     - 3.0 V, 10 mA
+     - 47.6
+     - 8.7
+     - 3.0 V, 25 mA, dcm clear
+     - 61.8
+     - 51.4
+   * - ff_cold_4v2
+     - 58.9
+     - 47.7
+     - 3.0 V, 10 mA
+     - 49.2
+     - 9.4
+     - 3.0 V, 30 mA, dcm clear
+     - 60.6
+     - 53.1
+   * - ff_cold_rc_high
+     - 63.7
+     - 118.9
+     - 4.2 V, 10 mA
+     - 57.5
+     - 43.1
+     - 4.2 V, boundary, dcm set
+     - 41.4
+     - 49.2
+   * - ff_hot_rc_high
+     - 57.1
+     - 133.8
+     - 4.2 V, 10 mA
+     - 55.2
+     - 42.1
+     - 4.2 V, boundary, dcm set
+     - 31.9
+     - 42.5
 
 Light load at ff_cold_4v2
 -------------------------
 
-These figures are from the network of this release (erramp extracted, ``signoff sim corners/crossings.toml light --corner ff_cold_4v2 --samples 10`` on commit a500d9f). The light bench runs the whole converter in light-load mode at 10 mA from the steady state, as in sign-off, with 10 mismatch samples and once without mismatch. Its log also judges the 1 mA rows, whose load and starting offset are overridden in this run, so those lines do not apply.
+These figures are from the network of commit a500d9f (erramp extracted, ``signoff sim corners/crossings.toml light --corner ff_cold_4v2 --samples 10``). The bench was not run again on the network of commit c072b2a. The light bench runs the whole converter in light-load mode at 10 mA from the steady state, as in sign-off, with 10 mismatch samples and once without mismatch. Its log also judges the 1 mA rows, whose load and starting offset are overridden in this run, so those lines do not apply.
 
 The light bench has since become a short run of 8 cycles that gives only the peak reverse current, and the regulation figures moved to light_reg (Measurement resolution, doc/resolution.rst), so ``make crossings`` now runs that short bench. The table below is from the earlier bench of 52 cycles.
 

@@ -14,7 +14,7 @@ Features:
 - Separate controller supply (vdda), so the controller current can be measured
 - Enable for 1.8 V logic, undervoltage lockout and a reference check, with a shut-down current under 1 uA at 3.6 V
 - Soft-start of about 320 us that tapers into the reference and never pulls a pre-charged output down
-- Error amplifier and its network laid out, with no DRC violation and an LVS match (``signoff run signoff/erramp.toml`` on commit a500d9f), and every other block a schematic in this release
+- Error amplifier and its network laid out, with no DRC violation and an LVS match (``signoff run signoff/erramp.toml`` in the CI run of commit c072b2a), and every other block a schematic in this release
 
 Block diagram
 -------------
@@ -203,7 +203,7 @@ Source names what was simulated. model is the converter's averaged loop, fed wit
 
 .. include:: characteristics.rst
 
-The model bench also prints the loop's crossover, the output ripple and an estimate of the output noise at each corner (CI run of commit a500d9f). The noise is the amplifier's and network's input noise from .noise, shaped by the closed loop and integrated from 10 Hz to 10 MHz. It is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The model bench also prints the loop's crossover, the output ripple and an estimate of the output noise at each corner (CI run of commit c072b2a). The noise is the amplifier's and network's input noise from .noise, shaped by the closed loop and integrated from 10 Hz to 10 MHz. It is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 .. list-table::
    :header-rows: 1
@@ -214,12 +214,12 @@ The model bench also prints the loop's crossover, the output ripple and an estim
      - ss_cold
      - ff_hot
    * - Crossover at the least PWM margin (kHz)
-     - 98.4
-     - 120.8
-     - 71.0
+     - 82.1
+     - 103.6
+     - 48.5
    * - Crossover at the least light-load margin (kHz)
-     - 37.1
-     - 36.6
+     - 8.6
+     - 40.0
      - 8.7
    * - Output ripple at 80 mA, worst supply (mV peak to peak)
      - 1.47
@@ -227,8 +227,8 @@ The model bench also prints the loop's crossover, the output ripple and an estim
      - 1.47
    * - Output noise, estimate (uV rms)
      - 13.3
-     - 12.3
-     - 14.7
+     - 11.9
+     - 14.9
    * - Amplifier offset, nominal sample (mV)
      - -0.018
      - -0.011
@@ -237,6 +237,8 @@ The model bench also prints the loop's crossover, the output ripple and an estim
      - 123.2
      - 128.5
      - 112.6
+
+High resistors and capacitors at 85 C, which the three corners leave out, make the network's time constants 1.34 to 1.38 times nominal and raise the crossover with them. The loop keeps 57.1 degrees in PWM mode and 55.2 in light-load mode with fast transistors there, and 63.1 and 57.7 with slow ones (rows loop_pm_full_rc_high and loop_pm_low_rc_high of signoff/loop.toml, model, CI run of commit c072b2a). The model at every pairing of transistors, temperature and passives is in the corner crossings.
 
 Typical curves
 --------------
@@ -267,7 +269,7 @@ The curves are plots kept beside this document. The table gives the source of ea
      - Transistors, erramp extracted, ``make step-transistor`` (run named in doc/records/step.csv)
    * - doc/loop_gain.png
      - Converter loop gain and phase in PWM mode and light-load mode
-     - Model bench with erramp extracted, ``make model`` and ``make model-plots`` on commit 676b500
+     - Model bench with erramp extracted at tt, ss_cold and ff_hot (``signoff sim`` of the model on commit c072b2a, as ``make model`` runs it), drawn by ``make model-plots``
    * - doc/waveforms.png
      - Switch node, inductor current and output over three cycles in PWM mode at 80 mA and light-load mode at 10 mA, tt, 3.6 V
      - Schematic with erramp extracted, ``make plots`` on commit 23bdbf4
@@ -279,7 +281,7 @@ The curves are plots kept beside this document. The table gives the source of ea
      - Model, ``make records-model`` on commit 34b6960 from the model bench's parameter files of the CI run of commit 826c6d0
    * - doc/erramp_layout.png
      - The drawn error amplifier and its network
-     - Layout, ``make layout-plot`` on commit a500d9f
+     - Layout, ``make layout-plot`` on commit c072b2a
 
 Start-up and shut-down
 ----------------------

@@ -220,3 +220,6 @@ Each failure met while the circuits were designed, with its cause and the fix th
    * - On a cell rising from 0 V in 10 us with en high, the inductor current reached 1306.8 mA and the output 0.851 V before en_int rose at 24.6 us (powerup_fast at tt, no load, signoff sim on the circuits of commit 6ffed91).
      - The gpa and gpb buffers run from pvin and take pon_a and pon_b from logic on vdda, which comes through the board's 10 ohm and 1 uF and trailed pvin by up to 2.2 V. A logic high at vdda's level read as a low at the first pvin inverter, so gpa and gpb were held at pgnd from pvin = 1.25 V until vdda reached about half of pvin. The powerup bench ramps the cell over 100 us, where vdda trails by about 0.36 V, so it never showed.
      - A pvin inverter with vdda at its input raises lag while vdda is more than 1.2 to 1.3 V below pvin, and lag holds all four gates off through a NOR at the first stage of the gpa and gpb buffers and the second of the gna and gnb buffers. DC sweeps of vdda from 0 V to pvin at 3.0, 3.6 and 4.2 V over tt, ss and ff at -20, 27 and 85 C keep gpa and gpb at pvin and gna and gnb under 3 nV (ngspice on the driver alone). powerup_fast reads at most 0.019 mA and 0.004 mV while en_int is low at tt, ss_cold, ff_hot and the five crossings, at no load and 80 mA, and at most 0.034 mA on ramps of 3 and 30 us at tt and ff_hot. The dead times move by at most 0.05 ns (driver_deadtime at the three corners), and the shutdown current reads 0.381 uA at tt and 0.745 uA at ff_hot against 0.38 and 0.74 uA before (signoff sim, commit c857d9d).
+   * - The converter loop kept 31.94 degrees in PWM mode with fast transistors at 85 C and high resistors and capacitors, 39.55 degrees there with slow transistors, and 42.50 degrees in light-load mode with fast ones (model bench, erramp extracted, signoff sim of the model on commit bdfd9fe). The model had run only at the three signed-off corners, where high passives meet -20 C.
+     - High res_high_po and cap_mim_m3_1 at 85 C make the network's time constants 1.34 to 1.38 times nominal. Its zeros and poles move down together, while the crossover, which R2 C3 sets, moves up with them, to 142.8 kHz at 4.2 V and 10 mA. There the amplifier's finite gain, whose bandwidth falls with the larger Miller capacitor, took 15.5 degrees from the network's phase, against 8.7 at tt, and the poles, near 520 kHz nominal and 380 kHz stretched, also sat close to that crossover.
+     - Spreading the zeros and poles alone gave at most 34.4 degrees, and lowering the crossover alone 47.8 degrees in PWM mode but 46.2 in light-load mode at ss_hot_rc_low (the network's equations with the simulated amplifier, over the eleven pairings of transistors, temperature and passives). Lowering the crossover to 0.81 of its value, the zeros 1.3 times and raising the poles 1.3 times through a larger R1 (199 or 270 kohm) gave 55.0 to 55.5 degrees and 47.5 to 48.5 in the model, but a CI run of that network, stopped during the start-up runs, read buck_settled 0.0227 mV a cycle at ss_cold and 4.2 V and prebias_overshoot 23.2 to 44.1 mV, because the integrator's time constant R1 (C1 + C2) doubled from 8.8 to 17.3 us and R2/R1 fell, so the output trailed vref_ss further and settled more slowly. The fix keeps R1, R2, C1 and both dcm segments, and with them the integrator, the first zero and R2/R1. C3 goes from 76 to 62 pF (42 to 34 units), which lowers the crossover to 0.81 of its value and moves C3's zero from 16 to 20 kHz, and R3 (4.1 to 2.6 kohm) and C2 (2.2 to 1.18 pF) put both poles near 1 MHz. The model bench gives at least 57.1 degrees in PWM mode and 46.4 in light-load mode at all eleven pairings, and the amplifier keeps at least 55.6 degrees and 7.98 MHz (signoff sim on commit c072b2a, Corner crossings).

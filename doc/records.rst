@@ -1,7 +1,7 @@
 Records
 =======
 
-The records are too long for CI. Each is a make target whose tables and plots are committed under doc/records/ with the script that writes them: the model's load steps and efficiency against load, and, on transistors, the light-load sweep and one load step.
+The records are too long for CI. Each is a make target whose tables and plots are committed under doc/records/ with the script that writes them: the model's load steps and efficiency against load, and, on transistors, the light-load sweep and one load step. Every record below predates commit c072b2a, which changed the network's C3, R3 and C2 (Design failures), and none was made again on that network.
 
 Model records
 -------------

@@ -19,64 +19,64 @@ The converter starts itself. en, from 1.8 V logic, passes through supervisor, wh
 
 ## Results
 
-The figures below come from `signoff run signoff/dawnbuck.toml` in the CI run of commit 4016758 (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores), which ended SIGNOFF OPEN with only the four light-load step rows open. erramp is simulated as its extracted layout in every bench, and the other blocks as schematics, all as transistors. The model's rows come from the model bench, which simulates bias, erramp (extracted), ramp, pwmcomp, control, driver and powerstage at each corner. Worst is the worst value over the corners tt (3.6 V, 27 C), ss_cold (3.0 V, -20 C, resistors and capacitors high) and ff_hot (4.2 V, 85 C, low), the supplies and temperatures that each row names, and its mismatch samples.
+The figures below come from `signoff run signoff/dawnbuck.toml` in the CI run of commit c072b2a (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores), which ended SIGNOFF OPEN with only the four light-load step rows open. erramp is simulated as its extracted layout in every bench, and the other blocks as schematics, all as transistors. The model's rows come from the model bench, which simulates bias, erramp (extracted), ramp, pwmcomp, control, driver and powerstage at each corner. Worst is the worst value over the corners tt (3.6 V, 27 C), ss_cold (3.0 V, -20 C, resistors and capacitors high) and ff_hot (4.2 V, 85 C, low), the supplies and temperatures that each row names, and its mismatch samples.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| ea_offset_sigma, error-amplifier offset sigma (extracted) | at most 2 mV | 0.78 mV | ff_hot, 30 samples |
-| ea_pm_full, amplifier phase margin, full bias (extracted) | at least 55 deg | 58.1 deg | ff_hot |
-| ea_pm_low, amplifier phase margin, low bias (extracted) | at least 55 deg | 66.7 deg | ff_hot |
-| ea_ugf_full, amplifier unity-gain frequency (extracted) | at least 4 MHz | 7.81 MHz | ff_hot |
-| loop_pm_full, converter-loop margin, full bias (model) | at least 45 deg | 47.7 deg | ss_cold |
-| loop_pm_low, converter-loop margin, low bias (model) | at least 45 deg | 51.4 deg | ff_hot |
-| vout_80ma, mean output at 80 mA, 3.0 and 4.2 V | 0.98 to 1.02 V | 0.99991 V | ss_cold, 3.0 V |
+| ea_offset_sigma, error-amplifier offset sigma (extracted) | at most 2 mV | 0.77 mV | ff_hot, 30 samples |
+| ea_pm_full, amplifier phase margin, full bias (extracted) | at least 55 deg | 58.2 deg | ss_cold |
+| ea_pm_low, amplifier phase margin, low bias (extracted) | at least 55 deg | 66.8 deg | ff_hot |
+| ea_ugf_full, amplifier unity-gain frequency (extracted) | at least 4 MHz | 8.24 MHz | ff_hot |
+| loop_pm_full, converter-loop margin, full bias (model) | at least 45 deg | 62.1 deg | ff_hot |
+| loop_pm_low, converter-loop margin, low bias (model) | at least 45 deg | 47.6 deg | ff_hot |
+| vout_80ma, mean output at 80 mA, 3.0 and 4.2 V | 0.98 to 1.02 V | 1.00002 to 1.00006 V | every corner |
 | efficiency_80ma, at 3.6 V, -20 and 85 C | at least 78 % | 87.0 % | ss_cold, 85 C |
-| irev_light, reverse current at 10 mA, light-load mode | at most 15 mA | 1.97 mA | tt, sample 5 of 10 |
+| irev_light, reverse current at 10 mA, light-load mode | at most 15 mA | 1.97 mA | tt, sample 8 of 10 |
 | iq_full, controller current at full bias | at most 500 uA | 192 uA (supervisor included) | tt, 3.6 V |
-| regulation_tt, mean output at 80 mA | 0.98 to 1.02 V | 1.00001 V | tt, 3.6 V |
+| regulation_tt, mean output at 80 mA | 0.98 to 1.02 V | 1.00000 V | tt, 3.6 V |
 | model_vout_tt, mean output at 80 mA (model) | 0.98 to 1.02 V | 0.99998 V | tt, 3.6 V |
-| model_agreement_mv, model against regulation_tt (goal) | at most 5 mV | 0.027 mV | tt, 3.6 V |
+| model_agreement_mv, model against regulation_tt (goal) | at most 5 mV | 0.017 mV | tt, 3.6 V |
 | efficiency_80ma_stretch (stretch) | at least 85 % | 87.6 % | tt, 3.6 V |
-| light_gain_stretch, light-load gain at 5 mA (stretch) | at least 15 points | 15.3 points | tt, 3.6 V |
-| light_step_under, undershoot, light-load mode, 5 to 60 mA and back, each level held 60 us | at most 25 mV | 52.2 mV, missed | ss_cold (tt 44.6 mV) |
-| light_step_over, overshoot after the step down, against the cycle before it | at most 25 mV | 39.3 mV, missed | ss_cold (tt 31.1 mV) |
-| light_step_settled_up, output 50 cycles after the step up | at most 1 mV | 23.2 mV, missed | ss_cold (tt 14.1 mV) |
-| light_step_settled_down, output 50 cycles after the step down | at most 1 mV | 17.6 mV, missed | ss_cold (tt 12.7 mV) |
-| light_vout_10ma, mean output at 10 mA, light-load mode | 0.98 to 1.02 V | 0.9994 V | ss_cold (tt 1.0002 V) |
+| light_gain_stretch, light-load gain at 5 mA (stretch) | at least 15 points | 15.2 points | tt, 3.6 V |
+| light_step_under, undershoot, light-load mode, 5 to 60 mA and back, each level held 60 us | at most 25 mV | 49.5 mV, missed | ss_cold (tt 48.0 mV) |
+| light_step_over, overshoot after the step down, against the cycle before it | at most 25 mV | 42.2 mV, missed | ss_cold (tt 34.8 mV) |
+| light_step_settled_up, output 50 cycles after the step up | at most 1 mV | 25.3 mV, missed | ss_cold (tt 12.2 mV) |
+| light_step_settled_down, output 50 cycles after the step down | at most 1 mV | 17.4 mV, missed | ss_cold (tt 11.9 mV) |
+| light_vout_10ma, mean output at 10 mA, light-load mode | 0.98 to 1.02 V | 0.9993 V | ss_cold (tt 1.0002 V) |
 | light_1ma, mean output at 1 mA, light-load mode | 0.98 to 1.02 V | 0.9976 V | ff_hot (tt 0.9977 V) |
 | light_1ma_high_start, mean inductor current, output started 5 mV high | at most 1 mA | 0.000 mA (every cycle skipped) | tt and ff_hot |
-| light_1ma_low_start, mean inductor current over the first 10 cycles, output started 5 mV low | at least 1 mA | 5.25 mA | tt (ff_hot 5.72 mA) |
+| light_1ma_low_start, mean inductor current over the first 10 cycles, output started 5 mV low | at least 1 mA | 5.29 mA | tt (ff_hot 5.75 mA) |
 | light_1ma_low_recovery, cycles until the output is back within 1 mV, the same run | at most 20 cycles | 13 cycles | tt and ff_hot |
-| light_80ma_ring, output peak-to-peak, light-load mode at 80 mA, 4.2 V, started 5 mV low | at most 4 mV | 1.46 mV | tt (ss_cold 1.34 mV) |
-| light_80ma_vout, mean output, the same run | 0.98 to 1.02 V | 1.0010 V | tt |
+| light_80ma_ring, output peak-to-peak, light-load mode at 80 mA, 4.2 V, started 5 mV low | at most 4 mV | 1.64 mV | tt (ss_cold 1.37 mV) |
+| light_80ma_vout, mean output, the same run | 0.98 to 1.02 V | 1.0011 V | tt |
 | light_boundary_ring, output peak-to-peak, light-load mode at 38 mA, 3.6 V, started 5 mV low | at most 4 mV | 1.13 mV | ss_cold |
 | blanking_fast_cold, early zc pulse blanked, ff, -20 C, 4.2 V | pass | pass | ff_hot, -20 C, 4.2 V |
-| buck_settled, drift of the output at 80 mA, 3.0 and 4.2 V | within 0.02 mV a cycle | 0.0174 mV a cycle | ss_cold, 4.2 V (ff_hot, 4.2 V -0.0164) |
+| buck_settled, drift of the output at 80 mA, 3.0 and 4.2 V | within 0.02 mV a cycle | 0.0068 mV a cycle | tt, 4.2 V (ss_cold, 4.2 V -0.0025) |
 | light_settled, drift of the output at 10 mA, light-load mode | within 0.02 mV a cycle | -0.0093 mV a cycle | ss_cold |
-| light5_pwm_settled, drift at 5 mA, PWM mode | within 0.02 mV a cycle | -0.0000 mV a cycle | tt, 3.6 V |
-| light5_pwm_efficiency, PWM mode at 5 mA | at least 69 % | 69.19 % | tt, 3.6 V |
-| light5_light_settled, drift at 5 mA, light-load mode | within 0.02 mV a cycle | 0.0021 mV a cycle | tt, 3.6 V |
-| startup_time, en to the output within 0.98 to 1.02 V for good, 80 mA, PWM mode, from 0 V | 150 to 350 us | 287.2 us | ss_cold (tt 255.3 us, ff_hot 228.2 us) |
-| startup_il_peak, peak inductor current, the same start | at most 200 mA | 152.2 mA | ff_hot (tt 145.0 mA, ss_cold 137.9 mA) |
-| startup_overshoot, over the settled output | at most 10 mV | 2.91 mV | ff_hot (tt 2.90 mV, ss_cold 2.43 mV) |
+| light5_pwm_settled, drift at 5 mA, PWM mode | within 0.02 mV a cycle | 0.0005 mV a cycle | tt, 3.6 V |
+| light5_pwm_efficiency, PWM mode at 5 mA | at least 69 % | 69.23 % | tt, 3.6 V |
+| light5_light_settled, drift at 5 mA, light-load mode | within 0.02 mV a cycle | -0.0019 mV a cycle | tt, 3.6 V |
+| startup_time, en to the output within 0.98 to 1.02 V for good, 80 mA, PWM mode, from 0 V | 150 to 350 us | 288.2 us | ss_cold (tt 256.3 us, ff_hot 229.1 us) |
+| startup_il_peak, peak inductor current, the same start | at most 200 mA | 155.6 mA | ff_hot (tt 145.3 mA, ss_cold 138.0 mA) |
+| startup_overshoot, over the settled output | at most 10 mV | 2.91 mV | tt (ss_cold 2.34 mV, ff_hot 1.85 mV) |
 | startup_monotonic, largest fall of the output's cycle mean while it rises | at most 1 mV | 0.00 mV | every corner |
 | startup_dcm, changes of dcm before ss_done | 0 | 0 | every corner |
-| prebias_droop, fall below 0.5 V up to ss_done, light-load mode, no load | at most 5 mV | 0.024 mV | ss_cold |
-| prebias_irev, reverse current up to ss_done | at most 15 mA | 2.51 mA | ss_cold (tt 1.97 mA) |
-| prebias_overshoot, peak after ss_done over 1.0 V | at most 10 mV | 6.85 mV | ss_cold (tt 3.87 mV) |
-| prebias_pwm_droop, prebias_pwm_irev, prebias_pwm_overshoot, the same in PWM mode | 5 mV, 15 mA, 10 mV | 0.021 mV, 1.97 mA, 2.29 mV | tt |
-| powerup_uvlo, vdda at the first switching edge, 0 to 3.6 V in 100 us | at least 2.70 V | 3.41 V | tt (ss_cold 3.47 V) |
-| powerup_overshoot | at most 10 mV | 2.68 mV | tt (ss_cold 2.49 mV) |
+| prebias_droop, fall below 0.5 V up to ss_done, light-load mode, no load | at most 5 mV | 0.022 mV | ff_hot |
+| prebias_irev, reverse current up to ss_done | at most 15 mA | 2.28 mA | ss_cold (tt 1.97 mA) |
+| prebias_overshoot, peak after ss_done over 1.0 V | at most 10 mV | 5.62 mV | ss_cold (tt 3.78 mV) |
+| prebias_pwm_droop, prebias_pwm_irev, prebias_pwm_overshoot, the same in PWM mode | 5 mV, 15 mA, 10 mV | 0.021 mV, 1.97 mA, 1.64 mV | tt |
+| powerup_uvlo, vdda at the first switching edge, 0 to 3.6 V in 100 us | at least 2.70 V | 3.43 V | tt (ss_cold 3.47 V) |
+| powerup_overshoot | at most 10 mV | 2.71 mV | tt (ss_cold 2.44 mV) |
 | powerup_fast_il, inductor current while en_int is low, cell from 0 V in 10 us, no load and 80 mA | at most 1 mA | 0.012 mA | tt (ff_hot 0.011 mA) |
 | powerup_fast_out, output's rise while en_int is low, the same runs | at most 10 mV | 0.004 mV | ff_hot (tt 0.004 mV) |
-| restart_irev, restart_overshoot, en low for 20 us at 80 mA | 15 mA, 10 mV | 1.94 mA, 2.57 mV | tt |
+| restart_irev, restart_overshoot, en low for 20 us at 80 mA | 15 mA, 10 mV | 1.94 mA, 2.43 mV | tt |
 | shutdown_tt, vdda and pvin current with en low | at most 1 uA | 0.38 uA | tt, 3.6 V |
 | shutdown_ff_hot (stretch, printed) | 1 uA | 0.74 uA | ff_hot, 4.2 V |
 | en_on, en_off | at most 1.2 V, at least 0.4 V | 0.886 V, 0.623 V | ss_cold, ff_hot |
 | uvlo_rise, uvlo_fall, uvlo_hysteresis | 2.70 to 2.95 V, at least 2.50 V, at least 100 mV | 2.8196 to 2.8198 V, 2.6665 V, 152.9 mV | every corner |
 | softstart_handover, step of vref_ss at ss_done | within 5 mV | -0.43 mV | ff_hot (tt -0.28 mV) |
 
-The rows from light_step_under on are the project's own. Every row of the specification and its agreement goal are met, and so is every project row but the four of the light-load load step, which are on the pending list (signoff/pending) with their reasons, so the converter ends SIGNOFF OPEN. The load step's cause is traced in doc/failures.rst and not fixed. Each start-up run ends about 30 us after ss_done, and its overshoot is taken against the mean of its last 10 cycles. Before the driver's lag hold, the start from 0 V at ss_cold settled there at 1.00117 V, falling 0.040 mV a cycle, and run on to 150 us after ss_done (ngspice on copies of the signoff sim decks at ss_cold, commit d64f078) its cycle mean peaked 3.0 mV over 1.0 V and settled to 0.99995 V, and the power-up's peaked 3.3 mV over 1.0 V and settled to 0.99988 V. These run-ons were not repeated after the driver change. Against the CI run of commit 1a10d28, before the driver's lag hold, the worst figures that moved most are startup_overshoot (3.50 to 2.91 mV at ff_hot), prebias_irev (1.97 mA at tt to 2.51 mA at ss_cold), light_1ma_low_start (5.05 mA at ff_hot to 5.25 mA at tt), buck_settled (-0.0100 to 0.0174 mV a cycle at ss_cold and 4.2 V) and light5_pwm_efficiency (69.25 to 69.19 %). The drift rows read the least-squares slope of the output's cycle means over the measured window (30 cycles at 80 and 10 mA), whose resolution is shown in doc/resolution.rst. At 5 mA the same run gives 69.19 % in PWM mode over 100 cycles and 84.49 % in light-load mode over 10, so light_gain_stretch reads 15.3 points and is met. Windows twice as long move either efficiency by at most 0.025 points. The six planted faults fail their rows, as they must: the amplifier's inputs swapped in the schematic and the drawn cell alike, and the PWM latch's set and reset exchanged, fail regulation_tt, C3 drawn with a tenth of its units fails loop_pm_full, the uvlo comparator's inputs swapped fail uvlo_rise, the reference with one pnp at b fails ref_vbg, and the driver's lag sensed from pvin in place of vdda fails powerup_fast_il (1.33 A at tt and 1.62 A at ff_hot in the same run). The faulted run of the PWM latch ends at 3.19 V. In the CI run of commit 34b6960 it stalled at attosecond steps and was not caught, and the zero-cross change of commit d64f078 took it onto a path without that stall (doc/failures.rst), so its catch rests on that path. `signoff run signoff/erramp.toml` in the same run ends SIGNOFF PASS. The datasheet (doc/datasheet.rst) holds the same run's figures as minimum, typical and maximum.
+The rows from light_step_under on are the project's own. Every row of the specification and its agreement goal are met, and so is every project row but the four of the light-load load step, which are on the pending list (signoff/pending) with their reasons, so the converter ends SIGNOFF OPEN. The load step's cause is traced in doc/failures.rst and not fixed. Each start-up run ends about 30 us after ss_done, and its overshoot is taken against the mean of its last 10 cycles. Before the driver's lag hold, the start from 0 V at ss_cold settled there at 1.00117 V, falling 0.040 mV a cycle, and run on to 150 us after ss_done (ngspice on copies of the signoff sim decks at ss_cold, commit d64f078) its cycle mean peaked 3.0 mV over 1.0 V and settled to 0.99995 V, and the power-up's peaked 3.3 mV over 1.0 V and settled to 0.99988 V. These run-ons were not repeated after the driver change. The network's C3, R3 and C2 changed in commit c072b2a (Design failures). Against the CI run of commit cea130c, before that change, the worst figures that moved most are loop_pm_full (47.7 degrees at ss_cold to 62.1 at ff_hot), loop_pm_low (51.4 to 47.6 degrees at ff_hot), buck_settled (0.0174 mV a cycle at ss_cold and 4.2 V to 0.0068 at tt and 4.2 V), prebias_overshoot (6.85 to 5.62 mV at ss_cold), light_80ma_ring (1.46 to 1.64 mV at tt), startup_il_peak (152.2 to 155.6 mA at ff_hot) and ea_pm_full (58.1 degrees at ff_hot to 58.2 at ss_cold). The drift rows read the least-squares slope of the output's cycle means over the measured window (30 cycles at 80 and 10 mA), whose resolution is shown in doc/resolution.rst. At 5 mA the same run gives 69.23 % in PWM mode over 100 cycles and 84.44 % in light-load mode over 10, so light_gain_stretch reads 15.2 points and is met. Windows twice as long move either efficiency by at most 0.025 points. The six planted faults fail their rows, as they must: the amplifier's inputs swapped in the schematic and the drawn cell alike, and the PWM latch's set and reset exchanged, fail regulation_tt, C3 drawn with a tenth of its units fails loop_pm_full, the uvlo comparator's inputs swapped fail uvlo_rise, the reference with one pnp at b fails ref_vbg, and the driver's lag sensed from pvin in place of vdda fails powerup_fast_il (1.33 A at tt and 1.62 A at ff_hot in the same run). The faulted run of the PWM latch ends at 3.19 V. In the CI run of commit 34b6960 it stalled at attosecond steps and was not caught, and the zero-cross change of commit d64f078 took it onto a path without that stall (doc/failures.rst), so its catch rests on that path. `signoff run signoff/erramp.toml` in the same run ends SIGNOFF PASS. The datasheet (doc/datasheet.rst) holds the same run's figures as minimum, typical and maximum.
 
 ![Switch node, inductor current and output at the typical corner](doc/waveforms.png)
 
@@ -116,17 +116,19 @@ The loop gain is the simulated compensator times the averaged plant: continuous 
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| loop_pm_full_deg, least over 3.0 to 4.2 V and 10 to 80 mA | 58.5 | 47.7 | 61.8 |
-| crossover_full_khz at that case | 98.4 | 120.8 | 71.0 |
-| loop_pm_low_deg, least over 3.0 to 4.2 V and 1 to 80 mA | 55.0 | 52.1 | 51.4 |
-| crossover_low_khz at that case | 37.1 | 36.6 | 8.7 |
+| loop_pm_full_deg, least over 3.0 to 4.2 V and 10 to 80 mA | 68.7 | 66.9 | 62.1 |
+| crossover_full_khz at that case | 82.1 | 103.6 | 48.5 |
+| loop_pm_low_deg, least over 3.0 to 4.2 V and 1 to 80 mA | 56.7 | 59.9 | 47.6 |
+| crossover_low_khz at that case | 8.6 | 40.0 | 8.7 |
 | vout_mean_v at 80 mA, corner supply | 0.99998 | 0.99999 | 0.99996 |
 | offset_mv | -0.018 | -0.011 | -0.037 |
 | dc_gain_db | 123.2 | 128.5 | 112.6 |
 | ripple_mv at 80 mA, worst supply | 1.47 | 1.47 | 1.47 |
-| noise_uv_rms (estimate) | 13.3 | 12.3 | 14.7 |
+| noise_uv_rms (estimate) | 13.3 | 11.9 | 14.9 |
 
-These come from the model bench in the CI run of commit a500d9f. None of the blocks it simulates changed since, and the CI run of commit efec53d, whose transient block decks run on KLU, gave the same margins at every corner (47.69 and 51.42 degrees at worst). The least PWM margin is at 4.2 V and 10 mA at every corner, and the least light-load margin at the boundary (tt and ss_cold) or in the held band at 3.0 V (ff_hot). model_vout_tt (0.99998 V) agrees with regulation_tt on transistors (0.99993 V in the CI run of commit efec53d) within 0.052 mV, the goal model_agreement_mv. The planted fault c3_tenth, C3 drawn with 4 of its 42 units in the schematic and the layout alike, takes loop_pm_full to 12.7 degrees at ff_hot.
+These come from the model bench in the CI run of commit c072b2a. The least PWM margin is at 4.2 V and 10 mA (tt and ss_cold) or 3.0 V and 10 mA (ff_hot), and the least light-load margin at the boundary with dcm set (ss_cold) or in the held band at 3.0 V and 25 mA with dcm clear (tt and ff_hot). model_vout_tt (0.99998 V) agrees with regulation_tt on transistors (1.00000 V in the same run) within 0.017 mV, the goal model_agreement_mv. The planted fault c3_tenth, C3 drawn with 3 of its 34 units in the schematic and the layout alike, takes loop_pm_full to 11.8 degrees at ff_hot in the same run.
+
+High resistors and capacitors at 85 C make the network's time constants 1.34 to 1.38 times nominal, which moves its zeros and poles down and the crossover up. The network is sized for that crossing: R2 C3 sets the crossover, 82 kHz at tt and 4.2 V and 134 kHz with fast transistors at 85 C and high passives, and R3 and C2 put both poles near 1 MHz, so the boost still covers it. signoff/loop.toml runs the model bench at ss_hot_rc_high and ff_hot_rc_high (4.2 V, 85 C, high resistors and capacitors) with the rows loop_pm_full_rc_high and loop_pm_low_rc_high, at least 45 degrees, and ends SIGNOFF PASS in the same CI run (57.1 and 55.2 degrees at ff_hot_rc_high, 63.1 and 57.7 at ss_hot_rc_high, against 31.9 and 42.5, 39.5 and 50.2 before). `make crossings` runs the model at every other pairing of transistors, temperature and passives (Corner crossings, Converter loop).
 
 ## Reference
 
@@ -199,10 +201,10 @@ Each block is one subcircuit in circuits/ with its own bench in benches/. The fi
 | benches/ | ngspice decks for the converter (buck, light, light_reg, light5, light_step), its start-up (startup, prebias, prebias_pwm, powerup, powerup_fast, restart, shutdown), each block, and the records (benches/records/); board.inc holds the board, converter.inc the steady-state start and startup.inc the start-up runs' end |
 | measure/ | The post scripts of the converter benches: the energy balance that every efficiency comes from (balance.py), the drift (drift.py), the whole-cycle windows they share (cycles.py), the start-up figures (startup.py) and the reference's levels (reference.py) |
 | records/ | The records' configuration and the scripts that turn their runs into tables and plots |
-| signoff/ | The sign-off configuration, the locked rows it includes, and the pending list |
+| signoff/ | The sign-off configuration, the locked rows it includes, the error amplifier's own configuration (erramp.toml), the converter loop where high passives meet 85 C (loop.toml), and the pending list |
 | model/ | The model: its command bench (bench.py and decks/), the loop equations (loop.py), the network read from the netlist, the averaged model in time (transient.py) with its soft-start (startup.py), its records (records.py) and the loop plot (plots.py) |
 | layout/ | klayout.db scripts that draw erramp (erramp.py) and plot it (plot.py) |
-| corners/ | The corner crossings, a configuration that adds five corners to the sign-off one |
+| corners/ | The corner crossings, a configuration that adds ten corners to the sign-off one |
 | tests/ | pytest tests of the model, the measurement scripts and the datasheet tables, hand-made inputs in tests/cases/, and planted faults under tests/faults/ |
 | doc/ | Datasheet, design review, design failures, corner crossings, measurement resolution (resolution.rst), the light-load loss at 5 mA (light_loss.rst), the records (doc/records/), and the scripts of the plots and tables |
 
@@ -214,23 +216,23 @@ erramp is drawn from the kit's layers by layout/erramp.py, with every device at 
 |---|---|
 | Cell area (erramp.area_um2) | 138,228 um2 |
 | DRC, the kit's KLayout deck and Magic | no violation |
-| LVS, netgen | 189 devices and 9 ports match |
-| Wiring capacitance (erramp.wiring_fF) | 5,040 fF, capacitance only |
-| ea_offset_sigma, extracted, 30 samples at each corner | 0.78 mV at ff_hot, the worst corner (0.779 to 0.785 mV over the three, CI run of commit 2acb6a4), against at most 2 mV |
+| LVS, netgen | 181 devices and 9 ports match |
+| Wiring capacitance (erramp.wiring_fF) | 4,798 fF, capacitance only |
+| ea_offset_sigma, extracted, 30 samples at each corner | 0.77 mV at ff_hot, the worst corner (0.768 to 0.774 mV over the three), against at most 2 mV |
 
-These figures come from `signoff run signoff/erramp.toml` on commit a500d9f, which ends SIGNOFF PASS. The planted fault input_pair_gate (one inn unit's gate on vref) fails LVS in the same run, as it must. The offset sigma rose from 0.65 mV in the previous release, whose input pair is the same. Adding 55 devices reorders the mismatch draws, and a sigma from 30 samples is uncertain by about 13 %; this was not traced further. It read 0.733 to 0.741 mV on commit a500d9f, and 0.779 to 0.785 mV in the CI run of commit 2acb6a4, after the bias cell that ea_dc includes gained the start-up release's devices, which reorders the draws again.
+These figures come from `signoff run signoff/erramp.toml` in the CI run of commit c072b2a, which ends SIGNOFF PASS. The planted fault input_pair_gate (one inn unit's gate on vref) fails LVS in the same run, as it must. C3 has 34 MIM units in that commit, where it had 42, and C1's block still sets the cell's height, so the outline is unchanged. The offset sigma moves between releases although the input pair is the same (0.65, 0.73 to 0.74 and 0.78 mV before), because a change in the device count reorders the mismatch draws and a sigma from 30 samples is uncertain by about 13 %. This was not traced further.
 
 ![erramp layout](doc/erramp_layout.png)
 
-The drawn cell, with wells, diffusion, poly, metal1 to metal4, resistor implant and MIM layers shown (`make layout-plot` on commit a500d9f).
+The drawn cell, with wells, diffusion, poly, metal1 to metal4, resistor implant and MIM layers shown (`make layout-plot` on commit c072b2a).
 
 ## Use
 
-`make sim` installs the Python packages, draws erramp if build/gds/erramp.gds is missing or older than its script, and runs the converter at the typical corner, 3.6 V and 27 C, once in each mode side by side: the buck bench in PWM mode at 80 mA and the light bench in light-load mode at 10 mA, printing the figures of each run. `make model` runs the model bench at tt, ss_cold and ff_hot and keeps its parameter files, case tables and loop curves in build/model/. `make records-model` makes the model's load-step and efficiency records in doc/records/ from those files, and `make model-plots` draws doc/loop_gain.png. `make datasheet VALUES=... RUN=...` writes the datasheet's characteristics and open items from the values of a full CI run. `make light-sweep` and `make step-transistor` run the transistor records, the light-load sweep in both modes (0.1 to 15 mA, or the loads in amperes given as `SWEEP_LOADS=0.0001,0.001,0.005`) and the 10 to 80 mA load step, and write their tables and plots to doc/records/ (doc/records.rst). These targets are not part of CI. `make layout` draws erramp into build/gds/erramp.gds, and `make layout-plot` redraws doc/erramp_layout.png from it. `make crossings` runs each block's bench once at the five corner crossings, and the light bench at the fast, cold one with 10 mismatch samples, keeping the printed logs under build/crossings/ (doc/corners.rst holds the figures). It is not part of CI. `make test` installs the Python packages, runs the pytest tests, draws the layout and then runs `signoff run` on every configuration in signoff/, side by side, with every configuration but the converter's at a lower priority, and prints each log when all have ended. CI runs `.ci/run`, which runs `make sim` on its clean checkout and then `make test`.
+`make sim` installs the Python packages, draws erramp if build/gds/erramp.gds is missing or older than its script, and runs the converter at the typical corner, 3.6 V and 27 C, once in each mode side by side: the buck bench in PWM mode at 80 mA and the light bench in light-load mode at 10 mA, printing the figures of each run. `make model` runs the model bench at tt, ss_cold and ff_hot and keeps its parameter files, case tables and loop curves in build/model/. `make records-model` makes the model's load-step and efficiency records in doc/records/ from those files, and `make model-plots` draws doc/loop_gain.png. `make datasheet VALUES=... RUN=...` writes the datasheet's characteristics and open items from the values of a full CI run. `make light-sweep` and `make step-transistor` run the transistor records, the light-load sweep in both modes (0.1 to 15 mA, or the loads in amperes given as `SWEEP_LOADS=0.0001,0.001,0.005`) and the 10 to 80 mA load step, and write their tables and plots to doc/records/ (doc/records.rst). These targets are not part of CI. `make layout` draws erramp into build/gds/erramp.gds, and `make layout-plot` redraws doc/erramp_layout.png from it. `make crossings` runs each block's bench once at the five corner crossings, the model bench at every pairing of transistors, temperature and passives, and the light bench at the fast, cold corner with 10 mismatch samples, keeping the printed logs under build/crossings/ (doc/corners.rst holds the figures). It is not part of CI. `make test` installs the Python packages, runs the pytest tests, draws the layout and then runs `signoff run` on every configuration in signoff/, side by side, with every configuration but the converter's at a lower priority, and prints each log when all have ended. CI runs `.ci/run`, which runs `make sim` on its clean checkout and then `make test`.
 
 signoff is the project's sign-off tool, installed on the machine, and the project needs it. The last line of its report is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints first.
 
-The start-up release does not meet its CI budget of 40 minutes and 280 CPU-minutes on 8 cores. The CI run of commit 4016758 (`/usr/bin/time -v bash .ci/run` in a fresh clone with an empty HOME, nothing else running) took 1 h 31 min 0 s of wall time and 600 CPU-minutes (35803 s of user and 172 s of system time), of which signoff's rows took 4725 s and its six planted faults 403 s, and ended SIGNOFF OPEN on the converter, with only the four light-load step rows open and every planted fault caught, and SIGNOFF PASS on erramp. The CI run of commit cea130c, which changes only the nodes that powerup_fast saves, gave the same value for every row and took 1 h 42 min 48 s and 683 CPU-minutes (40784 s of user and 180 s of system time). The same runs thus took 14 % more CPU time from one run to the next on this machine, and CI ended 17 minutes inside its 120-minute limit. The CI run of commit 1a10d28, before the driver's lag hold and the fast power-up runs, took 1 h 31 min 2 s of wall time and 594 CPU-minutes (35460 s of user and 159 s of system time), and ended SIGNOFF OPEN on the converter, with only the four light-load step rows open and all five planted faults caught, and SIGNOFF PASS on erramp. The CI run of commit 2acb6a4, before the reference, took 1 h 33 min 22 s and 626 CPU-minutes (37433 s of user and 156 s of system time). Its make sim took the first 6 minutes. signoff queues the ten start-up runs after the specification's own rows, so they began 21 minutes in, and with up to eight runs side by side each took 31 to 40 minutes of one thread, simulating 300 to 440 us at the 2 ns step limit. powerup and restart began last, 41 to 53 minutes in, and ended about 89 minutes in. Short ngspice runs of another block at the lowest priority (nice 19) ran beside it for most of its time. It ended SIGNOFF OPEN on the converter, with only the four light-load step rows open and every planted fault caught, and SIGNOFF PASS on erramp. The CI run of commit 34b6960 took 1 h 41 min 52 s and 528 CPU-minutes and ended SIGNOFF FAIL, on a fault of powerup_uvlo's measure that commit 0c79b33 corrects and on the planted PWM-latch fault, whose run stalled. The CI run of commit efec53d, before start-up, took 23 min 35 s and 141 CPU-minutes.
+The start-up release does not meet its CI budget of 40 minutes and 280 CPU-minutes on 8 cores. The CI run of commit c072b2a (`/usr/bin/time -v bash .ci/run` in a fresh clone with an empty HOME, nothing else running) took 1 h 49 min 56 s of wall time and 726 CPU-minutes (43391 s of user and 191 s of system time), of which signoff's converter rows took 5766 s and its six planted faults 423 s, and ended SIGNOFF OPEN on the converter, with only the four light-load step rows open and every planted fault caught, and SIGNOFF PASS on erramp and on the loop at 85 C with high passives (signoff/loop.toml), whose three model runs ran at the lower priority beside the converter's. CI thus ended only 10 minutes inside its 120-minute limit. The CI run of commit 4016758 took 1 h 31 min 0 s of wall time and 600 CPU-minutes (35803 s of user and 172 s of system time), of which signoff's rows took 4725 s and its six planted faults 403 s. The CI run of commit cea130c, which changes only the nodes that powerup_fast saves, gave the same value for every row and took 1 h 42 min 48 s and 683 CPU-minutes (40784 s of user and 180 s of system time). The same runs thus took 14 % more CPU time from one run to the next on this machine, and CI ended 17 minutes inside its 120-minute limit. The CI run of commit 1a10d28, before the driver's lag hold and the fast power-up runs, took 1 h 31 min 2 s of wall time and 594 CPU-minutes (35460 s of user and 159 s of system time), and ended SIGNOFF OPEN on the converter, with only the four light-load step rows open and all five planted faults caught, and SIGNOFF PASS on erramp. The CI run of commit 2acb6a4, before the reference, took 1 h 33 min 22 s and 626 CPU-minutes (37433 s of user and 156 s of system time). Its make sim took the first 6 minutes. signoff queues the ten start-up runs after the specification's own rows, so they began 21 minutes in, and with up to eight runs side by side each took 31 to 40 minutes of one thread, simulating 300 to 440 us at the 2 ns step limit. powerup and restart began last, 41 to 53 minutes in, and ended about 89 minutes in. Short ngspice runs of another block at the lowest priority (nice 19) ran beside it for most of its time. It ended SIGNOFF OPEN on the converter, with only the four light-load step rows open and every planted fault caught, and SIGNOFF PASS on erramp. The CI run of commit 34b6960 took 1 h 41 min 52 s and 528 CPU-minutes and ended SIGNOFF FAIL, on a fault of powerup_uvlo's measure that commit 0c79b33 corrects and on the planted PWM-latch fault, whose run stalled. The CI run of commit efec53d, before start-up, took 23 min 35 s and 141 CPU-minutes.
 
 ## Converter benches
 
