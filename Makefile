@@ -62,12 +62,14 @@ datasheet:
 		{ echo "datasheet: give RUN=\"CI run of commit ...\", the run that wrote VALUES"; exit 2; }
 	$(PYTHON) doc/datasheet_tables.py "$(VALUES)" --run "$(RUN)" --out doc
 
-# layout always redraws, so that a patched script reaches the cell; the targets that only read the cell build it once
+# layout always redraws, so that a patched script reaches the cell; the targets that only read the cell build it once;
+# each draws into a file of its own and renames it over the cell, so that a run reading the cell beside it (make sim
+# beside make test in CI) never opens a half-written file
 $(GDS): layout/erramp.py
-	$(KLAYOUT_PYTHON) layout/erramp.py $@
+	$(KLAYOUT_PYTHON) layout/erramp.py build/gds/erramp.$$$$.gds && mv -f build/gds/erramp.$$$$.gds $@
 
 layout:
-	$(KLAYOUT_PYTHON) layout/erramp.py $(GDS)
+	$(KLAYOUT_PYTHON) layout/erramp.py build/gds/erramp.$$$$.gds && mv -f build/gds/erramp.$$$$.gds $(GDS)
 
 layout-plot: $(GDS)
 	$(KLAYOUT_PYTHON) layout/plot.py $(GDS) doc/erramp_layout.png
