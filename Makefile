@@ -80,15 +80,17 @@ deps:
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-# the configurations run side by side, every one but the converter's at a lower priority, so that the short ones use
-# the cores that the converter's long runs leave idle without delaying them; each log is printed once all have ended
+# the configurations run side by side at one priority, the short ones on two cores each; at a lower priority beside the
+# converter's runs, the loop configuration's model runs did not end within signoff's 30 minutes; each log is printed
+# once all have ended
 CONVERTER_CONFIG := signoff/dawnbuck.toml
+SHORT_JOBS ?= 2
 
 signoff: layout
 	@mkdir -p build/logs
 	@pids=""; for config in $(CONFIGS); do \
-		priority=10; [ $$config = $(CONVERTER_CONFIG) ] && priority=0; \
-		nice -n $$priority $(SIGNOFF) run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+		jobs="-j $(SHORT_JOBS)"; [ $$config = $(CONVERTER_CONFIG) ] && jobs=""; \
+		$(SIGNOFF) run $$config $$jobs > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do echo "== $$config"; cat build/logs/$$(basename $$config .toml).log; done; \

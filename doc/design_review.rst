@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by hand calculation, and the plan was changed for every finding. A second reading of the plan added cases 11 and 12, the review of the first release added cases 13 to 15, and cases 16 to 18 were found while the second release was built. The review of the second release added cases 19 to 22, 28 and 31, and cases 23 to 30 from a reading of the plan for the start-up and reference work. The review of the light-load work added cases 32 to 36, and cases 37 to 41 from a reading of the start-up plan as changed by case 32. The start-up release takes up cases 23 to 25, 29, 30, 32 and 37 to 41, and case 42 was found while it was built. Case 48 was found in a run on a fast cell ramp after that release, and case 49 by the model at the crossings of temperature and passives. Cases 26 and 27 stand as the reference work's plan at the end. The table keeps each failing case, its severity, the fix and the run that covers it in this release. Rows of signoff/dawnbuck.toml run in CI. Block benches (zcd_trip, control_seq and the others) are run with signoff sim while designing and are not part of CI. A run that is not built yet is said to be so.
+The plan was reviewed before design work by hand calculation, and the plan was changed for every finding. A second reading of the plan added cases 11 and 12, the review of the first release added cases 13 to 15, and cases 16 to 18 were found while the second release was built. The review of the second release added cases 19 to 22, 28 and 31, and cases 23 to 30 from a reading of the plan for the start-up and reference work. The review of the light-load work added cases 32 to 36, and cases 37 to 41 from a reading of the start-up plan as changed by case 32. The start-up release takes up cases 23 to 25, 29, 30, 32 and 37 to 41, and case 42 was found while it was built. Case 48 was found in a run on a fast cell ramp after that release, and case 49 by the model at the crossings of temperature and passives. Cases 26 and 27 stand as the reference work's plan at the end. The table keeps each failing case, its severity, the fix and the run that covers it in this release. Rows of signoff/dawnbuck.toml run in CI, among them those of the block benches ea_dc, ea_loop, control_seq, supervisor_dc, reference_dc and softstart_tr. The block benches without a row (bias_dc, ramp_tr, pwmcomp_delay, zcd_trip, driver_deadtime and powerstage_ron) are run with signoff sim while designing and are not part of CI. A run that is not built yet is said to be so.
 
 .. list-table::
    :header-rows: 1

@@ -221,4 +221,4 @@ At 5 ns the zero-cross latch tripped falsely in five cycles of the ramp while 50
 
 The cost of the step limit was measured again over the first 160 us of the same start at tt, on copies of the startup deck of commit 19271fe run by ngspice on one thread beside four other runs. At 2 ns the run took 1573 s with 124041 accepted and 21221 rejected time points, and at 5 ns it took 1250 s with 77653 and 20798. About 300 accepted points of each switching cycle fall in its edges, where ngspice takes steps of 20 to 60 ps under either limit, so the limit sets only the rest and 5 ns saves about a fifth of the run. In the 5 ns run the zero-cross latch was reset falsely at 94.19 us with 116 mA flowing. hs fell from 3.6 to 0.39 V within one step of 1.67 ns, and the solution at the end of that step already had ls_en at 0.84 V while blank_done still held the latch set, so the low side stayed off for 768 ns. In cycles 21 and 22, with the output still near 0 V, both runs reset the latch at 33 and 38 mA, because the inductor current hardly falls there and the comparator's early-trip threshold is reached with current still flowing forward.
 
-``.options bypass=1`` ran the first 20 us in 78 s against 92 s, but vref_ss rose about 3 % more slowly (69.0 against 72.2 mV at 19.9 us), so the benches do not use it.
+``.options bypass=1`` ran the first 20 us in 78 s against 92 s, but vref_ss rose about 3 % more slowly (69.0 against 72.2 mV at 19.9 us), so the benches do not use it. It was tried again on the circuits of commit a11f0ca. Over the first 40 us of the startup deck at tt (ngspice on copies of the deck, three runs side by side) it cut the device load time from 120.6 to 78.0 s and the run from 171 to 127 s, with 27091 accepted time points against 27012. vref_ss rose at 4.86 against 5.12 mV/us over 30 to 40 us and stood at 166.4 against 174.8 mV at 39.9 us, with the output 11.1 mV lower. A ``signoff run`` of the converter's configuration with the option in the board file, stopped after the first buck runs, read vout_mean 0.99984 to 0.99993 V at five points (tt and ss_cold at 3.0 and 4.2 V, ff_hot at 3.0 V), where the CI run of commit c072b2a reads 1.00002 to 1.00006 V on the same circuits. The two figures rest on slow nodes fed by small currents, the soft-start capacitor and the amplifier's integrator; that bypass reuses a device's charges while its voltages move by less than the tolerances is the likely cause, not traced in ngspice's code. The benches do not use it.
