@@ -126,7 +126,7 @@ The plan was reviewed before design work by hand calculation, and the plan was c
      - A fresh clone's ``make sim`` failed, because the sim target did not build the drawn cell that the configuration names.
      - serious
      - Fixed. Every target that reads the GDS has it as a file prerequisite, and ``make sim`` installs the Python packages that the energy balance needs.
-     - .ci/run runs ``make sim`` on its clean checkout before ``make test``. It passed in the clean clone of the CI run of commit efec53d.
+     - .ci/run runs ``make sim`` on its clean checkout beside ``make test``. It passed in the clean clone of the CI run of commit ef0d9b8.
    * - 28
      - CI time. The start-up and reference work adds about 60 CPU-minutes of long runs, which would take CI near 38 minutes.
      - serious

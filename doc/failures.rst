@@ -223,3 +223,6 @@ Each failure met while the circuits were designed, with its cause and the fix th
    * - The converter loop kept 31.94 degrees in PWM mode with fast transistors at 85 C and high resistors and capacitors, 39.55 degrees there with slow transistors, and 42.50 degrees in light-load mode with fast ones (model bench, erramp extracted, signoff sim of the model on commit bdfd9fe). The model had run only at the three signed-off corners, where high passives meet -20 C.
      - High res_high_po and cap_mim_m3_1 at 85 C make the network's time constants 1.34 to 1.38 times nominal. Its zeros and poles move down together, while the crossover, which R2 C3 sets, moves up with them, to 142.8 kHz at 4.2 V and 10 mA. There the amplifier's finite gain, whose bandwidth falls with the larger Miller capacitor, took 15.5 degrees from the network's phase, against 8.7 at tt, and the poles, near 520 kHz nominal and 380 kHz stretched, also sat close to that crossover.
      - Spreading the zeros and poles alone gave at most 34.4 degrees, and lowering the crossover alone 47.8 degrees in PWM mode but 46.2 in light-load mode at ss_hot_rc_low (the network's equations with the simulated amplifier, over the eleven pairings of transistors, temperature and passives). Lowering the crossover to 0.81 of its value, the zeros 1.3 times and raising the poles 1.3 times through a larger R1 (199 or 270 kohm) gave 55.0 to 55.5 degrees and 47.5 to 48.5 in the model, but a CI run of that network, stopped during the start-up runs, read buck_settled 0.0227 mV a cycle at ss_cold and 4.2 V and prebias_overshoot 23.2 to 44.1 mV, because the integrator's time constant R1 (C1 + C2) doubled from 8.8 to 17.3 us and R2/R1 fell, so the output trailed vref_ss further and settled more slowly. The fix keeps R1, R2, C1 and both dcm segments, and with them the integrator, the first zero and R2/R1. C3 goes from 76 to 62 pF (42 to 34 units), which lowers the crossover to 0.81 of its value and moves C3's zero from 16 to 20 kHz, and R3 (4.1 to 2.6 kohm) and C2 (2.2 to 1.18 pF) put both poles near 1 MHz. The model bench gives at least 57.1 degrees in PWM mode and 46.4 in light-load mode at all eleven pairings, and the amplifier keeps at least 55.6 degrees and 7.98 MHz (signoff sim on commit c072b2a, Corner crossings).
+   * - CI of commit a11f0ca did not end within its 120 minutes on the CI machine. The CI run of commit c072b2a, with the same circuits and benches, had taken 1 h 49 min 56 s here.
+     - signoff begins the runs in the order of the rows that need them. The project's rows began with the start-up from en and the pre-charged starts, so the two powerup runs (41 and 45 minutes of one thread) began 47 and 58 minutes in and restart 61 minutes in, and the converter's rows ended 103 minutes in. make sim ran alone for the first 7 minutes. Device bypass, which cut the device load time of the startup deck by a third, slowed vref_ss by 5 % and moved the buck bench's output by -0.09 to -0.21 mV (Measurement resolution, start-up runs). With make sim and the short configurations at a lower priority beside the converter's runs, a make sim buck run and the loop configuration's model runs did not end within signoff's 30 minutes (CI run of commit b0ae7c7, stopped).
+     - The project's rows come longest runs first (startup, powerup, prebias_pwm, prebias, restart, light_step, light_reg, then the short block benches), make sim runs beside make test, and every configuration runs at one priority, the short ones on two cores. The CI run of commit ef0d9b8 took 1 h 33 min 27 s and 688 CPU-minutes with every row's minimum, typical and maximum unchanged. Bypass is not taken, and ci:time stays in signoff/pending.

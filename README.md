@@ -19,7 +19,7 @@ The converter starts itself. en, from 1.8 V logic, passes through supervisor, wh
 
 ## Results
 
-The figures below come from `signoff run signoff/dawnbuck.toml` in the CI run of commit c072b2a (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores), which ended SIGNOFF OPEN with only the four light-load step rows open. erramp is simulated as its extracted layout in every bench, and the other blocks as schematics, all as transistors. The model's rows come from the model bench, which simulates bias, erramp (extracted), ramp, pwmcomp, control, driver and powerstage at each corner. Worst is the worst value over the corners tt (3.6 V, 27 C), ss_cold (3.0 V, -20 C, resistors and capacitors high) and ff_hot (4.2 V, 85 C, low), the supplies and temperatures that each row names, and its mismatch samples.
+The figures below come from `signoff run signoff/dawnbuck.toml` in the CI run of commit c072b2a (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores), which ended SIGNOFF OPEN with only the four light-load step rows open. The CI run of commit ef0d9b8, which changes only the order of the project's rows and how CI runs the configurations, gave the same minimum, typical and maximum for every row and the same catch for every planted fault, and the datasheet's tables come from it. erramp is simulated as its extracted layout in every bench, and the other blocks as schematics, all as transistors. The model's rows come from the model bench, which simulates bias, erramp (extracted), ramp, pwmcomp, control, driver and powerstage at each corner. Worst is the worst value over the corners tt (3.6 V, 27 C), ss_cold (3.0 V, -20 C, resistors and capacitors high) and ff_hot (4.2 V, 85 C, low), the supplies and temperatures that each row names, and its mismatch samples.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -228,11 +228,11 @@ The drawn cell, with wells, diffusion, poly, metal1 to metal4, resistor implant 
 
 ## Use
 
-`make sim` installs the Python packages, draws erramp if build/gds/erramp.gds is missing or older than its script, and runs the converter at the typical corner, 3.6 V and 27 C, once in each mode side by side: the buck bench in PWM mode at 80 mA and the light bench in light-load mode at 10 mA, printing the figures of each run. `make model` runs the model bench at tt, ss_cold and ff_hot and keeps its parameter files, case tables and loop curves in build/model/. `make records-model` makes the model's load-step and efficiency records in doc/records/ from those files, and `make model-plots` draws doc/loop_gain.png. `make datasheet VALUES=... RUN=...` writes the datasheet's characteristics and open items from the values of a full CI run. `make light-sweep` and `make step-transistor` run the transistor records, the light-load sweep in both modes (0.1 to 15 mA, or the loads in amperes given as `SWEEP_LOADS=0.0001,0.001,0.005`) and the 10 to 80 mA load step, and write their tables and plots to doc/records/ (doc/records.rst). These targets are not part of CI. `make layout` draws erramp into a file of its own and renames it to build/gds/erramp.gds, so that a run reading the cell meanwhile never opens a half-written file, and `make layout-plot` redraws doc/erramp_layout.png from it. `make crossings` runs each block's bench once at the five corner crossings, the model bench at every pairing of transistors, temperature and passives, and the light bench at the fast, cold corner with 10 mismatch samples, keeping the printed logs under build/crossings/ (doc/corners.rst holds the figures). It is not part of CI. `make test` installs the Python packages, runs the pytest tests, draws the layout and then runs `signoff run` on every configuration in signoff/, side by side, with every configuration but the converter's at a lower priority, and prints each log when all have ended. CI runs `.ci/run`, which installs the Python packages, runs `make sim` on its clean checkout at a lower priority beside `make test`, and prints make sim's log after the sign-off's.
+`make sim` installs the Python packages, draws erramp if build/gds/erramp.gds is missing or older than its script, and runs the converter at the typical corner, 3.6 V and 27 C, once in each mode side by side: the buck bench in PWM mode at 80 mA and the light bench in light-load mode at 10 mA, printing the figures of each run. `make model` runs the model bench at tt, ss_cold and ff_hot and keeps its parameter files, case tables and loop curves in build/model/. `make records-model` makes the model's load-step and efficiency records in doc/records/ from those files, and `make model-plots` draws doc/loop_gain.png. `make datasheet VALUES=... RUN=...` writes the datasheet's characteristics and open items from the values of a full CI run. `make light-sweep` and `make step-transistor` run the transistor records, the light-load sweep in both modes (0.1 to 15 mA, or the loads in amperes given as `SWEEP_LOADS=0.0001,0.001,0.005`) and the 10 to 80 mA load step, and write their tables and plots to doc/records/ (doc/records.rst). These targets are not part of CI. `make layout` draws erramp into a file of its own and renames it to build/gds/erramp.gds, so that a run reading the cell meanwhile never opens a half-written file, and `make layout-plot` redraws doc/erramp_layout.png from it. `make crossings` runs each block's bench once at the five corner crossings, the model bench at every pairing of transistors, temperature and passives, and the light bench at the fast, cold corner with 10 mismatch samples, keeping the printed logs under build/crossings/ (doc/corners.rst holds the figures). It is not part of CI. `make test` installs the Python packages, runs the pytest tests, draws the layout and then runs `signoff run` on every configuration in signoff/, side by side at one priority, the short configurations (erramp and the loop) on two cores each, and prints each log when all have ended. The converter's project rows come longest runs first in signoff/dawnbuck.toml, because signoff begins the runs in the order of the rows that need them. CI runs `.ci/run`, which installs the Python packages, runs `make sim` on its clean checkout beside `make test`, and prints make sim's log after the sign-off's.
 
 signoff is the project's sign-off tool, installed on the machine, and the project needs it. The last line of its report is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints first.
 
-The start-up release does not meet its CI budget of 40 minutes and 280 CPU-minutes on 8 cores. The CI run of commit c072b2a (`/usr/bin/time -v bash .ci/run` in a fresh clone with an empty HOME, nothing else running) took 1 h 49 min 56 s of wall time and 726 CPU-minutes (43391 s of user and 191 s of system time), of which signoff's converter rows took 5766 s and its six planted faults 423 s, and ended SIGNOFF OPEN on the converter, with only the four light-load step rows open and every planted fault caught, and SIGNOFF PASS on erramp and on the loop at 85 C with high passives (signoff/loop.toml), whose three model runs ran at the lower priority beside the converter's. CI thus ended only 10 minutes inside its 120-minute limit. The CI run of commit 4016758 took 1 h 31 min 0 s of wall time and 600 CPU-minutes (35803 s of user and 172 s of system time), of which signoff's rows took 4725 s and its six planted faults 403 s. The CI run of commit cea130c, which changes only the nodes that powerup_fast saves, gave the same value for every row and took 1 h 42 min 48 s and 683 CPU-minutes (40784 s of user and 180 s of system time). The same runs thus took 14 % more CPU time from one run to the next on this machine, and CI ended 17 minutes inside its 120-minute limit. The CI run of commit 1a10d28, before the driver's lag hold and the fast power-up runs, took 1 h 31 min 2 s of wall time and 594 CPU-minutes (35460 s of user and 159 s of system time), and ended SIGNOFF OPEN on the converter, with only the four light-load step rows open and all five planted faults caught, and SIGNOFF PASS on erramp. The CI run of commit 2acb6a4, before the reference, took 1 h 33 min 22 s and 626 CPU-minutes (37433 s of user and 156 s of system time). Its make sim took the first 6 minutes. signoff queues the ten start-up runs after the specification's own rows, so they began 21 minutes in, and with up to eight runs side by side each took 31 to 40 minutes of one thread, simulating 300 to 440 us at the 2 ns step limit. powerup and restart began last, 41 to 53 minutes in, and ended about 89 minutes in. Short ngspice runs of another block at the lowest priority (nice 19) ran beside it for most of its time. It ended SIGNOFF OPEN on the converter, with only the four light-load step rows open and every planted fault caught, and SIGNOFF PASS on erramp. The CI run of commit 34b6960 took 1 h 41 min 52 s and 528 CPU-minutes and ended SIGNOFF FAIL, on a fault of powerup_uvlo's measure that commit 0c79b33 corrects and on the planted PWM-latch fault, whose run stalled. The CI run of commit efec53d, before start-up, took 23 min 35 s and 141 CPU-minutes.
+The start-up release does not meet its CI budget of 40 minutes and 280 CPU-minutes on 8 cores. The CI run of commit ef0d9b8 (`/usr/bin/time -v bash .ci/run` in a fresh clone with an empty HOME, nothing else running) took 1 h 33 min 27 s of wall time and 688 CPU-minutes (41069 s of user and 187 s of system time), of which signoff's converter rows took 5160 s and its six planted faults 424 s. It ended SIGNOFF OPEN on the converter, with only the four light-load step rows open and every planted fault caught, and SIGNOFF PASS on erramp and on the loop, and its make sim passed beside make test. The specification's own rows took the first 22 minutes, and the start-up runs then began in the rows' order (startup, powerup, prebias_pwm, prebias, restart), the last two, prebias at ff_hot and restart, 50 and 54 minutes in; restart ended last, 86 minutes in, while the light-load step and regulation runs and the short block benches filled the other cores. The converter's runs took 667 minutes of one thread in all (from their folders' times), so on 8 cores they cannot end much sooner than 84 minutes in, and the planted faults, which signoff runs afterwards with one run at a time each, add 7 minutes. The CI of commit a11f0ca, whose circuits and benches are those of commit c072b2a, did not end within CI's 120 minutes on the CI machine. The wall time of a run varies with the machine's load: the first 40 us of the startup deck took 171 s of one thread beside two other runs and 222 s alone an hour later, and eight copies of a short run side by side each took 1.36 times as long as one alone. The CI run of commit c072b2a (`/usr/bin/time -v bash .ci/run` in a fresh clone with an empty HOME, nothing else running), with the start-up rows' older order, make sim alone before make test and the short configurations at a lower priority, took 1 h 49 min 56 s of wall time and 726 CPU-minutes (43391 s of user and 191 s of system time), of which signoff's converter rows took 5766 s and its six planted faults 423 s, and ended SIGNOFF OPEN on the converter, with only the four light-load step rows open and every planted fault caught, and SIGNOFF PASS on erramp and on the loop at 85 C with high passives (signoff/loop.toml), whose two model runs ran at the lower priority beside the converter's. CI thus ended only 10 minutes inside its 120-minute limit. The CI run of commit 4016758 took 1 h 31 min 0 s of wall time and 600 CPU-minutes (35803 s of user and 172 s of system time), of which signoff's rows took 4725 s and its six planted faults 403 s. The CI run of commit cea130c, which changes only the nodes that powerup_fast saves, gave the same value for every row and took 1 h 42 min 48 s and 683 CPU-minutes (40784 s of user and 180 s of system time). The same runs thus took 14 % more CPU time from one run to the next on this machine, and CI ended 17 minutes inside its 120-minute limit. The CI run of commit 1a10d28, before the driver's lag hold and the fast power-up runs, took 1 h 31 min 2 s of wall time and 594 CPU-minutes (35460 s of user and 159 s of system time), and ended SIGNOFF OPEN on the converter, with only the four light-load step rows open and all five planted faults caught, and SIGNOFF PASS on erramp. The CI run of commit 2acb6a4, before the reference, took 1 h 33 min 22 s and 626 CPU-minutes (37433 s of user and 156 s of system time). Its make sim took the first 6 minutes. signoff queues the ten start-up runs after the specification's own rows, so they began 21 minutes in, and with up to eight runs side by side each took 31 to 40 minutes of one thread, simulating 300 to 440 us at the 2 ns step limit. powerup and restart began last, 41 to 53 minutes in, and ended about 89 minutes in. Short ngspice runs of another block at the lowest priority (nice 19) ran beside it for most of its time. It ended SIGNOFF OPEN on the converter, with only the four light-load step rows open and every planted fault caught, and SIGNOFF PASS on erramp. The CI run of commit 34b6960 took 1 h 41 min 52 s and 528 CPU-minutes and ended SIGNOFF FAIL, on a fault of powerup_uvlo's measure that commit 0c79b33 corrects and on the planted PWM-latch fault, whose run stalled. The CI run of commit efec53d, before start-up, took 23 min 35 s and 141 CPU-minutes.
 
 ## Converter benches
 
