@@ -232,7 +232,7 @@ The drawn cell, with wells, diffusion, poly, metal1 to metal4, resistor implant 
 
 signoff is the project's sign-off tool, installed on the machine, and the project needs it. The last line of its report is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints first.
 
-The start-up release does not meet its CI budget of 40 minutes and 280 CPU-minutes on 8 cores. The CI run of commit ef0d9b8 (`/usr/bin/time -v bash .ci/run` in a fresh clone with an empty HOME, nothing else running) took 1 h 33 min 27 s of wall time and 688 CPU-minutes (41069 s of user and 187 s of system time), of which signoff's converter rows took 5160 s and its six planted faults 424 s. It ended SIGNOFF OPEN on the converter, with only the four light-load step rows open and every planted fault caught, and SIGNOFF PASS on erramp and on the loop, and its make sim passed beside make test. The specification's own rows took the first 22 minutes, and the start-up runs then began in the rows' order (startup, powerup, prebias_pwm, prebias, restart), the last two, prebias at ff_hot and restart, 50 and 54 minutes in; restart ended last, 86 minutes in, while the light-load step and regulation runs and the short block benches filled the other cores. The converter's runs took 667 minutes of one thread in all (from their folders' times), so on 8 cores they cannot end much sooner than 84 minutes in, and the planted faults, which signoff runs afterwards with one run at a time each, add 7 minutes. The CI of commit a11f0ca, whose circuits and benches are those of commit c072b2a, did not end within CI's 120 minutes on the CI machine. The wall time of a run varies with the machine's load: the first 40 us of the startup deck took 171 s of one thread beside two other runs and 222 s alone an hour later, and eight copies of a short run side by side each took 1.36 times as long as one alone. The CI run of commit c072b2a (`/usr/bin/time -v bash .ci/run` in a fresh clone with an empty HOME, nothing else running), with the start-up rows' older order, make sim alone before make test and the short configurations at a lower priority, took 1 h 49 min 56 s of wall time and 726 CPU-minutes (43391 s of user and 191 s of system time), of which signoff's converter rows took 5766 s and its six planted faults 423 s, and ended SIGNOFF OPEN on the converter, with only the four light-load step rows open and every planted fault caught, and SIGNOFF PASS on erramp and on the loop at 85 C with high passives (signoff/loop.toml), whose two model runs ran at the lower priority beside the converter's. CI thus ended only 10 minutes inside its 120-minute limit. The CI run of commit 4016758 took 1 h 31 min 0 s of wall time and 600 CPU-minutes (35803 s of user and 172 s of system time), of which signoff's rows took 4725 s and its six planted faults 403 s. The CI run of commit cea130c, which changes only the nodes that powerup_fast saves, gave the same value for every row and took 1 h 42 min 48 s and 683 CPU-minutes (40784 s of user and 180 s of system time). The same runs thus took 14 % more CPU time from one run to the next on this machine, and CI ended 17 minutes inside its 120-minute limit. The CI run of commit 1a10d28, before the driver's lag hold and the fast power-up runs, took 1 h 31 min 2 s of wall time and 594 CPU-minutes (35460 s of user and 159 s of system time), and ended SIGNOFF OPEN on the converter, with only the four light-load step rows open and all five planted faults caught, and SIGNOFF PASS on erramp. The CI run of commit 2acb6a4, before the reference, took 1 h 33 min 22 s and 626 CPU-minutes (37433 s of user and 156 s of system time). Its make sim took the first 6 minutes. signoff queues the ten start-up runs after the specification's own rows, so they began 21 minutes in, and with up to eight runs side by side each took 31 to 40 minutes of one thread, simulating 300 to 440 us at the 2 ns step limit. powerup and restart began last, 41 to 53 minutes in, and ended about 89 minutes in. Short ngspice runs of another block at the lowest priority (nice 19) ran beside it for most of its time. It ended SIGNOFF OPEN on the converter, with only the four light-load step rows open and every planted fault caught, and SIGNOFF PASS on erramp. The CI run of commit 34b6960 took 1 h 41 min 52 s and 528 CPU-minutes and ended SIGNOFF FAIL, on a fault of powerup_uvlo's measure that commit 0c79b33 corrects and on the planted PWM-latch fault, whose run stalled. The CI run of commit efec53d, before start-up, took 23 min 35 s and 141 CPU-minutes.
+The start-up release does not meet its CI budget of 40 minutes and 280 CPU-minutes on 8 cores. The CI run of commit ef0d9b8 (`/usr/bin/time -v bash .ci/run` in a fresh clone with an empty HOME, nothing else running) took 1 h 33 min 27 s of wall time and 688 CPU-minutes (41069 s of user and 187 s of system time), of which signoff's converter rows took 5160 s and its six planted faults 424 s. It ended SIGNOFF OPEN on the converter, with only the four light-load step rows open and every planted fault caught, and SIGNOFF PASS on erramp and on the loop, and its make sim passed beside make test. The CI run of commit c845e75, which adds only documents, took 1 h 28 min 13 s and 640 CPU-minutes (38208 s of user and 171 s of system time) in the same way, with the same value in every line of its values file and the same catches. In the run of commit ef0d9b8 the specification's own rows took the first 22 minutes, and the start-up runs then began in the rows' order (startup, powerup, prebias_pwm, prebias, restart), the last two, prebias at ff_hot and restart, 50 and 54 minutes in; restart ended last, 86 minutes in, while the light-load step and regulation runs and the short block benches filled the other cores. The converter's runs took 667 minutes of one thread in all (from their folders' times), so on 8 cores they cannot end much sooner than 84 minutes in, and the planted faults, which signoff runs afterwards with one run at a time each, add 7 minutes. The CI of commit a11f0ca, whose circuits and benches are those of commit c072b2a, did not end within CI's 120 minutes on the CI machine. The wall time of a run varies with the machine's load: the first 40 us of the startup deck took 171 s of one thread beside two other runs and 222 s alone an hour later, and eight copies of a short run side by side each took 1.36 times as long as one alone. The CI run of commit c072b2a (`/usr/bin/time -v bash .ci/run` in a fresh clone with an empty HOME, nothing else running), with the start-up rows' older order, make sim alone before make test and the short configurations at a lower priority, took 1 h 49 min 56 s of wall time and 726 CPU-minutes (43391 s of user and 191 s of system time), of which signoff's converter rows took 5766 s and its six planted faults 423 s, and ended SIGNOFF OPEN on the converter, with only the four light-load step rows open and every planted fault caught, and SIGNOFF PASS on erramp and on the loop at 85 C with high passives (signoff/loop.toml), whose two model runs ran at the lower priority beside the converter's. CI thus ended only 10 minutes inside its 120-minute limit. The CI run of commit 4016758 took 1 h 31 min 0 s of wall time and 600 CPU-minutes (35803 s of user and 172 s of system time), of which signoff's rows took 4725 s and its six planted faults 403 s. The CI run of commit cea130c, which changes only the nodes that powerup_fast saves, gave the same value for every row and took 1 h 42 min 48 s and 683 CPU-minutes (40784 s of user and 180 s of system time). The same runs thus took 14 % more CPU time from one run to the next on this machine, and CI ended 17 minutes inside its 120-minute limit. The CI run of commit 1a10d28, before the driver's lag hold and the fast power-up runs, took 1 h 31 min 2 s of wall time and 594 CPU-minutes (35460 s of user and 159 s of system time), and ended SIGNOFF OPEN on the converter, with only the four light-load step rows open and all five planted faults caught, and SIGNOFF PASS on erramp. The CI run of commit 2acb6a4, before the reference, took 1 h 33 min 22 s and 626 CPU-minutes (37433 s of user and 156 s of system time). Its make sim took the first 6 minutes. signoff queues the ten start-up runs after the specification's own rows, so they began 21 minutes in, and with up to eight runs side by side each took 31 to 40 minutes of one thread, simulating 300 to 440 us at the 2 ns step limit. powerup and restart began last, 41 to 53 minutes in, and ended about 89 minutes in. Short ngspice runs of another block at the lowest priority (nice 19) ran beside it for most of its time. It ended SIGNOFF OPEN on the converter, with only the four light-load step rows open and every planted fault caught, and SIGNOFF PASS on erramp. The CI run of commit 34b6960 took 1 h 41 min 52 s and 528 CPU-minutes and ended SIGNOFF FAIL, on a fault of powerup_uvlo's measure that commit 0c79b33 corrects and on the planted PWM-latch fault, whose run stalled. The CI run of commit efec53d, before start-up, took 23 min 35 s and 141 CPU-minutes.
 
 ## Converter benches
 
