@@ -63,13 +63,15 @@ datasheet:
 	$(PYTHON) doc/datasheet_tables.py "$(VALUES)" --run "$(RUN)" --out doc
 
 # layout always redraws, so that a patched script reaches the cell; the targets that only read the cell build it once;
-# each draws into a file of its own and renames it over the cell, so that a run reading the cell beside it (make sim
+# both draw into a file of their own and rename it over the cell, so that a run reading the cell beside it (make sim
 # beside make test in CI) never opens a half-written file
+DRAW_GDS = $(KLAYOUT_PYTHON) layout/erramp.py build/gds/erramp.$$$$.gds && mv -f build/gds/erramp.$$$$.gds $(GDS)
+
 $(GDS): layout/erramp.py
-	$(KLAYOUT_PYTHON) layout/erramp.py build/gds/erramp.$$$$.gds && mv -f build/gds/erramp.$$$$.gds $@
+	$(DRAW_GDS)
 
 layout:
-	$(KLAYOUT_PYTHON) layout/erramp.py build/gds/erramp.$$$$.gds && mv -f build/gds/erramp.$$$$.gds $(GDS)
+	$(DRAW_GDS)
 
 layout-plot: $(GDS)
 	$(KLAYOUT_PYTHON) layout/plot.py $(GDS) doc/erramp_layout.png
